@@ -10,22 +10,22 @@
 * Current: 1 (IBIAS) + 0.25 (PB) + 0.25 (ABN) + 0.25 (ABP) = 1.75 uA.
 .subckt bias VDD VSS NB PB ABN ABP
 * IBIAS diode: four units, one instance each (m would share one mismatch draw)
-xd1 NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1
-xd2 NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1
-xd3 NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1
-xd4 NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1
+xd1 NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd2 NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd3 NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd4 NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * PB: one NMOS unit pulls 0.25 uA through the PMOS unit diode
-xnp PB NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1
-xdp PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1
+xnp PB NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdp PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * ABN stack: PMOS unit sources 0.25 uA into two NMOS diodes (the level of the output NMOS gate plus
 * the floating NMOS's VGS). The upper diode's body is at its source: deep n-well in layout, so
 * body effect cannot move the standby current (the plan's translinear-loop rule).
-xpabn ABN PB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1
-xnab1 ABN ABN nab1 nab1 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1
-xnab2 nab1 nab1 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1
+xpabn ABN PB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnab1 ABN ABN nab1 nab1 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnab2 nab1 nab1 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * ABP stack: two LVT PMOS diodes from VDD, sunk by one NMOS unit. LVT because two V_SG and a sink
 * must fit in 1.7 V at ss, -20 C (pfet_01v8 alone needs 1.1 V there).
-xpab1 pab1 pab1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=8 nf=1
-xpab2 ABP ABP pab1 pab1 sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1
-xnabp ABP NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1
+xpab1 pab1 pab1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpab2 ABP ABP pab1 pab1 sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnabp ABP NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends bias

@@ -48,14 +48,14 @@
 * 160 um2 each, sigma(VT) 0.32 mV with the kit's narrow-width factor, about 0.2 % of current;
 * MSB group is 4 units against 4, so MSB DNL sigma is about 22 x 0.2 % = 0.05 LSB.
 .subckt cdn6_nu d g s b
-xn1 d  g m1 b sky130_fd_pr__nfet_01v8 w=1 l=20
-xn2 m1 g m2 b sky130_fd_pr__nfet_01v8 w=1 l=20
-xn3 m2 g m3 b sky130_fd_pr__nfet_01v8 w=1 l=20
-xn4 m3 g m4 b sky130_fd_pr__nfet_01v8 w=1 l=20
-xn5 m4 g m5 b sky130_fd_pr__nfet_01v8 w=1 l=20
-xn6 m5 g m6 b sky130_fd_pr__nfet_01v8 w=1 l=20
-xn7 m6 g m7 b sky130_fd_pr__nfet_01v8 w=1 l=20
-xn8 m7 g s  b sky130_fd_pr__nfet_01v8 w=1 l=20
+xn1 d  g m1 b sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn2 m1 g m2 b sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn3 m2 g m3 b sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn4 m3 g m4 b sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn5 m4 g m5 b sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn6 m5 g m6 b sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn7 m6 g m7 b sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn8 m7 g s  b sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends cdn6_nu
 
 * Mirror unit of the reference, one W=0.8 L=40 pfet_01v8_lvt as 2 devices of L=20 in series.
@@ -63,8 +63,8 @@ xn8 m7 g s  b sky130_fd_pr__nfet_01v8 w=1 l=20
 * 8:16 ratio). LVT so that the gate G stays >= 0.78 V at ss, 1.7 V, -20 C, inside the
 * amplifier's output range.
 .subckt cdn6_pu d g s b
-xp1 d  g m1 b sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20
-xp2 m1 g s  b sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20
+xp1 d  g m1 b sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xp2 m1 g s  b sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 ad=0.232 as=0.232 pd=2.18 ps=2.18
 .ends cdn6_pu
 
 .subckt cdn6 VDD VSS VCM A B T0 T1 T2 T3 T4 T5 NB PB
@@ -74,14 +74,14 @@ xp2 m1 g s  b sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20
 * units' gates, ~4 pF); the second is X (R_T 1.06 M with its own poly capacitance). The tail
 * is kept small (~40 nA) for phase margin: simulated loop gain ~55 dB, margin 61 deg (ss,
 * 1.7 V, -20 C) to 76 deg (ff, 1.98 V, 85 C), crossover 85..150 kHz (loop broken at XM2's gate).
-xmt  TL  NB  VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=16   $ tail from NB: W/L 1/32 against the 0.25 uA unit's 1/4; 39 nA simulated at tt
-xm1  G   VCM TL  VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4  $ input at VCM; LVT keeps TL >= 0.42 V (tail VDS-VDsat >= 0.32 V at ss cold)
-xm2  D2  X   TL  VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4  $ input at X; 16 um2: 1.4 mV VT sigma, 0.2 % of span
-xm3  D2  D2  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.2 l=8 $ mirror load, short: its pole stays above 1 MHz
-xm4  G   D2  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.2 l=8 $ X < VCM pulls G down, opening the PMOS units
+xmt  TL  NB  VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ tail from NB: W/L 1/32 against the 0.25 uA unit's 1/4; 39 nA simulated at tt
+xm1  G   VCM TL  VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ input at VCM; LVT keeps TL >= 0.42 V (tail VDS-VDsat >= 0.32 V at ss cold)
+xm2  D2  X   TL  VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ input at X; 16 um2: 1.4 mV VT sigma, 0.2 % of span
+xm3  D2  D2  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.2 l=8 ad=0.348 as=0.348 pd=2.98 ps=2.98   $ mirror load, short: its pole stays above 1 MHz
+xm4  G   D2  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.2 l=8 ad=0.348 as=0.348 pd=2.98 ps=2.98   $ X < VCM pulls G down, opening the PMOS units
 * Start-up: at power-up G rides up with VDD and X = 0; XMS (gate VCM, source X) then pulls G
 * down until X passes ~0.3 V. At X = VCM it has VGS = 0 with VSB = 0.9 V: off (pA).
-xms  G   VCM X   VSS sky130_fd_pr__nfet_01v8 w=2 l=1
+xms  G   VCM X   VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * PMOS units: 16 into X (I_ref = VCM/R_T = 0.85 uA), 8 into VG (0.42 uA): k of 1/2
 xr1  X  G VDD VDD cdn6_pu
@@ -192,44 +192,44 @@ xu8 Y  VG VSS VSS cdn6_nu
 * ---- level 2: eight identical units share the feeder's I_T/8 from the common source Y ----
 * 6.6 nA each, weak inversion; LVT so that Y sits high enough (0.43..0.52 V) for the feeder to
 * stay pinched; W=8 L=8 (64 um2, 0.7 mV VT sigma, ~1.7 % a unit: ~0.05 LSB of DNL at T2).
-xs1 L2 VG Y VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=8
-xs2 L2 VG Y VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=8
-xs3 L2 VG Y VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=8
-xs4 L2 VG Y VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=8
-xs5 L1 VG Y VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=8
-xs6 L1 VG Y VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=8
-xs7 L0 VG Y VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=8
-xs8 LT VG Y VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=8
+xs1 L2 VG Y VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xs2 L2 VG Y VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xs3 L2 VG Y VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xs4 L2 VG Y VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xs5 L1 VG Y VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xs6 L1 VG Y VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xs7 L0 VG Y VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xs8 LT VG Y VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ---- switches: one pair a group; Tk = 1 draws share k from B, Tk = 0 from A ----
 * LVT, gate at VDD when on: triode, a drop of 2..4 mV at 0.21 uA, so every Lk sits at ~0.9 V and
 * the units see nearly equal drains. Off: gate at 0 with the source at ~0.9 V (VGS = -0.9 V).
-xsa5 A T5B L5 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5
-xsb5 B T5  L5 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5
-xsa4 A T4B L4 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5
-xsb4 B T4  L4 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5
-xsa3 A T3B L3 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5
-xsb3 B T3  L3 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5
-xsa2 A T2B L2 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5
-xsb2 B T2  L2 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5
-xsa1 A T1B L1 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5
-xsb1 B T1  L1 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5
-xsa0 A T0B L0 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5
-xsb0 B T0  L0 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5
-xst  A VDD LT VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5   $ terminating unit to A, always on (same drop as the others)
+xsa5 A T5B L5 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsb5 B T5  L5 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsa4 A T4B L4 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsb4 B T4  L4 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsa3 A T3B L3 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsb3 B T3  L3 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsa2 A T2B L2 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsb2 B T2  L2 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsa1 A T1B L1 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsb1 B T1  L1 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsa0 A T0B L0 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsb0 B T0  L0 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xst  A VDD LT VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ terminating unit to A, always on (same drop as the others)
 
 * ---- complements, made inside: static CMOS inverters, no current at logic levels ----
-xip5 T5B T5 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5
-xin5 T5B T5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
-xip4 T4B T4 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5
-xin4 T4B T4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
-xip3 T3B T3 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5
-xin3 T3B T3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
-xip2 T2B T2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5
-xin2 T2B T2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
-xip1 T1B T1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5
-xin1 T1B T1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
-xip0 T0B T0 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5
-xin0 T0B T0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
+xip5 T5B T5 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xin5 T5B T5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xip4 T4B T4 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xin4 T4B T4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xip3 T3B T3 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xin3 T3B T3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xip2 T2B T2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xin2 T2B T2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xip1 T1B T1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xin1 T1B T1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xip0 T0B T0 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xin0 T0B T0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends cdn6

@@ -12,12 +12,12 @@
 * Current: cf_core ~4.9 + two copies at 0.25 = ~5.4 uA.
 .subckt cf_ab VDD VSS X Z1 Z2 VB NB PB ABN ABP
 xcore VDD VSS X VB GP GN NB PB ABN ABP cf_core
-xmp1 Z1 GP smp1 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=8 nf=1
+xmp1 Z1 GP smp1 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xrmp1 smp1 VDD VSS sky130_fd_pr__res_high_po w=1.41 l=215
-xmn1 Z1 GN smn1 VSS sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1
+xmn1 Z1 GN smn1 VSS sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xrmn1 smn1 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=215
-xmp2 Z2 GP smp2 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=8 nf=1
+xmp2 Z2 GP smp2 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xrmp2 smp2 VDD VSS sky130_fd_pr__res_high_po w=1.41 l=215
-xmn2 Z2 GN smn2 VSS sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1
+xmn2 Z2 GN smn2 VSS sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xrmn2 smn2 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=215
 .ends cf_ab

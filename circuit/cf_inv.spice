@@ -11,8 +11,8 @@
 * Current: cf_core ~4.9 + one copy at 0.25 = ~5.2 uA.
 .subckt cf_inv VDD VSS X Z VB NB PB ABN ABP
 xcore VDD VSS X VB GP GN NB PB ABN ABP cf_core
-xmp1 Z GP smp1 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=8 nf=1
+xmp1 Z GP smp1 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xrmp1 smp1 VDD VSS sky130_fd_pr__res_high_po w=1.41 l=215
-xmn1 Z GN smn1 VSS sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1
+xmn1 Z GN smn1 VSS sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xrmn1 smn1 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=215
 .ends cf_inv

@@ -17,33 +17,33 @@
 * (at W=1 L=4 each put 21 nV/rtHz at the input, noise bench, tt). I_s is also the input range of
 * this class A follower: with 1.15 uA, a common-mode current that the crossing path had not yet
 * cancelled at power-up drove D to VDD and the outputs latched at VDD at x1 (startup bench, tt).
-xms1 D NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=16 nf=1
-xms2 D NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=16 nf=1
-xms3 D NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=16 nf=1
-xms4 D NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=16 nf=1
-xms5 D NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=16 nf=1
-xms6 D NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=16 nf=1
+xms1 D NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xms2 D NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xms3 D NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xms4 D NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xms5 D NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xms6 D NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * common gate: LVT so that its gate (D + V_GS, ~1.4 V) stays under the pair's load at 1.7 V
-xmcg HZ cg D VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1
+xmcg HZ cg D VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * regulating pair: a rise of D pulls cg down (MD drains at cg), MCG takes less, D falls back
-xmd cg D rt VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1
-xmr rd VB rt VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1
-xmrt1 rt NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1
-xmrt2 rt NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1
-xmrl1 rd rd VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 nf=1
-xmrl2 cg rd VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 nf=1
+xmd cg D rt VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmr rd VB rt VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmrt1 rt NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrt2 rt NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrl1 rd rd VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrl2 cg rd VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * the regulating loop's dominant pole: 0.5 pF at cg puts its crossover near gm(MD)/(2 pi C) ~ 1 MHz,
 * far below the pole of D (gm(MCG)/C_D, tens of MHz). cf_out alone at tt with 50 fF at D: 0.2 V of
 * sustained ringing without it, none with it.
 xccg cg VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * output leg source, common-mode controlled: eight units mirror the CMFB diode of four (~2.2 uA
 * at rest)
-xmpt1 HZ VC VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1
-xmpt2 HZ VC VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1
-xmpt3 HZ VC VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1
-xmpt4 HZ VC VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1
-xmpt5 HZ VC VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1
-xmpt6 HZ VC VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1
-xmpt7 HZ VC VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1
-xmpt8 HZ VC VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1
+xmpt1 HZ VC VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpt2 HZ VC VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpt3 HZ VC VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpt4 HZ VC VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpt5 HZ VC VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpt6 HZ VC VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpt7 HZ VC VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpt8 HZ VC VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends cf_out

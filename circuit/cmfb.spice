@@ -23,20 +23,20 @@ xrsn OUTN CMS VSS sky130_fd_pr__res_high_po w=0.35 l=2031
 * margin at tt (stability bench); the capacitors make CMS follow the outputs above it.
 xcsp OUTP CMS sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 xcsn OUTN CMS sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
-xmc VC CMS sc VSS sky130_fd_pr__nfet_01v8 w=16 l=4 nf=1
-xmr rr VCM sr VSS sky130_fd_pr__nfet_01v8 w=16 l=4 nf=1
+xmc VC CMS sc VSS sky130_fd_pr__nfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmr rr VCM sr VSS sky130_fd_pr__nfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xrdc sc ct VSS sky130_fd_pr__res_high_po w=1.41 l=193
 xrdr sr ct VSS sky130_fd_pr__res_high_po w=1.41 l=193
 * tail: a common-mode current, so one draw (m) serves
-xmt ct NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 m=9
-xmt2 ct NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=12 nf=1
-xmdc1 VC VC VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1
-xmdc2 VC VC VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1
-xmdc3 VC VC VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1
-xmdc4 VC VC VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1
+xmt ct NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 m=9 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmt2 ct NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=12 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdc1 VC VC VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdc2 VC VC VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdc3 VC VC VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdc4 VC VC VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * MR drains into a twin diode, so both halves of the pair see the same V_DS (no systematic offset)
-xmdr1 rr rr VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1
-xmdr2 rr rr VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1
-xmdr3 rr rr VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1
-xmdr4 rr rr VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1
+xmdr1 rr rr VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdr2 rr rr VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdr3 rr rr VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdr4 rr rr VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends cmfb

@@ -16,14 +16,14 @@
 * I_ab source and sink at L=16 (W balanced as in cf_core): a current noise at HZ or HZN counts at
 * the input as a current at VG (the followers carry current one to one), times R1; the unit size
 * (W=1 L=4) put 21 nV/rtHz at the input per sink device (noise bench, tt)
-xmab1 HZ PB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=16 nf=1
-xmab2 HZ PB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=16 nf=1
-xmb HZ ABN HZN HZN sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1
-xma HZN ABP HZ HZ sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1
-xmbs1 HZN NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=16 nf=1
-xmbs2 HZN NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=16 nf=1
-xmpo OUT HZ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=8 nf=1
-xmno OUT HZN VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=8 nf=1
+xmab1 HZ PB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=16 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmab2 HZ PB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=16 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmb HZ ABN HZN HZN sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xma HZN ABP HZ HZ sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmbs1 HZN NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmbs2 HZN NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpo OUT HZ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=8 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xmno OUT HZN VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=8 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
 * Miller: Rz (10 k, res_high_po) in series with Cc (MIM, 2 fF/um2: 70.6 x 70.6 um ~ 10 pF)
 xrz OUT oz VSS sky130_fd_pr__res_high_po w=1.41 l=42.6
 xcc HZ oz sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6
