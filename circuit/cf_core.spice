@@ -56,7 +56,7 @@ xmbs2 GN NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.5
 * carried unequal currents (the trim network's 0.21 uA of common mode at x1) cf_inv oscillated at
 * 1.1 MHz (whole amplifier from its operating point, code 0, tt). The capacitor carries GP's swing
 * to GN above that pole.
-xcgg GP GN sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xcgg GP GN sky130_fd_pr__cap_mim_m3_1 w=63 l=63
 * push-pull at X. MP0 is LVT: V_SG(MP0) + V_SG(MA) + a sink must fit in 1.7 V at ss, -20 C.
 * W=8 L=8 (64 um2): their current noise reaches the input through R1, and at W=2 L=2 MN0's flicker
 * was the largest contributor (48 nV/rtHz at the input, noise bench, tt)
@@ -69,8 +69,8 @@ xrmn0 smn0 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=215
 * (A Miller capacitor from GP to X, tried instead, damped the small signal but, once kicked by
 * 8 uA for 2 us, held cf_ab in a 0.5 V, 600 kHz limit cycle: cf_ab alone, tt, X fed through
 * 320 k; from power-up that limit cycle latched the outputs at VDD at x1.)
-xrz GP gz VSS sky130_fd_pr__res_high_po w=0.35 l=140
-xcz gz VDD sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+xrz GP gz VSS sky130_fd_pr__res_high_po w=0.35 l=40
+xcz gz VDD sky130_fd_pr__cap_mim_m3_1 w=160 l=160
 * 2 pF at X to ground: cf_inv's X hangs on a copy's high impedance, and with 50 fF or 300 fF there
 * cf_inv alone oscillated rail to rail (tt, with the first cut of this block); with it the loop sees a capacitance at X in both
 * followers (cf_ab's X has the tap gates' 0.7..1.9 pF besides).

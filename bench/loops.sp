@@ -1,0 +1,95 @@
+* loops: phase margins of the local loops inside the whole amplifier (row pm_local_loops)
+.include fixture.spice
+.param code=5 vicm=0.9
+vdd VDD 0 dc {vdd}
+
+* input common mode (vicm) against VCM = 0.9 V
+* At x32, 0.85 and 0.95 V put about 2.5 uA of common mode into each virtual ground, the most
+* that the input range allows, and the cores' dynamics move with their legs' DC current.
+vip SP 0 dc {vicm}
+vin SN 0 dc {vicm}
+
+* Blackman's formula at a port of each loop: T = Z_killed/Z - 1, where the loop is killed by
+* holding its controlling nodes with 1 F (DC unchanged). Every probe is a net of norton, so the
+* deck runs as it stands on norton's extraction once those nets are labelled.
+
+* outer loops held
+* The differential and common-mode loops close through OUTP and OUTN, and X, GP and GN of each
+* core carry the amplifier's own signal to the copies, so 1 F at both outputs in every run
+* leaves the local loops as the only ones through the nets probed below.
+couth OUTP 0 1
+conth OUTN 0 1
+
+* follower cores: port X, held GP and GN
+* Shorting X kills every loop through GP and GN once the outputs are held, because the
+* push-pull drains into X and the copies' currents reach no other node of that core.
+ifap 0 xdut.vgp dc 0 ac 0
+efap pfap 0 xdut.vgp 0 1
+cfapp xdut.xcore.xfap.gp 0 1e-18
+cfapn xdut.xcore.xfap.gn 0 1e-18
+ifan 0 xdut.vgn dc 0 ac 0
+efan pfan 0 xdut.vgn 0 1
+cfanp xdut.xcore.xfan.gp 0 1e-18
+cfann xdut.xcore.xfan.gn 0 1e-18
+ifip 0 xdut.xcore.xp dc 0 ac 0
+efip pfip 0 xdut.xcore.xp 0 1
+cfipp xdut.xcore.xfip.gp 0 1e-18
+cfipn xdut.xcore.xfip.gn 0 1e-18
+ifin 0 xdut.xcore.xn dc 0 ac 0
+efin pfin 0 xdut.xcore.xn 0 1
+cfinp xdut.xcore.xfin.gp 0 1e-18
+cfinn xdut.xcore.xfin.gn 0 1e-18
+
+* cf_out regulators: port cg, held D
+* The regulating pair is the only device that D drives into cg, so holding D kills that loop
+* alone, and with the outputs held the signal current through the cascode returns nowhere.
+icop 0 xdut.xcore.xcop.cg dc 0 ac 0
+ecop pcop 0 xdut.xcore.xcop.cg 0 1
+ccop xdut.xcore.dp 0 1e-18
+icon 0 xdut.xcore.xcon.cg dc 0 ac 0
+econ pcon 0 xdut.xcore.xcon.cg 0 1
+ccon xdut.xcore.dn 0 1e-18
+
+* cdn6 reference: port X, held G
+* G drives only the PMOS units, whose currents come back to X alone (the copies into VG feed
+* pinched drains), so no other loop passes X and G.
+iref 0 xdut.xcore.xtrim.x dc 0 ac 0
+eref pref 0 xdut.xcore.xtrim.x 0 1
+cref xdut.xcore.xtrim.g 0 1e-18
+
+.control
+set wr_vecnames
+set wr_singlescale
+
+op
+let d_cop_mv = 1000*(v(xdut.xcore.dp) - v(vcm))
+let d_con_mv = 1000*(v(xdut.xcore.dn) - v(vcm))
+print d_cop_mv d_con_mv
+destroy all
+
+foreach loop fap fan fip fin
+  alter i$loop acmag = 1
+  ac dec 20 10 1g
+  wrdata loops_{$loop}_alive.txt v(p$loop)
+  alter c{$loop}p c = 1
+  alter c{$loop}n c = 1
+  ac dec 20 10 1g
+  wrdata loops_{$loop}_killed.txt v(p$loop)
+  alter c{$loop}p c = 1e-18
+  alter c{$loop}n c = 1e-18
+  alter i$loop acmag = 0
+  destroy all
+end
+foreach loop cop con ref
+  alter i$loop acmag = 1
+  ac dec 20 10 1g
+  wrdata loops_{$loop}_alive.txt v(p$loop)
+  alter c$loop c = 1
+  ac dec 20 10 1g
+  wrdata loops_{$loop}_killed.txt v(p$loop)
+  alter c$loop c = 1e-18
+  alter i$loop acmag = 0
+  destroy all
+end
+.endc
+.end
