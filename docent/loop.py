@@ -112,6 +112,30 @@ def phase_margin(f, t):
     return 180.0 + ph, 10.0 ** lf
 
 
+def magnitude_at(f, t, at_hz):
+    """20 log10 |T| at the frequency at_hz, interpolated linearly in log|T| against log f.
+
+    Raises MeasureError if at_hz lies outside the swept band, or on NaN, infinity or a zero
+    magnitude at the two points around it.
+    """
+    f = np.asarray(f, dtype=float)
+    t = np.asarray(t, dtype=complex)
+    if f.ndim != 1 or f.shape != t.shape or f.size < 1:
+        raise MeasureError(f"f and T must be 1-D of equal length (got {f.shape}, {t.shape})")
+    if np.any(np.diff(f) <= 0) or not np.all(np.isfinite(f)):
+        raise MeasureError("frequencies must be finite and strictly increasing")
+    if not f[0] <= at_hz <= f[-1]:
+        raise MeasureError(f"{at_hz:g} Hz lies outside the band {f[0]:g} .. {f[-1]:g} Hz")
+    k = min(int(np.searchsorted(f, at_hz, side="right")) - 1, f.size - 2) if f.size > 1 else 0
+    ends = np.abs(t[k:k + 2])
+    if not np.all(np.isfinite(ends)) or np.any(ends <= 0):
+        raise MeasureError(f"|T| near {at_hz:g} Hz is not a finite positive number")
+    if f.size == 1 or f[k] == at_hz:
+        return 20.0 * math.log10(ends[0])
+    frac = (math.log10(at_hz) - math.log10(f[k])) / (math.log10(f[k + 1]) - math.log10(f[k]))
+    return 20.0 * (math.log10(ends[0]) + frac * (math.log10(ends[1]) - math.log10(ends[0])))
+
+
 def read_tian(path):
     """Frequency and T(f) from a wrdata file of the four Tian quantities.
 

@@ -2,7 +2,8 @@
 
 python3 -m docent.wires writes circuit/wires_norton.spice (the nets inside the drawn core, which
 go once its extraction is simulated) and circuit/wires_top.spice (the nets of the top cell and of
-the schematic-only blocks rarray and gain_dec, which stay).
+the schematic-only blocks rarray and gain_dec, which stay), and circuit/wires_core.spice (norton
+alone, as the core bench instantiates it: xcore, its ports on nets of the same names).
 
 The estimate, per net, from the flattened netlist:
 - a net inside one block: 8 um of wire for each terminal that it joins (device pitch in a row
@@ -146,6 +147,8 @@ def main(root="."):
     rest = {net: load for net, load in estimate(top).items() if not net.startswith("xdut.xcore.")}
     write(circuit / "wires_norton.spice", "wire loads of norton, estimated (schematic only)", core, "n")
     write(circuit / "wires_top.spice", "wire loads of the top cell, rarray and gain_dec, estimated", rest, "t")
+    alone = estimate(netlist.terminals("norton", "xcore"))
+    write(circuit / "wires_core.spice", "wire loads of norton alone (the core bench), estimated", alone, "c")
     print(f"wires: {len(core)} nets in norton, {len(rest)} in the top cell and its schematic blocks")
 
 

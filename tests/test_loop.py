@@ -16,6 +16,7 @@ import numpy as np
 import pytest
 
 from docent.errors import MeasureError
+from docent import loop
 from docent.loop import phase_margin, read_tian, tian_return_ratio
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -202,3 +203,21 @@ def test_ngspice_deck_and_pm_entry_point(tmp_path):
     lines = dict(line.split(" = ") for line in cli.stdout.splitlines())
     assert float(lines["pm_deg"]) == pytest.approx(pm_exact, abs=0.1)
     assert float(lines["f_unity_khz"]) * 1e3 == pytest.approx(f_exact, rel=2e-3)
+
+
+def test_magnitude_at_a_one_pole_loop():
+    f = np.logspace(1, 7, 121)
+    t = 1000.0 / (1 + 1j * f / 1e3)
+    assert loop.magnitude_at(f, t, 100.0) == pytest.approx(20 * np.log10(1000 / np.sqrt(1.01)), abs=1e-3)
+    # between grid points, a factor of 2 in the gain is 6 dB, never lost
+    assert loop.magnitude_at(f, 2 * t, 123.0) - loop.magnitude_at(f, t, 123.0) == pytest.approx(6.0206, abs=1e-3)
+
+
+def test_magnitude_at_refuses_outside_the_band_and_nan():
+    f = np.logspace(2, 4, 11)
+    t = np.ones(11, dtype=complex) * 10
+    with pytest.raises(MeasureError):
+        loop.magnitude_at(f, t, 50.0)
+    t[0] = np.nan
+    with pytest.raises(MeasureError):
+        loop.magnitude_at(f, t, 100.0)
