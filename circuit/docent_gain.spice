@@ -1,12 +1,12 @@
-* docent_gain: the top cell (pins of the specification, Part 2). Included by the benches, never
-* listed in signoff: norton (the drawn core), two rarray (one per side) and gain_dec.
-* Side P: INP -> R1 string -> VGP, Rf from OUTN to VGP. Side N: INN -> VGN, Rf from OUTP to VGN.
-* VBRKP and VBRKN are zero-volt loop-break points between the core's outputs and the pins, where
-* the stability bench injects (Tian's method): in the chip they are wires.
+* docent_gain: the top cell, norton with one rarray a side and the gain decoder
+* vbrkp and vbrkn are wires in the chip; the stability bench injects there
+
 .subckt docent_gain VDD VSS INP INN OUTP OUTN VCM IBIAS G0 G1 G2 T0 T1 T2 T3 T4 T5
 xcore VDD VSS VGP VGN OUTPC OUTNC VCM IBIAS T0 T1 T2 T3 T4 T5 norton
 vbrkp OUTPC OUTP dc 0
 vbrkn OUTNC OUTN dc 0
+
+* rf crosses: OUTN feeds VGP, OUTP feeds VGN
 xrp VDD VSS INP VGP OUTN S0 S1 S2 S3 S4 S5 S0B S1B S2B S3B S4B S5B rarray
 xrn VDD VSS INN VGN OUTP S0 S1 S2 S3 S4 S5 S0B S1B S2B S3B S4B S5B rarray
 xdec VDD VSS G0 G1 G2 S0 S1 S2 S3 S4 S5 S0B S1B S2B S3B S4B S5B gain_dec

@@ -1,23 +1,10 @@
-* gain_dec: gain-code decoder of docent-gain, static CMOS, 3 to 6 one-hot.
-* code = G2 G1 G0 (binary). Codes 0..5 raise S0..S5 (x1..x32); codes 6 and 7 also raise S5,
-* so the gain saturates at x32 (specification, "Pins of the IP").
-* ScB is the complement of Sc. Each ScB comes from its own NAND3 (or OAI21 for S5) on the
-* input literals, and each Sc from its own inverter on ScB: both rails are driven, nothing floats.
-*   S0B = nand(G2B, G1B, G0B)     S3B = nand(G2B, G1,  G0 )
-*   S1B = nand(G2B, G1B, G0 )     S4B = nand(G2,  G1B, G0B)
-*   S2B = nand(G2B, G1,  G0B)     S5B = not(G2 and (G1 or G0))   (codes 5, 6, 7)
-* Sizes: the block is static (the code holds between gain changes), so every device is near
-* the kit minimum, L = 0.15: small leakage and small area. The output inverters (W 1 / 1)
-* drive the tap-gate gates of rarray (two sides, 128 NMOS and 128 PMOS fingers at S5 / S5B):
-* in a transient at tt with both sides loaded, S5 reaches 90 % and S5B 10 % of VDD within
-* 10 ns of the code edge (slow corners not simulated), far inside any gain-change time.
-* Drain and source areas are those of a single contacted finger (0.29 um diffusion), so
-* junction leakage is counted.
-* Bodies: NMOS at VSS, PMOS at VDD.
+* gain_dec: 3 to 6 one-hot decoder of the gain code, static cmos
+* codes 6 and 7 select x32 like code 5; every ScB comes from its own gate and every Sc from an
+* inverter on ScB, so both rails of each tap gate are driven
 
 .subckt gain_dec VDD VSS G0 G1 G2 S0 S1 S2 S3 S4 S5 S0B S1B S2B S3B S4B S5B
 
-* input complements: minimum inverters
+* input complements
 xmi0n G0B G0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmi0p G0B G0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmi1n G1B G1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -25,9 +12,9 @@ xmi1p G1B G1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 p
 xmi2n G2B G2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmi2p G2B G2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* NAND3 cells: three series NMOS at W 1 (pull-down about as strong as a W 0.33 device),
-* three parallel PMOS at W 0.42 (one alone pulls up). ScB loads: one output inverter plus the
-* tap-gate PMOS gates of both rarray sides (about 1 pF at S5B): static, so slow edges are fine
+* nand3 per code: series nmos at w 1, parallel pmos at w 0.42
+* ScB also drives the tap pmos gates of both rarray sides (about 1 pF at S5B); the code is
+* static, so slow edges do no harm
 * S0B = nand(G2B, G1B, G0B)
 xm0na S0B G2B x0a VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm0nb x0a G1B x0b VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -64,9 +51,8 @@ xm4pa S4B G2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 xm4pb S4B G1B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm4pc S4B G0B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* S5B = not(G2 and (G1 or G0)): OAI21, codes 5, 6 and 7 (saturation at x32).
-* Pull-down: G2 in series with (G1 parallel G0), two in series, W 1.
-* Pull-up: G2 parallel with (G1 series G0), W 0.84 for the two-series branch.
+* S5B = not(G2 and (G1 or G0)): oai21, codes 5, 6 and 7
+* w 0.84 on the two-series pmos branch
 xm5na S5B G2 x5a VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm5nb x5a G1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm5nc x5a G0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -74,7 +60,7 @@ xm5pa S5B G2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 xm5pb S5B G1 x5b VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm5pc x5b G0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* output inverters Sc = not(ScB): W 1 / 1 drive the tap-gate NMOS gates of both rarray sides
+* output inverters, w 1 / 1 for the tap nmos gates of both sides
 xmo0n S0 S0B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmo0p S0 S0B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmo1n S1 S1B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -1,43 +1,12 @@
-* rarray: one side of the gain network of docent-gain (the top instantiates it twice).
-* R1 is a tapped string of res_high_po units from IN; the tap of code c reaches VG through a
-* transmission gate; Rf is 32 units from OUT that reach VG through an always-on replica of
-* the code-0 tap gate, so Ron cancels in Rf / R1 (design review, finding R7).
-*
-*   IN -u1- tap5 -u2- tap4 -u3,u4- tap3 -u5..u8- tap2 -u9..u16- tap1 -u17..u32- tap0
-*   code c: tap<c> -TG(S<c>, S<c>B)- VG          R1(c) = 2^(5-c) units: 20 k (x32) .. 640 k (x1)
-*   OUT -f1..f32- rfv -TG(VDD, VSS)- VG          Rf = 32 units = 640 k
-*
-* Resistor unit (block interfaces, "Resistor unit"): res_high_po w=1.41 l=85.635, 20.0 k at tt,
-* 27 C; unit 1 of the string is l=84.765 (19.8 k) so that the 200 ohm source completes it.
-* One instance per unit (copies made with m would share one mismatch draw); body at VSS.
-*
-* Tap gates. VG sits at 0.9 V. At ss, 1.7 V, -20 C an nfet_01v8 there has 0.8 V of V_GS
-* against a body-raised threshold near it (simulated: 390 k um at W 1 L 0.15), and the
-* pfet_01v8 is as weak (520 k um). LVT devices conduct. Simulated at ss_cold, Ron times W:
-* nfet_01v8_lvt L 0.15 gives 42 k um at W 1 but 16.6 k um at W 6 (narrow-width threshold
-* rise); pfet_01v8_lvt L 0.35 (its shortest) gives 24 k um at any W. Per um2 of gate the NMOS
-* conducts 3x better than the PMOS, and gate area is what loads VG, so the gate leans on the
-* NMOS: the code-0 gate is 2 NMOS fingers W 6 L 0.15 and 2 PMOS fingers W 1 L 0.35, i.e.
-* Ron(code 0) about 1.2 k at ss_cold (0.17 % of R1, whose high resistor corner is above
-* 700 k). The PMOS keeps the gate a transmission gate (it adds 10 % of the conduction at
-* ss_cold) at little capacitance. At tt the NMOS carries 97 % (3.2 k um against 15.6 k um).
-* Code c has 2 * 2^c fingers of each type (m), so Ron / R1 is the same at every code. The
-* mismatch of Ron does not matter at this ratio (a 10 % Ron error is 0.02 % of gain), so the
-* fingers of one gate share one draw through m.
-* Capacitance at VG (block bench, 1 kHz, tt): 0.73 pF at code 0 up to 1.92 pF at code 5. Of
-* that the gates (252 tap fingers and the replica) are 0.45 pF at code 0, mostly overlap and
-* drain junctions, rising to 1.37 pF at code 5, whose whole channel sits at VG through its 8
-* ohm (tt). The rest (0.28 pF at code 0, 0.55 pF at code 5) is resistor body capacitance:
-* part of Rf's, and that of the string, whose unused part hangs on the selected tap.
-* Junction areas: a finger in a row shares each 0.29 um diffusion stripe with its neighbour,
-* so ad = as = 0.145 W and pd = ps = W + 0.29 (perimeter with the gate edge, permod = 1).
-* Every gate sees under 10 mV across it; the off LVT gates leak nothing that matters. The
-* junctions leak about 0.1 nA at ss, 85 C: an offset current (tens of uV through Rf), no gain.
-* Bodies: NMOS at VSS, PMOS at VDD (no wells of their own).
+* rarray: one side of the gain network, R1 string with transmission-gate taps and Rf
+* the tap of code c reaches VG through its gate, R1(c) = 2^(5-c) units (20 k at x32, 640 k at x1);
+* Rf is 32 units behind an always-on replica of the code-0 gate, so Ron cancels in Rf/R1
+* unit: res_high_po w=1.41 l=85.635 (20.0 k at tt); the first string unit is l=84.765 (19.8 k)
+* so that the 200 ohm source completes it
 
 .subckt rarray VDD VSS IN VG OUT S0 S1 S2 S3 S4 S5 S0B S1B S2B S3B S4B S5B
 
-* R1 string from IN: unit 1 is 19.8 k, units 2..32 are 20.0 k
+* r1 string
 xr1u1 IN tap5 VSS sky130_fd_pr__res_high_po w=1.41 l=84.765
 xr1u2 tap5 tap4 VSS sky130_fd_pr__res_high_po w=1.41 l=85.635
 xr1u3 tap4 n3 VSS sky130_fd_pr__res_high_po w=1.41 l=85.635
@@ -71,7 +40,7 @@ xr1u30 n29 n30 VSS sky130_fd_pr__res_high_po w=1.41 l=85.635
 xr1u31 n30 n31 VSS sky130_fd_pr__res_high_po w=1.41 l=85.635
 xr1u32 n31 tap0 VSS sky130_fd_pr__res_high_po w=1.41 l=85.635
 
-* Rf: 32 units of 20.0 k from OUT to rfv
+* rf, 32 units
 xrfu1 OUT f1 VSS sky130_fd_pr__res_high_po w=1.41 l=85.635
 xrfu2 f1 f2 VSS sky130_fd_pr__res_high_po w=1.41 l=85.635
 xrfu3 f2 f3 VSS sky130_fd_pr__res_high_po w=1.41 l=85.635
@@ -105,27 +74,35 @@ xrfu30 f29 f30 VSS sky130_fd_pr__res_high_po w=1.41 l=85.635
 xrfu31 f30 f31 VSS sky130_fd_pr__res_high_po w=1.41 l=85.635
 xrfu32 f31 rfv VSS sky130_fd_pr__res_high_po w=1.41 l=85.635
 
-* tap gates: NMOS gate S<c>, PMOS gate S<c>B; VG side is the drain (shared stripe)
-* code 5: R1 = 20 k, 64 fingers of each type
+* tap gates lean on lvt nmos: at ss, 1.7 V, -20 C a plain nfet_01v8 at 0.9 V has its body-raised
+* threshold near its 0.8 V of gate drive. nfet_01v8_lvt L 0.15 gives 16.6 k um at W 6 (42 k um at
+* W 1, narrow-width rise), pfet_01v8_lvt L 0.35 24 k um, and gate area loads VG. The code-0 gate
+* is 2 nmos fingers W 6 and 2 pmos fingers W 1, about 1.2 k at ss_cold (0.17 % of R1); code c has
+* 2 * 2^c fingers of each, so Ron/R1 is the same at every code. The fingers of one gate share one
+* mismatch draw through m: a 10 % Ron error is 0.02 % of gain.
+* junctions: a finger shares each 0.29 um stripe with its neighbour, ad = as = 0.145 W,
+* pd = ps = W + 0.29
+* tap gates, vg side on the drain
+* code 5
 xmn5 VG S5 tap5 VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 m=64 ad=0.87 as=0.87 pd=6.29 ps=6.29
 xmp5 VG S5B tap5 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 m=64 ad=0.145 as=0.145 pd=1.29 ps=1.29
-* code 4: R1 = 40 k, 32 fingers of each type
+* code 4
 xmn4 VG S4 tap4 VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 m=32 ad=0.87 as=0.87 pd=6.29 ps=6.29
 xmp4 VG S4B tap4 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 m=32 ad=0.145 as=0.145 pd=1.29 ps=1.29
-* code 3: R1 = 80 k, 16 fingers of each type
+* code 3
 xmn3 VG S3 tap3 VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 m=16 ad=0.87 as=0.87 pd=6.29 ps=6.29
 xmp3 VG S3B tap3 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 m=16 ad=0.145 as=0.145 pd=1.29 ps=1.29
-* code 2: R1 = 160 k, 8 fingers of each type
+* code 2
 xmn2 VG S2 tap2 VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 m=8 ad=0.87 as=0.87 pd=6.29 ps=6.29
 xmp2 VG S2B tap2 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 m=8 ad=0.145 as=0.145 pd=1.29 ps=1.29
-* code 1: R1 = 320 k, 4 fingers of each type
+* code 1
 xmn1 VG S1 tap1 VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 m=4 ad=0.87 as=0.87 pd=6.29 ps=6.29
 xmp1 VG S1B tap1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 m=4 ad=0.145 as=0.145 pd=1.29 ps=1.29
-* code 0: R1 = 640 k, 2 fingers of each type
+* code 0
 xmn0 VG S0 tap0 VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 m=2 ad=0.87 as=0.87 pd=6.29 ps=6.29
 xmp0 VG S0B tap0 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 m=2 ad=0.145 as=0.145 pd=1.29 ps=1.29
 
-* replica of the code-0 gate in series with Rf: always on (NMOS gate at VDD, PMOS gate at VSS)
+* replica of the code-0 gate in series with rf, always on
 xmnf VG VDD rfv VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 m=2 ad=0.87 as=0.87 pd=6.29 ps=6.29
 xmpf VG VSS rfv VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 m=2 ad=0.145 as=0.145 pd=1.29 ps=1.29
 
