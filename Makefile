@@ -1,10 +1,12 @@
 # docent-gain: the project's two jobs.
 #   make       every bench at tt through `signoff sim` (signoff is the project's sign-off command),
 #              then the results table that signoff leaves for the datasheet
-#   make test  pytest, then the whole sign-off: every bench at every corner and every sample
+#   make test  pytest, then the whole sign-off of each configuration: every bench at every corner
+#              and every sample, and the drawn core's own checks
 # Both need ngspice 45, the sky130A kit under $PDK_ROOT and signoff on PATH.
 
 CONFIG  := signoff/docent_gain.toml
+CONFIGS := signoff/docent_gain.toml signoff/norton.toml
 SIM     := signoff sim $(CONFIG)
 BENCHES := ac thd supply iq noise psrr stab startup trim incm rarray gain_dec cdn6
 PYTHON  ?= python3
@@ -16,6 +18,7 @@ sim:
 	$(SIM) $(BENCHES) --corner tt
 	@echo "== ac at gain codes 6 and 7 (both must give x32)"
 	$(SIM) ac --corner tt --at code=6,7
+	signoff sim signoff/norton.toml core --corner tt
 
 pytest:
 	$(PYTHON) -m pytest -q
@@ -23,7 +26,11 @@ pytest:
 signoff:
 	@echo "== signoff/pending: what is not met or not built yet"
 	@cat signoff/pending
-	signoff run $(CONFIG)
+	@for config in $(CONFIGS); do \
+	  start=$$(date +%s); \
+	  signoff run $$config || exit 1; \
+	  echo "== $$config: signoff run took $$(( $$(date +%s) - start )) s"; \
+	done
 
 test: pytest signoff
 
