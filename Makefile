@@ -11,7 +11,7 @@ SIM     := signoff sim $(CONFIG)
 BENCHES := ac thd supply iq noise psrr stab startup trim incm rarray gain_dec cdn6
 PYTHON  ?= python3
 
-.PHONY: all sim test pytest signoff clean
+.PHONY: all sim test pytest signoff crossings clean
 all: sim
 
 sim:
@@ -33,6 +33,12 @@ signoff:
 	done
 
 test: pytest signoff
+
+# the shortest bench of each block once at the crossings of the range (outside CI)
+CROSSINGS := ss_cold_high_vdd,ff_hot_low_vdd,ss_low_rc,ff_high_rc,tt_low_vdd,tt_high_vdd
+crossings:
+	signoff sim bench/crossings.toml ac stab loops startup cdn6 rarray gain_dec --corner $(CROSSINGS) \
+	  --out build/crossings
 
 clean:
 	rm -rf build
