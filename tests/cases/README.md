@@ -11,3 +11,10 @@
 
 No waveform or raw file is kept here: tests that need wrdata files write them into pytest's
 temporary folder.
+
+- `wires/blocks.spice`: two blocks under one assembly cell, for the wire-load estimate of
+  docent.wires (a net inside one block, a net between blocks, a shared diffusion, the supplies);
+  `wires/garbled.spice` names a subcircuit that does not exist and must fail.
+- `noise_listing.txt`: a noise plot listing in the form of ngspice's `print all`, with one
+  resistor (rbody and rhead with their parts) and two MOS (with their parts), for the noise
+  reader; its contributors are known by hand.
