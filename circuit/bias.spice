@@ -1,30 +1,37 @@
-* bias: mirrors IBIAS to every block and makes the class AB references.
-* IBIAS (1 uA from a source at VDD) enters four NMOS diode units at NB: the pin IBIAS is the net NB. Every block
-* copies NB (NMOS sinks) or PB (PMOS sources) with the unit devices of the block interfaces page
-* (nfet_01v8 W=1 L=4 sinks 0.25 uA at NB; pfet_01v8 W=1 L=4 sources 0.25 uA at PB).
-* ABN, ABP: gates of the floating class AB pairs (Monticelli), one translinear stack each:
-*   ABN = VGS(nfet W=8 L=8 at 0.25 uA) + VGS(nfet W=2 L=2 at 0.25 uA)
-*   ABP = VDD - VSG(pfet_lvt W=8 L=8 at 0.25 uA) - VSG(pfet_lvt W=2 L=2 at 0.25 uA)
-* (W=8 L=8 twins the push-pull devices of cf_core, W=2 L=2 the floating devices)
-* so the push-pull standby current of each class AB stage is a ratio of IBIAS, whatever VDD.
-* Current: 1 (IBIAS) + 0.25 (PB) + 0.25 (ABN) + 0.25 (ABP) = 1.75 uA.
+* bias: NB and PB for the unit sinks and sources, ABN and ABP for the class ab pairs
+
 .subckt bias VDD VSS NB PB ABN ABP
-* IBIAS diode: four units, one instance each (m would share one mismatch draw)
+
+* ibias diode, four units
 xd1 NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd2 NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd3 NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd4 NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* PB: one NMOS unit pulls 0.25 uA through the PMOS unit diode
+
+* pb diode, one unit
 xnp PB NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdp PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* ABN stack: PMOS unit sources 0.25 uA into two NMOS diodes (the level of the output NMOS gate plus
-* the floating NMOS's VGS). The upper diode's body is at its source: deep n-well in layout, so
-* body effect cannot move the standby current (the plan's translinear-loop rule).
+
+* pb start-up
+* PB carries about 20 pF of source gates and rides up with VDD at power-on; the unit alone then
+* slews it back by 0.25 uA. While the copy xsp carries less than the half-unit sink xss, pbs
+* stays low, the inverter holds pbu high and xpd pulls PB down. At rest xsp takes twice the
+* sink, so pbs sits near VDD and pbu at VSS.
+xsp pbs PB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xss1 pbs NB pss VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xss2 pss NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xiu pbu pbs VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xin pbu pbs VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpd PB pbu VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* abn: level of the output nmos gate plus the floating nmos, twins of cf_core's W=8 L=8 and W=2 L=2
+* the upper diode's body is at its source (deep n-well in layout), so body effect leaves the
+* standby current alone
 xpabn ABN PB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnab1 ABN ABN nab1 nab1 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnab2 nab1 nab1 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* ABP stack: two LVT PMOS diodes from VDD, sunk by one NMOS unit. LVT because two V_SG and a sink
-* must fit in 1.7 V at ss, -20 C (pfet_01v8 alone needs 1.1 V there).
+
+* abp: two lvt diodes from VDD, because two V_SG and a sink must fit in 1.7 V at ss, -20 C
 xpab1 pab1 pab1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpab2 ABP ABP pab1 pab1 sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnabp ABP NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
