@@ -9,7 +9,7 @@ SIM     := signoff sim $(CONFIG)
 BENCHES := ac thd supply iq noise psrr stab startup trim incm rarray gain_dec cdn6
 PYTHON  ?= python3
 
-.PHONY: all sim test pytest signoff clean
+.PHONY: all sim test pytest signoff layout clean
 all: sim
 
 sim:
@@ -26,6 +26,11 @@ signoff:
 	signoff run $(CONFIG)
 
 test: pytest signoff
+
+layout:
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+		$(CURDIR)/layout/norton.tcl </dev/null
 
 clean:
 	rm -rf build

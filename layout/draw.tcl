@@ -103,6 +103,9 @@ proc device {type params} {
         box values 0 0 0 0
         set full [sky130::${type}_check [dict merge [sky130::${type}_defaults] $params]]
         sky130::${type}_draw $full
+        select top cell
+        lassign [box values] left bottom right top
+        set ::bar_half($name) [expr {$top * [cif scale out]}]
         save $name
         load $parent
     }
@@ -182,4 +185,195 @@ proc deep_nwell {x1 y1 x2 y2} {
     sky130::deep_nwell_draw
     set grow 0.03
     ring_metal [expr {$x1 - $grow}] [expr {$y1 - $grow}] [expr {$x2 + $grow}] [expr {$y2 + $grow}]
+}
+
+# spines and feeds
+#
+# Every net of a block has one vertical m3 spine in the channel on the block's left.
+# Device terminals reach their spines by horizontal m2 feeds, each at its own height,
+# which cross the rings (m1) and the other spines (m3) without touching them.
+
+proc spines {x pitch nets} {
+    array unset ::spine
+    array unset ::reach
+    foreach net $nets {
+        set ::spine($net) $x
+        set x [expr {$x + $pitch}]
+    }
+    return $x
+}
+
+proc reach {net y} {
+    if {![info exists ::reach($net)]} {
+        set ::reach($net) [list $y $y]
+    } else {
+        lassign $::reach($net) low high
+        set ::reach($net) [list [expr {min($low, $y)}] [expr {max($high, $y)}]]
+    }
+}
+
+# m2 from (x, y) to the net's spine
+proc feed {net x y} {
+    set column $::spine($net)
+    hwire m2 $column $x $y
+    via m2 m3 $column $y
+    reach $net $y
+}
+
+proc draw_spines {} {
+    foreach net [array names ::spine] {
+        if {[info exists ::reach($net)]} {
+            lassign $::reach($net) low high
+            vwire m3 $::spine($net) [expr {$low - 0.3}] [expr {$high + 0.3}]
+        }
+    }
+}
+
+# rows
+#
+# A row holds one generator call with its diffusion columns and gates.  A column is
+# an inner node (""), a net fed at its own height (NET), a net run on m1 to the ring
+# on the right (NET@ring), or, for the last column of a narrow device, a net taken
+# right and below the device on m1 before its feed (NET@jog).  The first gate net is
+# contacted on the top row, a second one on the bottom row.
+
+set ring_right 0
+
+proc levels {w count} {
+    if {$count <= 1} {return {0}}
+    if {$w < 2} {return {0.25 -0.25}}
+    set found {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend found [expr {$w / 2.0 - 0.4 - 0.7 * $i}]
+    }
+    return $found
+}
+
+proc mos_row {type params x y columns gates} {
+    set w [dict get $params w]
+    set l [dict get $params l]
+    set nf [expr {[dict exists $params nf] ? [dict get $params nf] : 1}]
+    set cell [device $type [dict merge {guard 0} $params]]
+    set geometry [mos_geometry $type $w $l $nf]
+    set centre [expr {$x + [dict get $geometry right] + 0.145}]
+    place $cell $centre $y
+    set row [dict get $geometry row]
+    set xs {}
+    foreach column [dict get $geometry columns] {lappend xs [expr {$centre + $column}]}
+    set gs {}
+    foreach gate [dict get $geometry gates] {lappend gs [expr {$centre + $gate}]}
+
+    # columns fed at their own heights
+    set plain {}
+    foreach net $columns {
+        if {$net ne "" && [string first @ $net] < 0 && [lsearch $plain $net] < 0} {lappend plain $net}
+    }
+    set heights [levels $w [llength $plain]]
+    if {[llength $plain] > [llength $heights]} {error "row at $y has more nets than heights"}
+    foreach net $plain height $heights {
+        set last 0
+        foreach column $columns cx $xs {
+            if {$column eq $net} {
+                via m1 m2 $cx [expr {$y + $height}]
+                set last [expr {max($last, $cx)}]
+            }
+        }
+        feed $net $last [expr {$y + $height}]
+    }
+
+    # ring and jog columns
+    foreach column $columns cx $xs {
+        if {[string match *@ring $column]} {
+            hwire m1 $cx $::ring_right $y
+        } elseif {[string match *@jog $column]} {
+            set net [lindex [split $column @] 0]
+            set jog [expr {$cx + 0.6}]
+            set low [expr {$y - $row - 0.65}]
+            hwire m1 $cx $jog $y
+            vwire m1 $jog $y $low
+            via m1 m2 $jog $low
+            feed $net $jog $low
+        }
+    }
+
+    # gates: a strap on the contact row over the fingers of one net
+    set nets {}
+    foreach net $gates {if {[lsearch $nets $net] < 0} {lappend nets $net}}
+    foreach net $nets side {1 -1} {
+        if {$net eq ""} continue
+        set first ""
+        set last ""
+        foreach gate $gates gx $gs {
+            if {$gate eq $net} {
+                if {$first eq ""} {set first $gx}
+                set last $gx
+            } elseif {$first ne "" && $side == 1} {
+                if {[lsearch [lrange $gates [lsearch $gates $gate] end] $net] >= 0} {
+                    error "row at $y interleaves its gate nets"
+                }
+            }
+        }
+        set gy [expr {$y + $side * $row}]
+        if {$last > $first} {hwire m1 $first $last $gy}
+        via m1 m2 $first $gy
+        feed $net $first $gy
+    }
+    return [expr {$centre + [dict get $geometry right] + 0.145}]
+}
+
+# a dummy row: every column and the gates on the ring to the right
+proc dummy_row {type params x y} {
+    set w [dict get $params w]
+    set l [dict get $params l]
+    set nf [expr {[dict exists $params nf] ? [dict get $params nf] : 1}]
+    set cell [device $type [dict merge {guard 0} $params]]
+    set geometry [mos_geometry $type $w $l $nf]
+    set centre [expr {$x + [dict get $geometry right] + 0.145}]
+    place $cell $centre $y
+    set left [expr {$centre + [lindex [dict get $geometry columns] 0]}]
+    set first [expr {$centre + [lindex [dict get $geometry gates] 0]}]
+    hwire m1 $left $::ring_right $y
+    hwire m1 $first $::ring_right [expr {$y + [dict get $geometry row]}]
+}
+
+# the height a row of width w takes, with its gate feeds and a jog below
+proc row_pitch {w} {
+    expr {$w + 2.6}
+}
+
+# resistor arrays
+#
+# Bars of res_high_po_1p41 side by side from one generator call, joined in series by
+# m1 straps between neighbouring heads, alternately at the top and the bottom.  The
+# bars at both ends are dummies with both heads on the ring.  Returns the x of every
+# bar and the heights of the head centres.
+
+proc resistor_array {x y l count} {
+    set bars [expr {$count + 2}]
+    set cell [device sky130_fd_pr__res_high_po_1p41 [list w 1.41 l $l nx $bars guard 0]]
+    set pitch 1.89
+    set half [expr {($bars - 1) * $pitch / 2.0 + 0.705}]
+    set centre [expr {$x + $half}]
+    place $cell $centre $y
+    set xs {}
+    for {set i 0} {$i < $bars} {incr i} {
+        lappend xs [expr {$centre + ($i - ($bars - 1) / 2.0) * $pitch}]
+    }
+    set head [expr {$::bar_half($cell) - 1.08}]
+    for {set j 1} {$j < $count} {incr j} {
+        set side [expr {$j % 2 ? 1 : -1}]
+        hwire m1 [lindex $xs $j] [lindex $xs [expr {$j + 1}]] [expr {$y + $side * $head}] 0.5
+    }
+    return [list $xs [expr {$y + $head}] [expr {$y - $head}]]
+}
+
+# a straight tap between the two sides of a ring, so that no diffusion is 15 um from a tap
+proc tap_strip {kind x1 x2 y} {
+    set diffusion [expr {$kind eq "p" ? "psd" : "nsd"}]
+    set contact [expr {$kind eq "p" ? "psc" : "nsc"}]
+    rect $diffusion $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
+    rect $contact [expr {$x1 + 0.3}] [expr {$y - 0.085}] [expr {$x2 - 0.3}] [expr {$y + 0.085}]
+    rect li $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
+    rect mcon [expr {$x1 + 0.4}] [expr {$y - 0.085}] [expr {$x2 - 0.4}] [expr {$y + 0.085}]
+    hwire m1 $x1 $x2 $y 0.29
 }

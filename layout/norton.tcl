@@ -1,0 +1,22 @@
+# builds every cell in the working folder (build/layout) and writes their GDS there
+
+set here [file dirname [file normalize [info script]]]
+source $here/draw.tcl
+source $here/cdn6.tcl
+
+crashbackups stop
+drc off
+snap internal
+
+# stop with a failure on the first error, which Magic would otherwise only print
+if {[catch {
+    cdn6
+    foreach block {cdn6} {
+        load $block
+        gds write $block.gds
+    }
+} problem]} {
+    puts stderr "layout: $problem"
+    exit 1
+}
+quit -noprompt
