@@ -9,28 +9,6 @@ set plvt sky130_fd_pr__pfet_01v8_lvt
 set nu {w 1 l 20 nf 8}
 set pu {w 0.8 l 20 nf 2}
 
-# rows are stacked upwards from ::y, with a tap strip across the band every 22 um
-proc next_row {w} {
-    if {$::y + $w + 2.2 - $::tapped > 22} {
-        tap_strip $::kind $::left [expr {$::ring_right}] [expr {$::y + 0.3}]
-        set ::tapped [expr {$::y + 0.3}]
-        set ::y [expr {$::y + 0.8}]
-    }
-    set centre [expr {$::y + $w / 2.0 + 1.3}]
-    set ::y [expr {$centre + $w / 2.0 + 0.9}]
-    return $centre
-}
-
-# a band of rows in its tap ring, fed to the supply's spine from the ring's corner
-proc band {kind supply x1 y1 x2 y2} {
-    tap_ring $kind $x1 $y1 $x2 $y2
-    if {$kind eq "n"} {
-        rect nwell $x1 $y1 $x2 $y2
-    }
-    via m1 m2 $x1 $y1
-    feed $supply $x1 $y1
-}
-
 proc cdn6 {} {
     global nfet nlvt pfet plvt nu pu
     cell cdn6 {
@@ -91,17 +69,7 @@ proc cdn6 {} {
         band n VDD $left $bottom $::ring_right [expr {$::y + 0.3}]
 
         # R_T: 53 units in series from X to VSS
-        set bottom [expr {$::y + 3.0}]
-        lassign [resistor_array $x [expr {$bottom + 46.5}] 85.635 53] bars high low
-        set top [expr {$bottom + 93.0}]
-        set ::ring_right [expr {[lindex $bars end] + 2.2}]
-        tap_ring p $left $bottom $::ring_right $top
-        via m1 m2 $left $bottom
-        feed VSS $left $bottom
-        foreach bar [list [lindex $bars 0] [lindex $bars end]] {
-            vwire m1 $bar $high $top 0.5
-            vwire m1 $bar $low $bottom 0.5
-        }
+        lassign [resistor_array $x [expr {$::y + 3.0}] 85.635 53] bars high low top
         vwire m1 [lindex $bars 53] $high $top 0.5
         via m1 m2 [lindex $bars 1] $low
         feed X [lindex $bars 1] $low

@@ -48,16 +48,6 @@ proc vwire {layer x y1 y2 {width ""}} {
     wire $layer $width $x $y1 $x $y2
 }
 
-# tracks: names at a fixed pitch from a first centre line
-proc tracks {first pitch names} {
-    set place [dict create]
-    foreach name $names {
-        dict set place $name $first
-        set first [expr {$first + $pitch}]
-    }
-    return $place
-}
-
 # vias with the kit's own enclosures
 proc cut {kind x y} {
     set half [dict get {mcon 0.085 via1 0.13 via2 0.14 via3 0.16} $kind]
@@ -72,6 +62,10 @@ proc via {from to x y} {
     set last [lsearch $layers $to]
     for {set i $first} {$i < $last} {incr i} {
         cut [lindex $kinds $i] $x $y
+    }
+    # a layer passed through gets a pad of its minimum area
+    for {set i [expr {$first + 1}]} {$i < $last} {incr i} {
+        rect [lindex $layers $i] [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
     }
 }
 
@@ -336,24 +330,22 @@ proc dummy_row {type params x y} {
     hwire m1 $first $::ring_right [expr {$y + [dict get $geometry row]}]
 }
 
-# the height a row of width w takes, with its gate feeds and a jog below
-proc row_pitch {w} {
-    expr {$w + 2.6}
-}
-
 # resistor arrays
 #
-# Bars of res_high_po_1p41 side by side from one generator call, joined in series by
-# m1 straps between neighbouring heads, alternately at the top and the bottom.  The
-# bars at both ends are dummies with both heads on the ring.  Returns the x of every
-# bar and the heights of the head centres.
+# Bars of res_high_po_1p41 side by side from one generator call, in a substrate ring
+# fed to VSS, joined in series by m1 straps between neighbouring heads, alternately
+# at the top and the bottom.  The bars at both ends are dummies with both heads on
+# the ring.  Returns the x of every bar, the heights of the head centres and the top
+# of the ring.
 
-proc resistor_array {x y l count} {
+proc resistor_array {x bottom l count} {
     set bars [expr {$count + 2}]
     set cell [device sky130_fd_pr__res_high_po_1p41 [list w 1.41 l $l nx $bars guard 0]]
     set pitch 1.89
     set half [expr {($bars - 1) * $pitch / 2.0 + 0.705}]
     set centre [expr {$x + $half}]
+    set y [expr {$bottom + $::bar_half($cell) + 1.5}]
+    set top [expr {$y + $::bar_half($cell) + 1.5}]
     place $cell $centre $y
     set xs {}
     for {set i 0} {$i < $bars} {incr i} {
@@ -364,7 +356,38 @@ proc resistor_array {x y l count} {
         set side [expr {$j % 2 ? 1 : -1}]
         hwire m1 [lindex $xs $j] [lindex $xs [expr {$j + 1}]] [expr {$y + $side * $head}] 0.5
     }
-    return [list $xs [expr {$y + $head}] [expr {$y - $head}]]
+    set ::ring_right [expr {[lindex $xs end] + 2.2}]
+    tap_ring p $::left $bottom $::ring_right $top
+    via m1 m2 $::left $bottom
+    feed VSS $::left $bottom
+    foreach bar [list [lindex $xs 0] [lindex $xs end]] {
+        vwire m1 $bar [expr {$y + $head}] $top 0.5
+        vwire m1 $bar [expr {$y - $head}] $bottom 0.5
+    }
+    set ::y $top
+    return [list $xs [expr {$y + $head}] [expr {$y - $head}] $top]
+}
+
+# rows are stacked upwards from ::y, with a tap strip across the band every 22 um
+proc next_row {w} {
+    if {$::y + $w + 2.2 - $::tapped > 22 && $::y - $::tapped > 2} {
+        tap_strip $::kind $::left [expr {$::ring_right}] [expr {$::y + 0.3}]
+        set ::tapped [expr {$::y + 0.3}]
+        set ::y [expr {$::y + 0.8}]
+    }
+    set centre [expr {$::y + $w / 2.0 + 1.3}]
+    set ::y [expr {$centre + $w / 2.0 + 0.9}]
+    return $centre
+}
+
+# a band of rows in its tap ring, fed to the supply's spine from the ring's corner
+proc band {kind supply x1 y1 x2 y2} {
+    tap_ring $kind $x1 $y1 $x2 $y2
+    if {$kind eq "n"} {
+        rect nwell $x1 $y1 $x2 $y2
+    }
+    via m1 m2 $x1 $y1
+    feed $supply $x1 $y1
 }
 
 # a straight tap between the two sides of a ring, so that no diffusion is 15 um from a tap
@@ -376,4 +399,80 @@ proc tap_strip {kind x1 x2 y} {
     rect li $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
     rect mcon [expr {$x1 + 0.4}] [expr {$y - 0.085}] [expr {$x2 - 0.4}] [expr {$y + 0.085}]
     hwire m1 $x1 $x2 $y 0.29
+}
+
+# rectangles of one layer in a saved cell, in um
+proc mag_rects {cell layer} {
+    set file [open $cell.mag]
+    set text [read $file]
+    close $file
+    set unit 0.01
+    if {[regexp {magscale (\d+) (\d+)} $text -> numerator denominator]} {
+        set unit [expr {0.01 * $numerator / $denominator}]
+    }
+    set found {}
+    set inside 0
+    foreach line [split $text \n] {
+        if {[regexp {^<< (\S+) >>} $line -> name]} {
+            set inside [expr {$name eq $layer}]
+        } elseif {$inside && [regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> a b c d]} {
+            lappend found [list [expr {$a * $unit}] [expr {$b * $unit}] [expr {$c * $unit}] [expr {$d * $unit}]]
+        }
+    }
+    return $found
+}
+
+# MIM array
+#
+# One generator call draws nx by ny units with the plates of each column joined.  The
+# m4 tabs of the top plates are joined by a strap above the array and the bottom
+# plates' tabs by one below it; each strap runs left to a via stack down to m2 at
+# x_stack, outside the capacitor.  Returns the heights of the two straps.
+
+proc mim_array {x y w l nx ny x_stack} {
+    set cell [device sky130_fd_pr__cap_mim_m3_1 [list w $w l $l nx $nx ny $ny]]
+    set plate [mag_rects $cell metal3]
+    set low 1e9
+    set high -1e9
+    set west 1e9
+    foreach r $plate {
+        lassign $r a b c d
+        set low [expr {min($low, $b)}]
+        set high [expr {max($high, $d)}]
+        set west [expr {min($west, $a)}]
+    }
+    set dx [expr {$x - $west}]
+    place $cell $dx $y
+    set vias [mag_rects $cell via3]
+    set top_tabs {}
+    set bottom_tabs {}
+    foreach r [mag_rects $cell metal4] {
+        lassign $r a b c d
+        set middle [expr {($a + $c) / 2.0}]
+        set plate_tab 0
+        foreach v $vias {
+            if {[lindex $v 0] >= $a && [lindex $v 2] <= $c} {set plate_tab 1}
+        }
+        if {$d > $high + 0.3 && !$plate_tab} {lappend top_tabs [list $middle $d]}
+        if {$b < $low - 0.3 && $plate_tab} {lappend bottom_tabs [list $middle $b]}
+    }
+    set top_strap [expr {$y + $high + 1.5}]
+    set bottom_strap [expr {$y + $low - 1.5}]
+    foreach tab $top_tabs {
+        lassign $tab tx ty
+        vwire m4 [expr {$dx + $tx}] [expr {$y + $ty - 0.3}] $top_strap 0.5
+    }
+    foreach tab $bottom_tabs {
+        lassign $tab tx ty
+        vwire m4 [expr {$dx + $tx}] [expr {$y + $ty + 0.3}] $bottom_strap 0.5
+    }
+    set east_top -1e9
+    foreach tab $top_tabs {set east_top [expr {max($east_top, $dx + [lindex $tab 0])}]}
+    set east_bottom -1e9
+    foreach tab $bottom_tabs {set east_bottom [expr {max($east_bottom, $dx + [lindex $tab 0])}]}
+    hwire m4 $x_stack $east_top $top_strap 0.5
+    hwire m4 $x_stack $east_bottom $bottom_strap 0.5
+    via m2 m4 $x_stack $top_strap
+    via m2 m4 $x_stack $bottom_strap
+    return [list $top_strap $bottom_strap]
 }

@@ -3,6 +3,7 @@
 set here [file dirname [file normalize [info script]]]
 source $here/draw.tcl
 source $here/cdn6.tcl
+source $here/out_ab.tcl
 
 crashbackups stop
 drc off
@@ -11,7 +12,8 @@ snap internal
 # stop with a failure on the first error, which Magic would otherwise only print
 if {[catch {
     cdn6
-    foreach block {cdn6} {
+    out_ab
+    foreach block {cdn6 out_ab} {
         load $block
         gds write $block.gds
     }
