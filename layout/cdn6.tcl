@@ -20,11 +20,8 @@ proc cdn6 {} {
         set x [expr {$left + 1.5}]
 
         # level 1 and the VG replica, mirror-symmetric, with a dummy at each end
-        set ::ring_right [expr {$x + 162.61 + 1.5}]
         set bottom 0
-        set ::kind p
-        set ::tapped $bottom
-        set ::y [expr {$bottom + 0.6}]
+        open_band p $bottom $x [mos_width 20 8]
         dummy_row $nfet $nu $x [next_row 1]
         foreach drain {VG L5 VG L4 VG L5 VG L3 Y VG L5 VG L4 VG L5 VG} {
             mos_row $nfet $nu $x [next_row 1] [list $drain "" "" "" "" "" "" "" VSS@ring] \
@@ -35,8 +32,7 @@ proc cdn6 {} {
 
         # level 2, switches, the reference amplifier's NMOS and the inverters' NMOS
         set bottom [expr {$::y + 3.0}]
-        set ::tapped $bottom
-        set ::y [expr {$bottom + 0.6}]
+        open_band p $bottom $x [mos_width 8 8]
         mos_row $nlvt {w 8 l 8 nf 8} $x [next_row 8] {L0 Y L2 Y L1 Y L2 Y LT} \
             {VG VG VG VG VG VG VG VG}
         foreach bit {5 4 3 2 1 0} {
@@ -53,10 +49,7 @@ proc cdn6 {} {
 
         # PMOS mirror: 16 units into X and 8 into VG, mirror-symmetric, dummies at the ends
         set bottom [expr {$::y + 3.0}]
-        set ::kind n
-        set ::tapped $bottom
-        set ::y [expr {$bottom + 0.6}]
-        set ::ring_right [expr {$x + 40.87 + 1.5}]
+        open_band n $bottom $x [mos_width 20 2]
         dummy_row $plvt $pu $x [next_row 0.8]
         foreach drain {X VG X X VG X X VG X X VG X X VG X X VG X X VG X X VG X} {
             mos_row $plvt $pu $x [next_row 0.8] [list $drain "" VDD@ring] {G G}

@@ -35,7 +35,7 @@ proc wire {layer width x1 y1 x2 y2} {
 set width(li) 0.17
 set width(m1) 0.23
 set width(m2) 0.26
-set width(m3) 0.30
+set width(m3) 0.40
 set width(m4) 0.30
 
 proc hwire {layer x1 x2 y {width ""}} {
@@ -475,4 +475,52 @@ proc mim_array {x y w l nx ny x_stack} {
     via m2 m4 $x_stack $top_strap
     via m2 m4 $x_stack $bottom_strap
     return [list $top_strap $bottom_strap]
+}
+
+# an NMOS whose body is its source: one row in its own p-well, ringed by a p-tap to
+# the body net, over a deep n-well island whose n-tap ring is fed to VDD
+proc isolated_nmos {type params x columns gates body width} {
+    set island [expr {$::y + 6.0}]
+    set inner [expr {$island + 2.2}]
+    set ::tapped $inner
+    set ::y [expr {$inner + 0.6}]
+    set ::ring_right [expr {$x + $width + 1.5}]
+    mos_row $type $params $x [next_row [dict get $params w]] $columns $gates
+    set ring_top [expr {$::y + 0.3}]
+    tap_ring p $::left $inner $::ring_right $ring_top
+    via m1 m2 $::left $inner
+    feed $body $::left $inner
+    set island_left [expr {$::left - 2.2}]
+    set island_right [expr {$::ring_right + 2.2}]
+    set island_top [expr {$ring_top + 2.2}]
+    deep_nwell $island_left $island $island_right $island_top
+    set corner_x [expr {$island_left - 0.03}]
+    set corner_y [expr {$island - 0.03}]
+    via m1 m2 $corner_x $corner_y
+    feed VDD $corner_x $corner_y
+    set ::y [expr {$island_top + 5.0}]
+}
+
+# a PMOS whose body is its source: one row in its own n-well with an n-tap ring
+proc isolated_pmos {type params x columns gates body width} {
+    set bottom [expr {$::y + 3.0}]
+    set ::kind n
+    set ::tapped $bottom
+    set ::y [expr {$bottom + 0.6}]
+    set ::ring_right [expr {$x + $width + 1.5}]
+    mos_row $type $params $x [next_row [dict get $params w]] $columns $gates
+    band n $body $::left $bottom $::ring_right [expr {$::y + 0.3}]
+}
+
+# the start of a band of rows: its tap kind, the bottom of its ring and its width
+proc open_band {kind bottom x width} {
+    set ::kind $kind
+    set ::tapped $bottom
+    set ::y [expr {$bottom + 0.6}]
+    set ::ring_right [expr {$x + $width + 1.5}]
+}
+
+# the width of a MOS from the generator, diffusion edge to edge
+proc mos_width {l {nf 1}} {
+    expr {$nf * ($l + 0.29) + 0.29}
 }

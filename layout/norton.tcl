@@ -4,6 +4,7 @@ set here [file dirname [file normalize [info script]]]
 source $here/draw.tcl
 source $here/cdn6.tcl
 source $here/out_ab.tcl
+source $here/bias.tcl
 
 crashbackups stop
 drc off
@@ -13,7 +14,8 @@ snap internal
 if {[catch {
     cdn6
     out_ab
-    foreach block {cdn6 out_ab} {
+    bias
+    foreach block {cdn6 out_ab bias} {
         load $block
         gds write $block.gds
     }

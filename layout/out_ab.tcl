@@ -17,47 +17,19 @@ proc out_ab {} {
 
         # output NMOS and the I_ab sinks
         set bottom [expr {$top_strap + 2.0}]
-        set ::kind p
-        set ::tapped $bottom
-        set ::y [expr {$bottom + 0.6}]
-        set ::ring_right [expr {$x + 66.61 + 1.5}]
+        open_band p $bottom $x [mos_width 8 8]
         mos_row $nfet {w 8 l 8 nf 8} $x [next_row 8] {OUT VSS OUT VSS OUT VSS OUT VSS OUT} \
             {HZN HZN HZN HZN HZN HZN HZN HZN}
         mos_row $nfet {w 4 l 16 nf 2} $x [next_row 4] {HZN VSS HZN} {NB NB}
         band p VSS $left $bottom $::ring_right [expr {$::y + 0.3}]
 
-        # MB in its own p-well over deep n-well, its body at its source HZN
-        set island [expr {$::y + 6.0}]
-        set inner [expr {$island + 2.2}]
-        set ::tapped $inner
-        set ::y [expr {$inner + 0.6}]
-        set ::ring_right [expr {$x + 4.87 + 1.5}]
-        mos_row $nfet {w 2 l 2} $x [next_row 2] {HZ HZN@ring} {ABN}
-        set ring_top [expr {$::y + 0.3}]
-        tap_ring p $left $inner $::ring_right $ring_top
-        via m1 m2 $left $inner
-        feed HZN $left $inner
-        set island_left [expr {$left - 2.2}]
-        set island_right [expr {$::ring_right + 2.2}]
-        set island_top [expr {$ring_top + 2.2}]
-        deep_nwell $island_left $island $island_right $island_top
-        via m1 m2 [expr {$island_left - 0.03}] [expr {$island - 0.03}]
-        feed VDD [expr {$island_left - 0.03}] [expr {$island - 0.03}]
-
-        # MA in its own n-well, its body at its source HZ
-        set bottom [expr {$island_top + 6.0}]
-        set ::kind n
-        set ::tapped $bottom
-        set ::y [expr {$bottom + 0.6}]
-        set ::ring_right [expr {$x + 4.87 + 1.5}]
-        mos_row $plvt {w 2 l 2} $x [next_row 2] {HZN HZ@ring} {ABP}
-        band n HZ $left $bottom $::ring_right [expr {$::y + 0.3}]
+        # MB in its own p-well over deep n-well and MA in its own n-well, bodies at their sources
+        isolated_nmos $nfet {w 2 l 2} $x {HZ HZN@ring} {ABN} HZN [mos_width 2]
+        isolated_pmos $plvt {w 2 l 2} $x {HZN HZ@ring} {ABP} HZ [mos_width 2]
 
         # output PMOS and the I_ab sources
         set bottom [expr {$::y + 3.0}]
-        set ::tapped $bottom
-        set ::y [expr {$bottom + 0.6}]
-        set ::ring_right [expr {$x + 66.61 + 1.5}]
+        open_band n $bottom $x [mos_width 8 8]
         mos_row $plvt {w 8 l 8 nf 8} $x [next_row 8] {OUT VDD OUT VDD OUT VDD OUT VDD OUT} \
             {HZ HZ HZ HZ HZ HZ HZ HZ}
         mos_row $pfet {w 20 l 16 nf 2} $x [next_row 20] {HZ VDD HZ} {PB PB}
