@@ -32,9 +32,9 @@ proc cdn6 {} {
 
         # level 2, switches, the reference amplifier's NMOS and the inverters' NMOS
         set bottom [expr {$::y + 3.0}]
-        open_band p $bottom $x [mos_width 8 8]
+        open_band p $bottom $x [mos_width 8 8 1]
         mos_row $nlvt {w 8 l 8 nf 8} $x [next_row 8] {L0 Y L2 Y L1 Y L2 Y LT} \
-            {VG VG VG VG VG VG VG VG}
+            {VG VG VG VG VG VG VG VG} 1
         foreach bit {5 4 3 2 1 0} {
             mos_row $nlvt {w 1 l 0.5 nf 2} $x [next_row 1] [list A L$bit B@jog] [list T${bit}B T$bit]
         }

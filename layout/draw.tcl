@@ -92,7 +92,7 @@ proc device_name {type params} {
 proc device {type params} {
     set name [device_name $type $params]
     if {[cellname list exists $name] eq 0} {
-        set parent [cellname list self]
+        set parent $::current
         load $name -silent
         box values 0 0 0 0
         set full [sky130::${type}_check [dict merge [sky130::${type}_defaults] $params]]
@@ -115,12 +115,18 @@ proc place {cell x y {orientation ""}} {
 }
 
 # a cell is made by a body of Tcl, then saved; the caller's cell is loaded again
+# Magic's own name of the current cell follows the selection, so the script keeps its own
+set current ""
+
 proc cell {name body} {
-    set parent [cellname list self]
+    set parent $::current
+    set ::current $name
     load $name -silent
     uplevel 1 $body
     save $name
-    load $parent
+    if {![file exists $name.mag]} {error "$name was not saved"}
+    set ::current $parent
+    if {$parent ne ""} {load $parent}
 }
 
 # MOS geometry as the kit's generator draws it (doverlap, no guard ring):
@@ -243,19 +249,27 @@ proc levels {w count} {
     return $found
 }
 
-proc mos_row {type params x y columns gates} {
+proc mos_row {type params x y columns gates {dummies 0}} {
     set w [dict get $params w]
     set l [dict get $params l]
     set nf [expr {[dict exists $params nf] ? [dict get $params nf] : 1}]
     set cell [device $type [dict merge {guard 0} $params]]
     set geometry [mos_geometry $type $w $l $nf]
+    set row [dict get $geometry row]
+    if {$dummies} {
+        set x [expr {[dummy_finger $type $w $l $x $y left] + 0.3}]
+    }
     set centre [expr {$x + [dict get $geometry right] + 0.145}]
     place $cell $centre $y
-    set row [dict get $geometry row]
     set xs {}
     foreach column [dict get $geometry columns] {lappend xs [expr {$centre + $column}]}
     set gs {}
     foreach gate [dict get $geometry gates] {lappend gs [expr {$centre + $gate}]}
+    set right [expr {$centre + [dict get $geometry right] + 0.145}]
+    if {$dummies} {
+        if {[string match *@jog [lindex $columns end]]} {error "row at $y has a jog beside its dummy"}
+        dummy_finger $type $w $l [expr {$right + 0.3}] $y right
+    }
 
     # columns fed at their own heights
     set plain {}
@@ -290,27 +304,49 @@ proc mos_row {type params x y columns gates} {
         }
     }
 
-    # gates: a strap on the contact row over the fingers of one net
+    # gates: the first net on the top contact row, a second on the bottom row, each
+    # strapped on m1 where its fingers sit side by side and on m2 where they do not
     set nets {}
     foreach net $gates {if {[lsearch $nets $net] < 0} {lappend nets $net}}
+    if {[llength $nets] > 2} {error "row at $y has more than two gate nets"}
     foreach net $nets side {1 -1} {
         if {$net eq ""} continue
-        set first ""
-        set last ""
+        set fingers {}
         foreach gate $gates gx $gs {
-            if {$gate eq $net} {
-                if {$first eq ""} {set first $gx}
-                set last $gx
-            } elseif {$first ne "" && $side == 1} {
-                if {[lsearch [lrange $gates [lsearch $gates $gate] end] $net] >= 0} {
-                    error "row at $y interleaves its gate nets"
-                }
-            }
+            if {$gate eq $net} {lappend fingers $gx}
         }
+        set first [lindex $fingers 0]
+        set last [lindex $fingers end]
+        set span [lsearch -all $gates $net]
+        set together [expr {[lindex $span end] - [lindex $span 0] + 1 == [llength $span]}]
         set gy [expr {$y + $side * $row}]
-        if {$last > $first} {hwire m1 $first $last $gy}
-        via m1 m2 $first $gy
+        if {$together} {
+            if {$last > $first} {hwire m1 $first $last $gy}
+            via m1 m2 $first $gy
+        } else {
+            foreach gx $fingers {via m1 m2 $gx $gy}
+            hwire m2 $first $last $gy
+        }
         feed $net $first $gy
+    }
+    return [expr {$dummies ? $right + 0.3 + [mos_width $l] : $right}]
+}
+
+# a dummy finger beside a row, shorted and run on m1 to the ring on its side;
+# returns the right edge of its diffusion
+proc dummy_finger {type w l x y side} {
+    set cell [device $type [list w $w l $l guard 0]]
+    set geometry [mos_geometry $type $w $l 1]
+    set centre [expr {$x + [dict get $geometry right] + 0.145}]
+    place $cell $centre $y
+    set west [expr {$centre + [lindex [dict get $geometry columns] 0]}]
+    set east [expr {$centre + [lindex [dict get $geometry columns] 1]}]
+    hwire m1 $west $east $y
+    vwire m1 $centre $y [expr {$y + [dict get $geometry row]}]
+    if {$side eq "left"} {
+        hwire m1 $::left $west $y
+    } else {
+        hwire m1 $east $::ring_right $y
     }
     return [expr {$centre + [dict get $geometry right] + 0.145}]
 }
@@ -520,7 +556,9 @@ proc open_band {kind bottom x width} {
     set ::ring_right [expr {$x + $width + 1.5}]
 }
 
-# the width of a MOS from the generator, diffusion edge to edge
-proc mos_width {l {nf 1}} {
-    expr {$nf * ($l + 0.29) + 0.29}
+# the width of a MOS from the generator, diffusion edge to edge, with its dummies
+proc mos_width {l {nf 1} {dummies 0}} {
+    set width [expr {$nf * ($l + 0.29) + 0.29}]
+    if {$dummies} {set width [expr {$width + 2 * ($l + 0.58 + 0.3)}]}
+    return $width
 }
