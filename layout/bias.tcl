@@ -1,9 +1,7 @@
 # bias: IBIAS mirror and the class AB references
 
 proc bias {} {
-    set nfet sky130_fd_pr__nfet_01v8
-    set pfet sky130_fd_pr__pfet_01v8
-    set plvt sky130_fd_pr__pfet_01v8_lvt
+    set c bias
     cell bias {
         set edge [spines 0.5 0.7 {VSS VDD NB PB ABN ABP nab1 pab1}]
         set ::left [expr {$edge + 1.0}]
@@ -11,25 +9,28 @@ proc bias {} {
         set x [expr {$left + 1.5}]
 
         # IBIAS diodes, the PB and ABP sinks, and the lower ABN diode
+        set diodes [fingers $c {xd1 xd2 xd3 xd4}]
+        set sinks [fingers $c {xnp xnabp}]
         set bottom 0
-        open_band p $bottom $x [mos_width 4 4]
-        mos_row $nfet {w 1 l 4 nf 4} $x [next_row 1] {NB VSS NB VSS NB} {NB NB NB NB}
-        mos_row $nfet {w 1 l 4 nf 2} $x [next_row 1] {PB VSS ABP@jog} {NB NB}
-        mos_row $nfet {w 8 l 8} $x [next_row 8] {nab1 VSS@ring} {nab1}
+        open_band p $bottom $x [expr {max([mos_width [dict get $diodes l] 4], [mos_width [size $c xnab2 l]])}]
+        mos_row [kind $c xd1] $diodes $x [next_row [dict get $diodes w]] {NB VSS NB VSS NB} [lrepeat 4 NB]
+        mos_row [kind $c xnp] $sinks $x [next_row [dict get $sinks w]] {PB VSS ABP@jog} {NB NB}
+        mos_row [kind $c xnab2] [fingers $c xnab2] $x [next_row [size $c xnab2 w]] {nab1 VSS@ring} {nab1}
         band p VSS $left $bottom $::ring_right [expr {$::y + 0.3}]
 
         # upper ABN diode, its body at its source
-        isolated_nmos $nfet {w 2 l 2} $x {ABN nab1@ring} {ABN} nab1 [mos_width 2]
+        isolated_nmos [kind $c xnab1] [fingers $c xnab1] $x {ABN nab1@ring} {ABN} nab1 [mos_width [size $c xnab1 l]]
 
         # PB diode, the ABN source and the upper ABP diode
+        set sources [fingers $c {xdp xpabn}]
         set bottom $::y
-        open_band n $bottom $x [mos_width 4 2]
-        mos_row $pfet {w 1 l 4 nf 2} $x [next_row 1] {PB VDD ABN@jog} {PB PB}
-        mos_row $plvt {w 8 l 8} $x [next_row 8] {pab1 VDD@ring} {pab1}
+        open_band n $bottom $x [expr {max([mos_width [dict get $sources l] 2], [mos_width [size $c xpab1 l]])}]
+        mos_row [kind $c xdp] $sources $x [next_row [dict get $sources w]] {PB VDD ABN@jog} {PB PB}
+        mos_row [kind $c xpab1] [fingers $c xpab1] $x [next_row [size $c xpab1 w]] {pab1 VDD@ring} {pab1}
         band n VDD $left $bottom $::ring_right [expr {$::y + 0.3}]
 
         # lower ABP diode, its body at its source
-        isolated_pmos $plvt {w 2 l 2} $x {ABP pab1@ring} {ABP} pab1 [mos_width 2]
+        isolated_pmos [kind $c xpab2] [fingers $c xpab2] $x {ABP pab1@ring} {ABP} pab1 [mos_width [size $c xpab2 l]]
 
         draw_spines
         set number 1

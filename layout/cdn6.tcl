@@ -1,16 +1,11 @@
 # cdn6: trim current-division network
 
-set nfet sky130_fd_pr__nfet_01v8
-set nlvt sky130_fd_pr__nfet_01v8_lvt
-set pfet sky130_fd_pr__pfet_01v8
-set plvt sky130_fd_pr__pfet_01v8_lvt
-
-# the series stacks of cdn6_nu and cdn6_pu, each one generator call with its gates strapped
-set nu {w 1 l 20 nf 8}
-set pu {w 0.8 l 20 nf 2}
-
 proc cdn6 {} {
-    global nfet nlvt pfet plvt nu pu
+    set c cdn6
+    set unit [series cdn6_nu]
+    set unit_kind [series_kind cdn6_nu]
+    set mirror [series cdn6_pu]
+    set mirror_kind [series_kind cdn6_pu]
     cell cdn6 {
         set nets {VSS VDD VCM NB PB A B T0 T1 T2 T3 T4 T5 T0B T1B T2B T3B T4B T5B
                   G X VG D2 TL L5 L4 L3 Y L2 L1 L0 LT}
@@ -19,50 +14,61 @@ proc cdn6 {} {
         set left $::left
         set x [expr {$left + 1.5}]
 
-        # level 1 and the VG replica, mirror-symmetric, with a dummy at each end
+        # level 1 and the VG replica, mirror-symmetric about the middle, a dummy at each end
         set bottom 0
-        open_band p $bottom $x [mos_width 20 8]
-        dummy_row $nfet $nu $x [next_row 1]
+        open_band p $bottom $x [mos_width [dict get $unit l] [dict get $unit nf]]
+        set inner [lrepeat [expr {[dict get $unit nf] - 1}] ""]
+        set gates [lrepeat [dict get $unit nf] VG]
+        dummy_row $unit_kind $unit $x [next_row 1]
         foreach drain {VG L5 VG L4 VG L5 VG L3 Y VG L5 VG L4 VG L5 VG} {
-            mos_row $nfet $nu $x [next_row 1] [list $drain "" "" "" "" "" "" "" VSS@ring] \
-                {VG VG VG VG VG VG VG VG}
+            mos_row $unit_kind $unit $x [next_row [dict get $unit w]] [list $drain {*}$inner VSS@ring] $gates
         }
-        dummy_row $nfet $nu $x [next_row 1]
+        dummy_row $unit_kind $unit $x [next_row 1]
         band p VSS $left $bottom $::ring_right [expr {$::y + 0.3}]
 
-        # level 2, switches, the reference amplifier's NMOS and the inverters' NMOS
+        # level 2 with a dummy finger at each end, the switches, the reference amplifier's
+        # NMOS and the inverters' NMOS
+        set level2 [fingers $c {xs1 xs2 xs3 xs4 xs5 xs6 xs7 xs8}]
         set bottom [expr {$::y + 3.0}]
-        open_band p $bottom $x [mos_width 8 8 1]
-        mos_row $nlvt {w 8 l 8 nf 8} $x [next_row 8] {L0 Y L2 Y L1 Y L2 Y LT} \
-            {VG VG VG VG VG VG VG VG} 1
+        open_band p $bottom $x [mos_width [dict get $level2 l] 8 1]
+        mos_row [kind $c xs1] $level2 $x [next_row [dict get $level2 w]] {L0 Y L2 Y L1 Y L2 Y LT} \
+            [lrepeat 8 VG] 1
         foreach bit {5 4 3 2 1 0} {
-            mos_row $nlvt {w 1 l 0.5 nf 2} $x [next_row 1] [list A L$bit B@jog] [list T${bit}B T$bit]
+            set pair [fingers $c [list xsa$bit xsb$bit]]
+            mos_row [kind $c xsa$bit] $pair $x [next_row [dict get $pair w]] \
+                [list A L$bit B@jog] [list T${bit}B T$bit]
         }
-        mos_row $nlvt {w 1 l 0.5} $x [next_row 1] {A LT} {VDD}
-        mos_row $nfet {w 0.5 l 16} $x [next_row 0.5] {TL VSS@ring} {NB}
-        mos_row $nlvt {w 4 l 4 nf 2} $x [next_row 4] {G TL D2} {VCM X}
-        mos_row $nfet {w 2 l 1} $x [next_row 2] {G X} {VCM}
+        mos_row [kind $c xst] [fingers $c xst] $x [next_row [size $c xst w]] {A LT} {VDD}
+        mos_row [kind $c xmt] [fingers $c xmt] $x [next_row [size $c xmt w]] {TL VSS@ring} {NB}
+        mos_row [kind $c xm1] [fingers $c {xm1 xm2}] $x [next_row [size $c xm1 w]] {G TL D2} {VCM X}
+        mos_row [kind $c xms] [fingers $c xms] $x [next_row [size $c xms w]] {G X} {VCM}
         foreach bit {5 4 3 2 1 0} {
-            mos_row $nfet {w 0.42 l 0.5} $x [next_row 0.42] [list T${bit}B VSS@ring] [list T$bit]
+            mos_row [kind $c xin$bit] [fingers $c xin$bit] $x [next_row [size $c xin$bit w]] \
+                [list T${bit}B VSS@ring] [list T$bit]
         }
         band p VSS $left $bottom $::ring_right [expr {$::y + 0.3}]
 
-        # PMOS mirror: 16 units into X and 8 into VG, mirror-symmetric, dummies at the ends
+        # PMOS mirror: 16 units into X and 8 into VG, mirror-symmetric, a dummy at each end
         set bottom [expr {$::y + 3.0}]
-        open_band n $bottom $x [mos_width 20 2]
-        dummy_row $plvt $pu $x [next_row 0.8]
+        open_band n $bottom $x [mos_width [dict get $mirror l] [dict get $mirror nf]]
+        set inner [lrepeat [expr {[dict get $mirror nf] - 1}] ""]
+        set gates [lrepeat [dict get $mirror nf] G]
+        dummy_row $mirror_kind $mirror $x [next_row [dict get $mirror w]]
         foreach drain {X VG X X VG X X VG X X VG X X VG X X VG X X VG X X VG X} {
-            mos_row $plvt $pu $x [next_row 0.8] [list $drain "" VDD@ring] {G G}
+            mos_row $mirror_kind $mirror $x [next_row [dict get $mirror w]] [list $drain {*}$inner VDD@ring] $gates
         }
-        dummy_row $plvt $pu $x [next_row 0.8]
-        mos_row $plvt {w 1.2 l 8 nf 2} $x [next_row 1.2] {D2 VDD G@jog} {D2 D2}
+        dummy_row $mirror_kind $mirror $x [next_row [dict get $mirror w]]
+        mos_row [kind $c xm3] [fingers $c {xm3 xm4}] $x [next_row [size $c xm3 w]] {D2 VDD G@jog} {D2 D2}
         foreach bit {5 4 3 2 1 0} {
-            mos_row $pfet {w 1 l 0.5} $x [next_row 1] [list T${bit}B VDD@ring] [list T$bit]
+            mos_row [kind $c xip$bit] [fingers $c xip$bit] $x [next_row [size $c xip$bit w]] \
+                [list T${bit}B VDD@ring] [list T$bit]
         }
         band n VDD $left $bottom $::ring_right [expr {$::y + 0.3}]
 
-        # R_T: 53 units in series from X to VSS
-        lassign [resistor_array $x [expr {$::y + 3.0}] 85.635 53] bars high low top
+        # R_T: its units in series from X to VSS
+        set units {}
+        for {set i 1} {$i <= 53} {incr i} {lappend units xrt$i}
+        lassign [resistor_array $x [expr {$::y + 3.0}] [resistor_length $c $units] 53] bars high low top
         vwire m1 [lindex $bars 53] $high $top 0.5
         via m1 m2 [lindex $bars 1] $low
         feed X [lindex $bars 1] $low

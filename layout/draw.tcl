@@ -335,7 +335,7 @@ proc mos_row {type params x y columns gates {dummies 0}} {
 # a dummy finger beside a row, shorted and run on m1 to the ring on its side;
 # returns the right edge of its diffusion
 proc dummy_finger {type w l x y side} {
-    set cell [device $type [list w $w l $l guard 0]]
+    set cell [device $type [list w $w l $l nf 1 guard 0]]
     set geometry [mos_geometry $type $w $l 1]
     set centre [expr {$x + [dict get $geometry right] + 0.145}]
     place $cell $centre $y

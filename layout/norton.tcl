@@ -2,6 +2,7 @@
 
 set here [file dirname [file normalize [info script]]]
 source $here/draw.tcl
+source $here/circuit.tcl
 source $here/cdn6.tcl
 source $here/out_ab.tcl
 source $here/bias.tcl
@@ -12,6 +13,9 @@ snap internal
 
 # stop with a failure on the first error, which Magic would otherwise only print
 if {[catch {
+    foreach block {bias cdn6 out_ab} {
+        read_circuit [file join $here .. circuit $block.spice]
+    }
     cdn6
     out_ab
     bias

@@ -1,0 +1,108 @@
+# device sizes are read from the circuit files, so that a cell follows its schematic
+
+proc read_circuit {file} {
+    set handle [open $file]
+    set text [read $handle]
+    close $handle
+    set lines {}
+    foreach line [split $text \n] {
+        set line [string trim [lindex [split $line \$] 0]]
+        if {$line eq "" || [string index $line 0] eq "*"} continue
+        if {[string index $line 0] eq "+"} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    set subckt ""
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} {
+            set subckt [lindex $words 1]
+            set ::circuit($subckt) [dict create]
+        } elseif {$first eq ".ends"} {
+            set subckt ""
+        } elseif {$subckt ne "" && [string match x* $first]} {
+            set nodes {}
+            set params [dict create]
+            foreach word [lrange $words 1 end] {
+                if {[string first = $word] > 0} {
+                    lassign [split $word =] key value
+                    dict set params [string tolower $key] $value
+                } else {
+                    lappend nodes $word
+                }
+            }
+            set model [lindex $nodes end]
+            dict set ::circuit($subckt) [lindex $words 0] \
+                [dict create model $model nodes [lrange $nodes 0 end-1] params $params]
+        }
+    }
+}
+
+proc part {subckt name} {
+    if {![info exists ::circuit($subckt)] || ![dict exists $::circuit($subckt) $name]} {
+        error "no device $name in $subckt"
+    }
+    dict get $::circuit($subckt) $name
+}
+
+proc size {subckt name key {default ""}} {
+    set params [dict get [part $subckt $name] params]
+    if {[dict exists $params $key]} {return [dict get $params $key]}
+    if {$default ne ""} {return $default}
+    error "$name in $subckt has no $key"
+}
+
+proc kind {subckt name} {
+    dict get [part $subckt $name] model
+}
+
+# parallel devices of one size drawn as the fingers of one generator call, or one
+# device cut into fingers; returns the generator's parameters
+proc fingers {subckt names {cut 1}} {
+    set w [size $subckt [lindex $names 0] w]
+    set l [size $subckt [lindex $names 0] l]
+    set type [kind $subckt [lindex $names 0]]
+    set count 0
+    foreach name $names {
+        if {[kind $subckt $name] ne $type || [size $subckt $name w] != $w || [size $subckt $name l] != $l} {
+            error "$names in $subckt differ in kind or size"
+        }
+        if {[size $subckt $name nf 1] != 1} {error "$name in $subckt has fingers of its own"}
+        incr count [size $subckt $name m 1]
+    }
+    list w [format %g [expr {$w / double($cut)}]] l $l nf [expr {$count * $cut}]
+}
+
+# a subcircuit of devices in series with one gate, drawn as one generator call
+proc series {subckt} {
+    set names [dict keys $::circuit($subckt)]
+    set params [fingers $subckt $names]
+    dict set params nf [llength $names]
+    return $params
+}
+
+proc series_kind {subckt} {
+    kind $subckt [lindex [dict keys $::circuit($subckt)] 0]
+}
+
+# resistor units of one length
+proc resistor_length {subckt names} {
+    set l [size $subckt [lindex $names 0] l]
+    foreach name $names {
+        if {[size $subckt $name l] != $l || [size $subckt $name w] != 1.41} {
+            error "$name in $subckt is not a unit of l=$l w=1.41"
+        }
+    }
+    return $l
+}
+
+# a MIM split into n x n equal units no wider than the generator's 30 um
+proc mim_units {subckt name} {
+    set w [size $subckt $name w]
+    set l [size $subckt $name l]
+    set n [expr {int(ceil(max($w, $l) / 30.0))}]
+    list [format %.3f [expr {$w / $n}]] [format %.3f [expr {$l / $n}]] $n
+}
