@@ -461,17 +461,16 @@ proc mag_rects {cell layer} {
 # MIM array
 #
 # One generator call draws nx by ny units with the plates of each column joined.  The
-# m4 tabs of the top plates are joined by a strap above the array and the bottom
-# plates' tabs by one below it; each strap runs left to a via stack down to m2 at
-# x_stack, outside the capacitor.  Returns the heights of the two straps.
+# top plates are run on m4 from the top row to a strap above the array, the bottom
+# plates' m4 contact strips to a strap below it; each strap runs left to a via stack
+# down to m2 at x_stack, outside the capacitor.  Returns the heights of the two straps.
 
 proc mim_array {x y w l nx ny x_stack} {
     set cell [device sky130_fd_pr__cap_mim_m3_1 [list w $w l $l nx $nx ny $ny]]
-    set plate [mag_rects $cell metal3]
     set low 1e9
     set high -1e9
     set west 1e9
-    foreach r $plate {
+    foreach r [mag_rects $cell metal3] {
         lassign $r a b c d
         set low [expr {min($low, $b)}]
         set high [expr {max($high, $d)}]
@@ -479,33 +478,32 @@ proc mim_array {x y w l nx ny x_stack} {
     }
     set dx [expr {$x - $west}]
     place $cell $dx $y
-    set vias [mag_rects $cell via3]
-    set top_tabs {}
-    set bottom_tabs {}
-    foreach r [mag_rects $cell metal4] {
-        lassign $r a b c d
-        set middle [expr {($a + $c) / 2.0}]
-        set plate_tab 0
-        foreach v $vias {
-            if {[lindex $v 0] >= $a && [lindex $v 2] <= $c} {set plate_tab 1}
-        }
-        if {$d > $high + 0.3 && !$plate_tab} {lappend top_tabs [list $middle $d]}
-        if {$b < $low - 0.3 && $plate_tab} {lappend bottom_tabs [list $middle $b]}
-    }
     set top_strap [expr {$y + $high + 1.5}]
     set bottom_strap [expr {$y + $low - 1.5}]
-    foreach tab $top_tabs {
-        lassign $tab tx ty
-        vwire m4 [expr {$dx + $tx}] [expr {$y + $ty - 0.3}] $top_strap 0.5
+
+    # columns of top plates and of bottom-plate strips, by their centres
+    set plates [dict create]
+    foreach r [mag_rects $cell mimcapcontact] {
+        lassign $r a b c d
+        set middle [snapped [expr {($a + $c) / 2.0}]]
+        if {![dict exists $plates $middle] || [dict get $plates $middle] < $d} {dict set plates $middle $d}
     }
-    foreach tab $bottom_tabs {
-        lassign $tab tx ty
-        vwire m4 [expr {$dx + $tx}] [expr {$y + $ty + 0.3}] $bottom_strap 0.5
+    set strips [dict create]
+    foreach r [mag_rects $cell via3] {
+        lassign $r a b c d
+        set middle [snapped [expr {($a + $c) / 2.0}]]
+        if {![dict exists $strips $middle] || [dict get $strips $middle] > $b} {dict set strips $middle $b}
     }
     set east_top -1e9
-    foreach tab $top_tabs {set east_top [expr {max($east_top, $dx + [lindex $tab 0])}]}
+    dict for {middle top} $plates {
+        vwire m4 [expr {$dx + $middle}] [expr {$y + $top - 1.0}] $top_strap 0.5
+        set east_top [expr {max($east_top, $dx + $middle)}]
+    }
     set east_bottom -1e9
-    foreach tab $bottom_tabs {set east_bottom [expr {max($east_bottom, $dx + [lindex $tab 0])}]}
+    dict for {middle bottom} $strips {
+        vwire m4 [expr {$dx + $middle}] [expr {$y + $bottom}] $bottom_strap 0.5
+        set east_bottom [expr {max($east_bottom, $dx + $middle)}]
+    }
     hwire m4 $x_stack $east_top $top_strap 0.5
     hwire m4 $x_stack $east_bottom $bottom_strap 0.5
     via m2 m4 $x_stack $top_strap

@@ -6,6 +6,7 @@ source $here/circuit.tcl
 source $here/cdn6.tcl
 source $here/out_ab.tcl
 source $here/bias.tcl
+source $here/cf_out.tcl
 
 crashbackups stop
 drc off
@@ -13,13 +14,14 @@ snap internal
 
 # stop with a failure on the first error, which Magic would otherwise only print
 if {[catch {
-    foreach block {bias cdn6 out_ab} {
+    foreach block {bias cdn6 cf_out out_ab} {
         read_circuit [file join $here .. circuit $block.spice]
     }
     cdn6
     out_ab
     bias
-    foreach block {cdn6 out_ab bias} {
+    cf_out
+    foreach block {bias cdn6 cf_out out_ab} {
         load $block
         gds write $block.gds
     }
