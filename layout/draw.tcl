@@ -250,25 +250,55 @@ proc levels {w count} {
 }
 
 proc mos_row {type params x y columns gates {dummies 0}} {
+    row $x $y [list [list $type $params $columns $gates]] $dummies
+}
+
+# a row of several devices side by side, each one generator call on its own diffusion,
+# with their nets fed as one row (the columns of every device share the row's heights)
+proc row {x y segments {dummies 0}} {
+    lassign [lindex $segments 0] type params
     set w [dict get $params w]
     set l [dict get $params l]
-    set nf [expr {[dict exists $params nf] ? [dict get $params nf] : 1}]
-    set cell [device $type [dict merge {guard 0} $params]]
-    set geometry [mos_geometry $type $w $l $nf]
+    set geometry [mos_geometry $type $w $l 1]
     set row [dict get $geometry row]
     if {$dummies} {
         set x [expr {[dummy_finger $type $w $l $x $y left] + 0.3}]
     }
-    set centre [expr {$x + [dict get $geometry right] + 0.145}]
-    place $cell $centre $y
+    set columns {}
     set xs {}
-    foreach column [dict get $geometry columns] {lappend xs [expr {$centre + $column}]}
+    set gates {}
     set gs {}
-    foreach gate [dict get $geometry gates] {lappend gs [expr {$centre + $gate}]}
-    set right [expr {$centre + [dict get $geometry right] + 0.145}]
+    set count 0
+    foreach segment $segments {
+        lassign $segment type params nets fingers
+        incr count
+        if {[dict get $params w] != $w} {error "row at $y mixes widths"}
+        set l [dict get $params l]
+        set nf [expr {[dict exists $params nf] ? [dict get $params nf] : 1}]
+        if {[llength $nets] != $nf + 1 || [llength $fingers] != $nf} {
+            error "row at $y: $nf fingers need [expr {$nf + 1}] columns and $nf gates"
+        }
+        set cell [device $type [dict merge {guard 0} $params]]
+        set geometry [mos_geometry $type $w $l $nf]
+        set centre [expr {$x + [dict get $geometry right] + 0.145}]
+        place $cell $centre $y
+        foreach column [dict get $geometry columns] net $nets {
+            if {[string match *@* $net] && ($count < [llength $segments] || $column != [lindex [dict get $geometry columns] end])} {
+                error "row at $y: only the last column of a row runs to the ring or jogs"
+            }
+            lappend columns $net
+            lappend xs [expr {$centre + $column}]
+        }
+        foreach gate [dict get $geometry gates] net $fingers {
+            lappend gates $net
+            lappend gs [expr {$centre + $gate}]
+        }
+        set right [expr {$centre + [dict get $geometry right] + 0.145}]
+        set x [expr {$right + 0.3}]
+    }
     if {$dummies} {
         if {[string match *@jog [lindex $columns end]]} {error "row at $y has a jog beside its dummy"}
-        dummy_finger $type $w $l [expr {$right + 0.3}] $y right
+        set right [dummy_finger $type $w $l $x $y right]
     }
 
     # columns fed at their own heights
@@ -290,18 +320,18 @@ proc mos_row {type params x y columns gates {dummies 0}} {
     }
 
     # ring and jog columns
-    foreach column $columns cx $xs {
-        if {[string match *@ring $column]} {
-            hwire m1 $cx $::ring_right $y
-        } elseif {[string match *@jog $column]} {
-            set net [lindex [split $column @] 0]
-            set jog [expr {$cx + 0.6}]
-            set low [expr {$y - $row - 0.65}]
-            hwire m1 $cx $jog $y
-            vwire m1 $jog $y $low
-            via m1 m2 $jog $low
-            feed $net $jog $low
-        }
+    set column [lindex $columns end]
+    set cx [lindex $xs end]
+    if {[string match *@ring $column]} {
+        hwire m1 $cx $::ring_right $y
+    } elseif {[string match *@jog $column]} {
+        set net [lindex [split $column @] 0]
+        set jog [expr {$cx + 0.6}]
+        set low [expr {$y - $row - 0.65}]
+        hwire m1 $cx $jog $y
+        vwire m1 $jog $y $low
+        via m1 m2 $jog $low
+        feed $net $jog $low
     }
 
     # gates: the first net on the top contact row, a second on the bottom row, each
@@ -329,7 +359,7 @@ proc mos_row {type params x y columns gates {dummies 0}} {
         }
         feed $net $first $gy
     }
-    return [expr {$dummies ? $right + 0.3 + [mos_width $l] : $right}]
+    return $right
 }
 
 # a dummy finger beside a row, shorted and run on m1 to the ring on its side;
