@@ -68,7 +68,7 @@ proc cdn6 {} {
         # R_T: its units in series from X to VSS
         set units {}
         for {set i 1} {$i <= 53} {incr i} {lappend units xrt$i}
-        lassign [resistor_array $x [expr {$::y + 3.0}] [resistor_length $c $units] 53] bars high low top
+        lassign [resistor_array $x [expr {$::y + 3.0}] 1.41 [resistor_length $c $units] 53] bars high low top
         vwire m1 [lindex $bars 53] $high $top 0.5
         via m1 m2 [lindex $bars 1] $low
         feed X [lindex $bars 1] $low

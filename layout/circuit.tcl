@@ -88,12 +88,13 @@ proc series_kind {subckt} {
     kind $subckt [lindex [dict keys $::circuit($subckt)] 0]
 }
 
-# resistor units of one length
+# resistor units of one size; returns their length
 proc resistor_length {subckt names} {
     set l [size $subckt [lindex $names 0] l]
+    set w [size $subckt [lindex $names 0] w]
     foreach name $names {
-        if {[size $subckt $name l] != $l || [size $subckt $name w] != 1.41} {
-            error "$name in $subckt is not a unit of l=$l w=1.41"
+        if {[size $subckt $name l] != $l || [size $subckt $name w] != $w} {
+            error "$name in $subckt is not a unit of l=$l w=$w"
         }
     }
     return $l

@@ -398,17 +398,22 @@ proc dummy_row {type params x y} {
 
 # resistor arrays
 #
-# Bars of res_high_po_1p41 side by side from one generator call, in a substrate ring
-# fed to VSS, joined in series by m1 straps between neighbouring heads, alternately
-# at the top and the bottom.  The bars at both ends are dummies with both heads on
-# the ring.  Returns the x of every bar, the heights of the head centres and the top
-# of the ring.
+# Bars of res_high_po (w 1.41 or 0.35) side by side from one generator call, in a
+# substrate ring fed to VSS.  Each chain of bars is joined in series by m1 straps
+# between neighbouring heads, alternately at the top and the bottom, so that its first
+# bar's free head is at the bottom.  The bars at both ends are dummies with both heads
+# on the ring.  Returns the x of every bar, the heights of the head centres, the top of
+# the ring, and for each chain the x of its first and last bar and the side of the
+# last bar's free head.
 
-proc resistor_array {x bottom l count} {
+proc resistor_array {x bottom w l chains} {
+    set count 0
+    foreach chain $chains {incr count $chain}
     set bars [expr {$count + 2}]
-    set cell [device sky130_fd_pr__res_high_po_1p41 [list w 1.41 l $l nx $bars guard 0]]
-    set pitch 1.89
-    set half [expr {($bars - 1) * $pitch / 2.0 + 0.705}]
+    set type sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $w]]
+    set cell [device $type [list w $w l $l nx $bars guard 0]]
+    set pitch [expr {$w + 0.48}]
+    set half [expr {($bars - 1) * $pitch / 2.0 + $w / 2.0}]
     set centre [expr {$x + $half}]
     set y [expr {$bottom + $::bar_half($cell) + 1.5}]
     set top [expr {$y + $::bar_half($cell) + 1.5}]
@@ -418,9 +423,17 @@ proc resistor_array {x bottom l count} {
         lappend xs [expr {$centre + ($i - ($bars - 1) / 2.0) * $pitch}]
     }
     set head [expr {$::bar_half($cell) - 1.08}]
-    for {set j 1} {$j < $count} {incr j} {
-        set side [expr {$j % 2 ? 1 : -1}]
-        hwire m1 [lindex $xs $j] [lindex $xs [expr {$j + 1}]] [expr {$y + $side * $head}] 0.5
+    set ends {}
+    set first 1
+    foreach chain $chains {
+        for {set s 0} {$s < $chain - 1} {incr s} {
+            set side [expr {$s % 2 ? -1 : 1}]
+            set j [expr {$first + $s}]
+            hwire m1 [lindex $xs $j] [lindex $xs [expr {$j + 1}]] [expr {$y + $side * $head}] 0.5
+        }
+        set last [expr {$first + $chain - 1}]
+        lappend ends [list [lindex $xs $first] [lindex $xs $last] [expr {$chain % 2 ? "top" : "bottom"}]]
+        set first [expr {$last + 1}]
     }
     set ::ring_right [expr {[lindex $xs end] + 2.2}]
     tap_ring p $::left $bottom $::ring_right $top
@@ -431,7 +444,13 @@ proc resistor_array {x bottom l count} {
         vwire m1 $bar [expr {$y - $head}] $bottom 0.5
     }
     set ::y $top
-    return [list $xs [expr {$y + $head}] [expr {$y - $head}] $top]
+    return [list $xs [expr {$y + $head}] [expr {$y - $head}] $top $ends]
+}
+
+# a resistor head fed at a height within its contact
+proc head_feed {net x y} {
+    via m1 m2 $x $y
+    feed $net $x $y
 }
 
 # rows are stacked upwards from ::y, with a tap strip across the band every 22 um
@@ -493,9 +512,11 @@ proc mag_rects {cell layer} {
 # One generator call draws nx by ny units with the plates of each column joined.  The
 # top plates are run on m4 from the top row to a strap above the array, the bottom
 # plates' m4 contact strips to a strap below it; each strap runs left to a via stack
-# down to m2 at x_stack, outside the capacitor.  Returns the heights of the two straps.
+# down to m2 at x_stack, outside the capacitor.  With separate set, each column's top
+# plate gets its own strap, one 1.5 um above the other from the left.  Returns the
+# heights of the top straps and then of the bottom strap.
 
-proc mim_array {x y w l nx ny x_stack} {
+proc mim_array {x y w l nx ny x_stack {separate 0}} {
     set cell [device sky130_fd_pr__cap_mim_m3_1 [list w $w l $l nx $nx ny $ny]]
     set low 1e9
     set high -1e9
@@ -524,21 +545,34 @@ proc mim_array {x y w l nx ny x_stack} {
         set middle [snapped [expr {($a + $c) / 2.0}]]
         if {![dict exists $strips $middle] || [dict get $strips $middle] > $b} {dict set strips $middle $b}
     }
-    set east_top -1e9
-    dict for {middle top} $plates {
-        vwire m4 [expr {$dx + $middle}] [expr {$y + $top - 1.0}] $top_strap 0.5
-        set east_top [expr {max($east_top, $dx + $middle)}]
+    set straps {}
+    set east -1e9
+    set level $top_strap
+    foreach middle [lsort -real [dict keys $plates]] {
+        set top [dict get $plates $middle]
+        set east [expr {$dx + $middle}]
+        vwire m4 $east [expr {$y + $top - 1.0}] $level 0.5
+        if {$separate} {
+            hwire m4 $x_stack $east $level 0.5
+            via m2 m4 $x_stack $level
+            lappend straps $level
+            set level [expr {$level + 1.5}]
+        }
     }
-    set east_bottom -1e9
+    if {!$separate} {
+        hwire m4 $x_stack $east $top_strap 0.5
+        via m2 m4 $x_stack $top_strap
+        lappend straps $top_strap
+    }
+    set east -1e9
     dict for {middle bottom} $strips {
         vwire m4 [expr {$dx + $middle}] [expr {$y + $bottom}] $bottom_strap 0.5
-        set east_bottom [expr {max($east_bottom, $dx + $middle)}]
+        set east [expr {max($east, $dx + $middle)}]
     }
-    hwire m4 $x_stack $east_top $top_strap 0.5
-    hwire m4 $x_stack $east_bottom $bottom_strap 0.5
-    via m2 m4 $x_stack $top_strap
+    hwire m4 $x_stack $east $bottom_strap 0.5
     via m2 m4 $x_stack $bottom_strap
-    return [list $top_strap $bottom_strap]
+    lappend straps $bottom_strap
+    return $straps
 }
 
 # an NMOS whose body is its source: one row in its own p-well, ringed by a p-tap to
@@ -588,5 +622,20 @@ proc open_band {kind bottom x width} {
 proc mos_width {l {nf 1} {dummies 0}} {
     set width [expr {$nf * ($l + 0.29) + 0.29}]
     if {$dummies} {set width [expr {$width + 2 * ($l + 0.58 + 0.3)}]}
+    return $width
+}
+
+# the width of a row of devices, as row places them
+proc row_width {segments {dummies 0}} {
+    set width -0.3
+    foreach segment $segments {
+        lassign $segment type params
+        set nf [expr {[dict exists $params nf] ? [dict get $params nf] : 1}]
+        set width [expr {$width + 0.3 + [mos_width [dict get $params l] $nf]}]
+    }
+    if {$dummies} {
+        set l [dict get [lindex $segments 0 1] l]
+        set width [expr {$width + 2 * ($l + 0.58 + 0.3)}]
+    }
     return $width
 }

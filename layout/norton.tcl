@@ -7,6 +7,7 @@ source $here/cdn6.tcl
 source $here/out_ab.tcl
 source $here/bias.tcl
 source $here/cf_out.tcl
+source $here/cmfb.tcl
 
 crashbackups stop
 drc off
@@ -14,14 +15,15 @@ snap internal
 
 # stop with a failure on the first error, which Magic would otherwise only print
 if {[catch {
-    foreach block {bias cdn6 cf_out out_ab} {
+    foreach block {bias cdn6 cf_out cmfb out_ab} {
         read_circuit [file join $here .. circuit $block.spice]
     }
     cdn6
     out_ab
     bias
     cf_out
-    foreach block {bias cdn6 cf_out out_ab} {
+    cmfb
+    foreach block {bias cdn6 cf_out cmfb out_ab} {
         load $block
         gds write $block.gds
     }

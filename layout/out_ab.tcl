@@ -39,7 +39,7 @@ proc out_ab {} {
         band n VDD $left $bottom $::ring_right [expr {$::y + 0.3}]
 
         # Rz between OUT and the capacitor
-        lassign [resistor_array $x [expr {$::y + 3.0}] [resistor_length $c xrz] 1] bars high low top
+        lassign [resistor_array $x [expr {$::y + 3.0}] 1.41 [resistor_length $c xrz] 1] bars high low top
         via m1 m2 [lindex $bars 1] $low
         feed OUT [lindex $bars 1] $low
         via m1 m2 [lindex $bars 1] $high

@@ -1,0 +1,80 @@
+# cmfb: common-mode sense and error amplifier
+
+proc cmfb {} {
+    set c cmfb
+    cell cmfb {
+        set edge [spines 0.5 0.7 {VSS VDD NB VCM VC OUTP OUTN CMS rr sc sr ct}]
+        set ::left [expr {$edge + 1.0}]
+        set left $::left
+        set x [expr {$left + 1.5}]
+
+        # sense capacitors, bottom plates at CMS
+        lassign [mim_units $c xcsp] unit_w unit_l count
+        if {$count != 1 || [mim_units $c xcsn] ne [mim_units $c xcsp]} {error "cmfb: sense capacitors of one unit each"}
+        lassign [mim_array $x 0 $unit_w $unit_l 2 1 $left 1] outp_strap outn_strap bottom_strap
+        feed OUTP $left $outp_strap
+        feed OUTN $left $outn_strap
+        feed CMS $left $bottom_strap
+
+        # the pair, common-centroid in four halves with a dummy at each end; the tail
+        set pair [fingers $c xmc 2]
+        if {$pair ne [fingers $c xmr 2]} {error "cmfb: the pair differs"}
+        set type [kind $c xmc]
+        set half [dict merge $pair {nf 2}]
+        dict set half w [expr {[dict get $pair w] / 2.0}]
+        set tail [fingers $c xmt]
+        set bottom [expr {$outn_strap + 2.0}]
+        set halves [list \
+            [list $type $half {VC sc VC} {CMS CMS}] \
+            [list $type $half {rr sr rr} {VCM VCM}] \
+            [list $type $half {rr sr rr} {VCM VCM}] \
+            [list $type $half {VC sc VC} {CMS CMS}]]
+        set columns {}
+        for {set i 0} {$i < [dict get $tail nf]} {incr i} {lappend columns [expr {$i % 2 ? "VSS" : "ct"}]}
+        lappend columns [expr {[dict get $tail nf] % 2 ? "VSS" : "ct"}]
+        set tails [list \
+            [list [kind $c xmt] $tail $columns [lrepeat [dict get $tail nf] NB]] \
+            [list [kind $c xmt2] [fingers $c xmt2] {ct VSS@ring} {NB}]]
+        open_band p $bottom $x [expr {max([row_width $halves 1], [row_width $tails])}]
+        row $x [next_row [dict get $half w]] $halves 1
+        row $x [next_row [dict get $tail w]] $tails
+        band p VSS $left $bottom $::ring_right [expr {$::y + 0.3}]
+
+        # diode loads
+        set loads [fingers $c {xmdc1 xmdc2 xmdc3 xmdc4}]
+        set bottom [expr {$::y + 3.0}]
+        open_band n $bottom $x [mos_width [dict get $loads l] 4]
+        mos_row [kind $c xmdc1] $loads $x [next_row [dict get $loads w]] {VC VDD VC VDD VC} [lrepeat 4 VC]
+        mos_row [kind $c xmdr1] [fingers $c {xmdr1 xmdr2 xmdr3 xmdr4}] $x [next_row [dict get $loads w]] \
+            {rr VDD rr VDD rr} [lrepeat 4 rr]
+        band n VDD $left $bottom $::ring_right [expr {$::y + 0.3}]
+
+        # degeneration, one chain of two bars each
+        set l [resistor_length $c {xrdc xrdr}]
+        lassign [resistor_array $x [expr {$::y + 3.0}] [size $c xrdc w] [expr {$l / 2.0}] {2 2}] \
+            bars high low top ends
+        lassign $ends chain_c chain_r
+        head_feed sc [lindex $chain_c 0] [expr {$low - 0.6}]
+        head_feed ct [lindex $chain_c 1] $low
+        head_feed sr [lindex $chain_r 0] [expr {$low + 0.6}]
+        head_feed ct [lindex $chain_r 1] $low
+
+        # sense resistors, twenty bars each
+        set l [resistor_length $c {xrsp xrsn}]
+        set bars_each 20
+        lassign [resistor_array $x [expr {$::y + 3.0}] [size $c xrsp w] [expr {$l / $bars_each}] \
+            [list $bars_each $bars_each]] bars high low top ends
+        lassign $ends chain_p chain_n
+        head_feed OUTP [lindex $chain_p 0] [expr {$low - 0.6}]
+        head_feed CMS [lindex $chain_p 1] $low
+        head_feed OUTN [lindex $chain_n 0] [expr {$low + 0.6}]
+        head_feed CMS [lindex $chain_n 1] $low
+
+        draw_spines
+        set number 1
+        foreach port {VDD VSS OUTP OUTN VCM VC NB} {
+            pin $port m3 $::spine($port) [lindex $::reach($port) 0] $number
+            incr number
+        }
+    }
+}
