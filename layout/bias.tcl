@@ -33,10 +33,6 @@ proc bias {} {
         isolated_pmos [kind $c xpab2] [fingers $c xpab2] $x {ABP pab1@ring} {ABP} pab1 [mos_width [size $c xpab2 l]]
 
         draw_spines
-        set number 1
-        foreach port {VDD VSS NB PB ABN ABP} {
-            pin $port m3 $::spine($port) [lindex $::reach($port) 0] $number
-            incr number
-        }
+        pins bias
     }
 }

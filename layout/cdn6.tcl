@@ -76,10 +76,6 @@ proc cdn6 {} {
         # PB has no load here
         reach PB 0
         draw_spines
-        set number 1
-        foreach port {VDD VSS VCM A B T0 T1 T2 T3 T4 T5 NB PB} {
-            pin $port m3 $::spine($port) [lindex $::reach($port) 0] $number
-            incr number
-        }
+        pins cdn6
     }
 }

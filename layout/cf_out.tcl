@@ -37,10 +37,6 @@ proc cf_out {} {
         band n VDD $left $bottom $::ring_right [expr {$::y + 0.3}]
 
         draw_spines
-        set number 1
-        foreach port {VDD VSS D HZ VB VC NB} {
-            pin $port m3 $::spine($port) [lindex $::reach($port) 0] $number
-            incr number
-        }
+        pins cf_out
     }
 }

@@ -21,6 +21,7 @@ proc read_circuit {file} {
         if {$first eq ".subckt"} {
             set subckt [lindex $words 1]
             set ::circuit($subckt) [dict create]
+            set ::ports($subckt) [lrange $words 2 end]
         } elseif {$first eq ".ends"} {
             set subckt ""
         } elseif {$subckt ne "" && [string match x* $first]} {
@@ -106,4 +107,14 @@ proc mim_units {subckt name} {
     set l [size $subckt $name l]
     set n [expr {int(ceil(max($w, $l) / 30.0))}]
     list [format %.3f [expr {$w / $n}]] [format %.3f [expr {$l / $n}]] $n
+}
+
+# every port of a cell labelled on its spine, numbered in the schematic's order
+proc pins {subckt} {
+    set number 1
+    foreach port $::ports($subckt) {
+        if {![info exists ::reach($port)]} {error "port $port of $subckt has no spine"}
+        pin $port m3 $::spine($port) [lindex $::reach($port) 0] $number
+        incr number
+    }
 }

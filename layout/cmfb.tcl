@@ -71,10 +71,6 @@ proc cmfb {} {
         head_feed CMS [lindex $chain_n 1] $low
 
         draw_spines
-        set number 1
-        foreach port {VDD VSS OUTP OUTN VCM VC NB} {
-            pin $port m3 $::spine($port) [lindex $::reach($port) 0] $number
-            incr number
-        }
+        pins cmfb
     }
 }

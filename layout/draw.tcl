@@ -243,10 +243,10 @@ proc levels {w count} {
     if {$count <= 1} {return {0}}
     if {$w < 2} {return {0.25 -0.25}}
     set found {}
-    for {set i 0} {$i < $count} {incr i} {
-        lappend found [expr {$w / 2.0 - 0.4 - 0.7 * $i}]
+    for {set height [expr {$w / 2.0 - 0.4}]} {$height >= 0.4 - $w / 2.0 - 1e-9} {set height [expr {$height - 0.55}]} {
+        lappend found $height
     }
-    return $found
+    return [lrange $found 0 [expr {$count - 1}]]
 }
 
 proc mos_row {type params x y columns gates {dummies 0}} {
@@ -402,11 +402,12 @@ proc dummy_row {type params x y} {
 # substrate ring fed to VSS.  Each chain of bars is joined in series by m1 straps
 # between neighbouring heads, alternately at the top and the bottom, so that its first
 # bar's free head is at the bottom.  The bars at both ends are dummies with both heads
-# on the ring.  Returns the x of every bar, the heights of the head centres, the top of
+# on the ring.  With drops, the ring leaves that many heights below the bottom heads
+# for head_drop.  Returns the x of every bar, the heights of the head centres, the top of
 # the ring, and for each chain the x of its first and last bar and the side of the
 # last bar's free head.
 
-proc resistor_array {x bottom w l chains} {
+proc resistor_array {x bottom w l chains {drops 0}} {
     set count 0
     foreach chain $chains {incr count $chain}
     set bars [expr {$count + 2}]
@@ -415,7 +416,7 @@ proc resistor_array {x bottom w l chains} {
     set pitch [expr {$w + 0.48}]
     set half [expr {($bars - 1) * $pitch / 2.0 + $w / 2.0}]
     set centre [expr {$x + $half}]
-    set y [expr {$bottom + $::bar_half($cell) + 1.5}]
+    set y [expr {$bottom + $::bar_half($cell) + 1.5 + ($drops ? 1.3 + 0.55 * $drops : 0)}]
     set top [expr {$y + $::bar_half($cell) + 1.5}]
     place $cell $centre $y
     set xs {}
@@ -449,6 +450,14 @@ proc resistor_array {x bottom w l chains} {
 
 # a resistor head fed at a height within its contact
 proc head_feed {net x y} {
+    via m1 m2 $x $y
+    feed $net $x $y
+}
+
+# a bottom head run down on m1 to the drop-th height below the array, and fed there
+proc head_drop {net x low drop} {
+    set y [expr {$low - 1.6 - 0.55 * ($drop - 1)}]
+    vwire m1 $x $low $y 0.3
     via m1 m2 $x $y
     feed $net $x $y
 }

@@ -46,10 +46,6 @@ proc out_ab {} {
         feed oz [lindex $bars 1] $high
 
         draw_spines
-        set number 1
-        foreach port {VDD VSS HZ OUT ABN ABP NB PB} {
-            pin $port m3 $::spine($port) [lindex $::reach($port) 0] $number
-            incr number
-        }
+        pins out_ab
     }
 }
