@@ -106,7 +106,7 @@ proc mim_units {subckt name} {
     set w [size $subckt $name w]
     set l [size $subckt $name l]
     set n [expr {int(ceil(max($w, $l) / 30.0))}]
-    list [format %.3f [expr {$w / $n}]] [format %.3f [expr {$l / $n}]] $n
+    list [format %.3f [expr {double($w) / $n}]] [format %.3f [expr {double($l) / $n}]] $n
 }
 
 # every port of a cell labelled on its spine, numbered in the schematic's order

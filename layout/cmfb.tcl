@@ -62,7 +62,7 @@ proc cmfb {} {
         # sense resistors, twenty bars each
         set l [resistor_length $c {xrsp xrsn}]
         set bars_each 20
-        lassign [resistor_array $x [expr {$::y + 3.0}] [size $c xrsp w] [expr {$l / $bars_each}] \
+        lassign [resistor_array $x [expr {$::y + 3.0}] [size $c xrsp w] [format %.3f [expr {double($l) / $bars_each}]] \
             [list $bars_each $bars_each]] bars high low top ends
         lassign $ends chain_p chain_n
         head_feed OUTP [lindex $chain_p 0] [expr {$low - 0.6}]

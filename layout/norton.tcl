@@ -1,4 +1,4 @@
-# builds every cell in the working folder (build/layout) and writes their GDS there
+# builds every cell in the working folder (build/layout) and writes norton.gds there
 
 set here [file dirname [file normalize [info script]]]
 source $here/draw.tcl
@@ -8,6 +8,8 @@ source $here/out_ab.tcl
 source $here/bias.tcl
 source $here/cf_out.tcl
 source $here/cmfb.tcl
+source $here/follower.tcl
+source $here/floorplan.tcl
 
 crashbackups stop
 drc off
@@ -15,7 +17,7 @@ snap internal
 
 # stop with a failure on the first error, which Magic would otherwise only print
 if {[catch {
-    foreach block {bias cdn6 cf_out cmfb out_ab} {
+    foreach block {bias cdn6 cf_ab cf_core cf_inv cf_out cmfb out_ab} {
         read_circuit [file join $here .. circuit $block.spice]
     }
     cdn6
@@ -23,10 +25,14 @@ if {[catch {
     bias
     cf_out
     cmfb
-    foreach block {bias cdn6 cf_out cmfb out_ab} {
-        load $block
-        gds write $block.gds
-    }
+    follower cf_ab
+    follower cf_inv
+    norton
+
+    # one GDS of every cell, written once: a cell that Magic writes into a second GDS
+    # in the same session can lose generated layers (the rpm of a shared resistor cell)
+    load norton
+    gds write norton.gds
 } problem]} {
     puts stderr "layout: $problem"
     exit 1

@@ -1,0 +1,160 @@
+# cf_ab and cf_inv: the class AB follower core with its own push-pull copies, drawn by one
+# procedure so that every copy is interdigitated with the core's push-pull
+
+# copy 0 is the core's push-pull; halves of every copy sit symmetric about the middle
+proc copy_order {copies} {
+    set outer {}
+    for {set k $copies} {$k >= 1} {incr k -1} {lappend outer $k}
+    if {$copies == 1} {return {1 0 0 1}}
+    set half [concat [lrange $outer 0 end-1] 0 [lindex $outer end]]
+    return [concat $half [lreverse $half]]
+}
+
+proc follower {name} {
+    set core cf_core
+    set copies {}
+    foreach part [dict keys $::circuit($name)] {
+        if {[regexp {^xmp(\d+)$} $part -> k]} {lappend copies $k}
+    }
+    set copies [lsort -integer $copies]
+    set count [llength $copies]
+
+    # drains of the copies, in the wrapper's port order
+    set drain(0) X
+    foreach k $copies {set drain($k) [lindex [dict get [part $name xmp$k] nodes] 0]}
+
+    cell $name {
+        set nets {VSS VDD NB PB ABN ABP VB X GP GN ea tail sl1 sl2 gz smp0 smn0}
+        foreach k $copies {lappend nets $drain($k) smp$k smn$k}
+        set edge [spines 0.5 0.7 $nets]
+        set ::left [expr {$edge + 1.0}]
+        set left $::left
+        set x [expr {$left + 1.5}]
+
+        # capacitors: X to VSS, GP to GN, the zero's gz to VDD
+        set ::y 0
+        foreach {capacitor top bottom} {xcx X VSS xcgg GP GN xcz gz VDD} {
+            lassign [mim_units $core $capacitor] unit_w unit_l units
+            set size [expr {$units * ($unit_w + 1.86) + ($units - 1) * 1.2}]
+            lassign [mim_array $x [expr {$::y + 2.0 + $size / 2.0}] $unit_w $unit_l $units $units $left] \
+                top_strap bottom_strap
+            feed $top $left $top_strap
+            feed $bottom $left $bottom_strap
+            set ::y [expr {$top_strap + 1.0}]
+        }
+
+        # error pair interdigitated ABBA on one diffusion, dummies at its ends
+        set pair [fingers $core xmx 10]
+        if {$pair ne [fingers $core xmv 10]} {error "$name: the error pair differs"}
+        set columns {}
+        for {set i 0} {$i <= 20} {incr i} {
+            if {$i % 2} {
+                lappend columns tail
+            } else {
+                lappend columns [expr {($i / 2) % 2 ? "GP" : "ea"}]
+            }
+        }
+        set gates {}
+        for {set i 0} {$i < 20} {incr i} {
+            lappend gates [expr {(($i + 1) / 2) % 2 ? "VB" : "X"}]
+        }
+        dict set pair nf 20
+        set segment [list [list [kind $core xmx] $pair $columns $gates]]
+        set tail [fingers $core xmt]
+        set tail_columns {}
+        for {set i 0} {$i <= [dict get $tail nf]} {incr i} {lappend tail_columns [expr {$i % 2 ? "VSS" : "tail"}]}
+        set sinks [fingers $core {xmbl1 xmbl2}]
+        set pushpull [dict merge [fingers $core xmn0 2] {nf 1}]
+        set halves {}
+        foreach k [copy_order $count] {
+            lappend halves [list [kind $core xmn0] $pushpull [list $drain($k) smn$k] {GN}]
+        }
+        set bottom [expr {$::y + 2.0}]
+        open_band p $bottom $x [expr {max([row_width $segment 1], [row_width $halves 1], \
+            [mos_width [dict get $tail l] [dict get $tail nf]])}]
+        row $x [next_row [dict get $pair w]] $segment 1
+        mos_row [kind $core xmt] $tail $x [next_row [dict get $tail w]] $tail_columns [lrepeat [dict get $tail nf] NB]
+        mos_row [kind $core xmbl1] $sinks $x [next_row [dict get $sinks w]] {ea VSS GP@jog} {NB NB}
+        mos_row [kind $core xmbs1] [fingers $core {xmbs1 xmbs2}] $x [next_row [size $core xmbs1 w]] \
+            {GN VSS GN} {NB NB}
+        row $x [next_row [dict get $pushpull w]] $halves 1
+        band p VSS $left $bottom $::ring_right [expr {$::y + 0.3}]
+
+        # the floating pair, bodies at their sources
+        isolated_nmos [kind $core xmb] [fingers $core xmb] $x {GP GN@ring} {ABN} GN [mos_width [size $core xmb l]]
+        isolated_pmos [kind $core xma] [fingers $core xma] $x {GN GP@ring} {ABP} GP [mos_width [size $core xma l]]
+
+        # loads interdigitated ABBA, the I_ab sources, and the PMOS push-pull with its copies
+        set load [fingers $core xml1 2]
+        if {$load ne [fingers $core xml2 2]} {error "$name: the loads differ"}
+        dict set load nf 2
+        dict set load w [expr {[dict get $load w] / 2.0}]
+        set loads [list \
+            [list [kind $core xml1] $load {ea sl1 ea} {ea ea}] \
+            [list [kind $core xml2] $load {GP sl2 GP} {ea ea}] \
+            [list [kind $core xml2] $load {GP sl2 GP} {ea ea}] \
+            [list [kind $core xml1] $load {ea sl1 ea} {ea ea}]]
+        set sources [fingers $core {xmab1 xmab2}]
+        set pushpull [dict merge [fingers $core xmp0 2] {nf 1}]
+        set halves {}
+        foreach k [copy_order $count] {
+            lappend halves [list [kind $core xmp0] $pushpull [list $drain($k) smp$k] {GP}]
+        }
+        set bottom [expr {$::y + 3.0}]
+        open_band n $bottom $x [expr {max([row_width $loads 1], [row_width $halves 1], \
+            [mos_width [dict get $sources l] 2])}]
+        row $x [next_row [dict get $load w]] $loads 1
+        mos_row [kind $core xmab1] $sources $x [next_row [dict get $sources w]] {GP VDD GP} {PB PB}
+        row $x [next_row [dict get $pushpull w]] $halves 1
+        band n VDD $left $bottom $::ring_right [expr {$::y + 0.3}]
+
+        # the loads' and the push-pull's degeneration in one array of equal bars
+        set short [size $core xrmp0 l]
+        set bar [expr {$short / ceil($short / 90.0)}]
+        set chains {}
+        set ends {}
+        foreach {part subckt first last} [list xrl1 $core VDD sl1 xrl2 $core VDD sl2] {
+            lappend chains [expr {round([size $subckt $part l] / $bar)}]
+            lappend ends [list $first $last]
+        }
+        foreach k [concat 0 $copies] {
+            set subckt [expr {$k ? $name : $core}]
+            lappend chains [expr {round([size $subckt xrmp$k l] / $bar)}]
+            lappend ends [list smp$k VDD]
+            lappend chains [expr {round([size $subckt xrmn$k l] / $bar)}]
+            lappend ends [list smn$k VSS]
+        }
+        set drops 0
+        foreach chain $chains {incr drops [expr {$chain % 2 ? 1 : 2}]}
+        lassign [resistor_array $x [expr {$::y + 3.0}] 1.41 [format %.3f $bar] $chains $drops] \
+            bars high low top found
+        set drop 1
+        set vdd_top 0
+        foreach chain $found nets $ends {
+            lassign $chain first_x last_x side
+            lassign $nets first last
+            head_drop $first $first_x $low $drop
+            incr drop
+            if {$side eq "bottom"} {
+                head_drop $last $last_x $low $drop
+                incr drop
+            } elseif {$last eq "VSS"} {
+                vwire m1 $last_x $high $top 0.5
+            } else {
+                via m1 m2 $last_x $high
+                set vdd_top [expr {max($vdd_top, $last_x)}]
+            }
+        }
+        if {$vdd_top} {feed VDD $vdd_top $high}
+
+        # Rz in two bars
+        lassign [resistor_array $x [expr {$::y + 3.0}] [size $core xrz w] [expr {[size $core xrz l] / 2.0}] {2}] \
+            bars high low top found
+        lassign [lindex $found 0] first_x last_x
+        head_feed GP $first_x [expr {$low - 0.6}]
+        head_feed gz $last_x [expr {$low + 0.6}]
+
+        draw_spines
+        pins $name
+    }
+}
