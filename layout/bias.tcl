@@ -1,5 +1,3 @@
-# bias: IBIAS mirror and the class AB references
-
 proc bias {} {
     set c bias
     cell bias {

@@ -1,5 +1,3 @@
-# cdn6: trim current-division network
-
 proc cdn6 {} {
     set c cdn6
     set unit [series cdn6_nu]

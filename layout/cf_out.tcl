@@ -1,5 +1,3 @@
-# cf_out: cascoded output current follower
-
 proc cf_out {} {
     set c cf_out
     cell cf_out {

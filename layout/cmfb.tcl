@@ -1,5 +1,3 @@
-# cmfb: common-mode sense and error amplifier
-
 proc cmfb {} {
     set c cmfb
     cell cmfb {

@@ -32,6 +32,7 @@ proc wire {layer width x1 y1 x2 y2} {
 }
 
 # wire widths
+# a spine is as wide as a via2's m3 pad, so that pads along it leave no notch
 set width(li) 0.17
 set width(m1) 0.23
 set width(m2) 0.26
@@ -77,7 +78,6 @@ proc pin {name layer x y number} {
 }
 
 # device cells
-
 proc device_name {type params} {
     set name [string map {sky130_fd_pr__ ""} $type]
     foreach key {w l nf nx ny} {
@@ -88,7 +88,8 @@ proc device_name {type params} {
     return $name
 }
 
-# one generator call in its own cell, made once and placed where needed
+# one generator call in its own cell, made once and placed where needed; the cell's
+# top edge is kept for the resistor arrays
 proc device {type params} {
     set name [device_name $type $params]
     if {[cellname list exists $name] eq 0} {
@@ -99,7 +100,7 @@ proc device {type params} {
         sky130::${type}_draw $full
         select top cell
         lassign [box values] left bottom right top
-        set ::bar_half($name) [expr {$top * [cif scale out]}]
+        set ::half_height($name) [expr {$top * [cif scale out]}]
         save $name
         load $parent
     }
@@ -114,7 +115,7 @@ proc place {cell x y {orientation ""}} {
     }
 }
 
-# a cell is made by a body of Tcl, then saved; the caller's cell is loaded again
+# a cell is made by a body of Tcl, then saved, and the caller's cell loaded again
 # Magic's own name of the current cell follows the selection, so the script keeps its own
 set current ""
 
@@ -129,8 +130,8 @@ proc cell {name body} {
     if {$parent ne ""} {load $parent}
 }
 
-# MOS geometry as the kit's generator draws it (doverlap, no guard ring):
-# diffusion columns, gate centres, and the gate contact rows above and below
+# MOS geometry as the kit's generator draws it (doverlap, no guard ring): diffusion
+# columns, gate centres and the gate contact rows, which sit further out on a PMOS
 proc mos_geometry {type w l nf} {
     set pitch [expr {$l + 0.29}]
     set columns {}
@@ -142,9 +143,15 @@ proc mos_geometry {type w l nf} {
         lappend gates [expr {($i + 0.5 - $nf / 2.0) * $pitch}]
     }
     set reach [expr {[string match *pfet* $type] ? 0.32 : 0.275}]
-    return [dict create pitch $pitch columns $columns gates $gates \
-        row [expr {$w / 2.0 + $reach}] half_width [expr {$w / 2.0}] \
-        left [expr {-$nf * $pitch / 2.0}] right [expr {$nf * $pitch / 2.0}]]
+    return [dict create columns $columns gates $gates row [expr {$w / 2.0 + $reach}] \
+        right [expr {$nf * $pitch / 2.0}]]
+}
+
+# the width of a MOS from the generator, diffusion edge to edge, with its dummies
+proc mos_width {l {nf 1} {dummies 0}} {
+    set width [expr {$nf * ($l + 0.29) + 0.29}]
+    if {$dummies} {set width [expr {$width + 2 * ($l + 0.58 + 0.3)}]}
+    return $width
 }
 
 # taps
@@ -178,6 +185,17 @@ proc ring_metal {x1 y1 x2 y2} {
     }
 }
 
+# a straight tap between the two sides of a ring, so that no diffusion is 15 um from a tap
+proc tap_strip {kind x1 x2 y} {
+    set diffusion [expr {$kind eq "p" ? "psd" : "nsd"}]
+    set contact [expr {$kind eq "p" ? "psc" : "nsc"}]
+    rect $diffusion $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
+    rect $contact [expr {$x1 + 0.3}] [expr {$y - 0.085}] [expr {$x2 - 0.3}] [expr {$y + 0.085}]
+    rect li $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
+    rect mcon [expr {$x1 + 0.4}] [expr {$y - 0.085}] [expr {$x2 - 0.4}] [expr {$y + 0.085}]
+    hwire m1 $x1 $x2 $y 0.29
+}
+
 # a deep n-well island: dnwell over the box, the kit's nwell ring and n-tap ring,
 # with mcon and m1 on the tap ring so that it can be wired
 proc deep_nwell {x1 y1 x2 y2} {
@@ -192,7 +210,6 @@ proc deep_nwell {x1 y1 x2 y2} {
 # Every net of a block has one vertical m3 spine in the channel on the block's left.
 # Device terminals reach their spines by horizontal m2 feeds, each at its own height,
 # which cross the rings (m1) and the other spines (m3) without touching them.
-
 proc spines {x pitch nets} {
     array unset ::spine
     array unset ::reach
@@ -231,12 +248,12 @@ proc draw_spines {} {
 
 # rows
 #
-# A row holds one generator call with its diffusion columns and gates.  A column is
-# an inner node (""), a net fed at its own height (NET), a net run on m1 to the ring
-# on the right (NET@ring), or, for the last column of a narrow device, a net taken
-# right and below the device on m1 before its feed (NET@jog).  The first gate net is
-# contacted on the top row, a second one on the bottom row.
-
+# A row holds one or more generator calls side by side, each on its own diffusion.
+# A column is an inner node (""), a net fed at its own height (NET), a net run on m1
+# to the ring at ::ring_right (NET@ring), or a net taken right and below the device on
+# m1 before its feed (NET@jog); the last two only in the row's last column.  The first
+# gate net is contacted on the top row, a second one on the bottom row.  Dummies are
+# shorted fingers at both ends, run on m1 to the ring on their side.
 set ring_right 0
 
 proc levels {w count} {
@@ -253,8 +270,6 @@ proc mos_row {type params x y columns gates {dummies 0}} {
     row $x $y [list [list $type $params $columns $gates]] $dummies
 }
 
-# a row of several devices side by side, each one generator call on its own diffusion,
-# with their nets fed as one row (the columns of every device share the row's heights)
 proc row {x y segments {dummies 0}} {
     lassign [lindex $segments 0] type params
     set w [dict get $params w]
@@ -362,8 +377,7 @@ proc row {x y segments {dummies 0}} {
     return $right
 }
 
-# a dummy finger beside a row, shorted and run on m1 to the ring on its side;
-# returns the right edge of its diffusion
+# returns the right edge of the dummy's diffusion
 proc dummy_finger {type w l x y side} {
     set cell [device $type [list w $w l $l nf 1 guard 0]]
     set geometry [mos_geometry $type $w $l 1]
@@ -396,6 +410,88 @@ proc dummy_row {type params x y} {
     hwire m1 $first $::ring_right [expr {$y + [dict get $geometry row]}]
 }
 
+# the width of a row of devices, as row places them
+proc row_width {segments {dummies 0}} {
+    set width -0.3
+    foreach segment $segments {
+        lassign $segment type params
+        set nf [expr {[dict exists $params nf] ? [dict get $params nf] : 1}]
+        set width [expr {$width + 0.3 + [mos_width [dict get $params l] $nf]}]
+    }
+    if {$dummies} {
+        set l [dict get [lindex $segments 0 1] l]
+        set width [expr {$width + 2 * ($l + 0.58 + 0.3)}]
+    }
+    return $width
+}
+
+# bands
+#
+# Rows are stacked upwards from ::y in a band, in one tap ring whose left side is at
+# ::left; a tap strip crosses the band every 22 um.
+proc open_band {kind bottom x width} {
+    set ::kind $kind
+    set ::tapped $bottom
+    set ::y [expr {$bottom + 0.6}]
+    set ::ring_right [expr {$x + $width + 1.5}]
+}
+
+proc next_row {w} {
+    if {$::y + $w + 2.2 - $::tapped > 22 && $::y - $::tapped > 2} {
+        tap_strip $::kind $::left [expr {$::ring_right}] [expr {$::y + 0.3}]
+        set ::tapped [expr {$::y + 0.3}]
+        set ::y [expr {$::y + 0.8}]
+    }
+    set centre [expr {$::y + $w / 2.0 + 1.3}]
+    set ::y [expr {$centre + $w / 2.0 + 0.9}]
+    return $centre
+}
+
+# the band's ring, fed to the supply's spine from its corner
+proc band {kind supply x1 y1 x2 y2} {
+    tap_ring $kind $x1 $y1 $x2 $y2
+    if {$kind eq "n"} {
+        rect nwell $x1 $y1 $x2 $y2
+    }
+    via m1 m2 $x1 $y1
+    feed $supply $x1 $y1
+}
+
+# an NMOS whose body is its source: one row in its own p-well, ringed by a p-tap to
+# the body net, over a deep n-well island whose n-tap ring is fed to VDD
+proc isolated_nmos {type params x columns gates body width} {
+    set island [expr {$::y + 6.0}]
+    set inner [expr {$island + 2.2}]
+    set ::tapped $inner
+    set ::y [expr {$inner + 0.6}]
+    set ::ring_right [expr {$x + $width + 1.5}]
+    mos_row $type $params $x [next_row [dict get $params w]] $columns $gates
+    set ring_top [expr {$::y + 0.3}]
+    tap_ring p $::left $inner $::ring_right $ring_top
+    via m1 m2 $::left $inner
+    feed $body $::left $inner
+    set island_left [expr {$::left - 2.2}]
+    set island_right [expr {$::ring_right + 2.2}]
+    set island_top [expr {$ring_top + 2.2}]
+    deep_nwell $island_left $island $island_right $island_top
+    set corner_x [expr {$island_left - 0.03}]
+    set corner_y [expr {$island - 0.03}]
+    via m1 m2 $corner_x $corner_y
+    feed VDD $corner_x $corner_y
+    set ::y [expr {$island_top + 5.0}]
+}
+
+# a PMOS whose body is its source: one row in its own n-well with an n-tap ring
+proc isolated_pmos {type params x columns gates body width} {
+    set bottom [expr {$::y + 3.0}]
+    set ::kind n
+    set ::tapped $bottom
+    set ::y [expr {$bottom + 0.6}]
+    set ::ring_right [expr {$x + $width + 1.5}]
+    mos_row $type $params $x [next_row [dict get $params w]] $columns $gates
+    band n $body $::left $bottom $::ring_right [expr {$::y + 0.3}]
+}
+
 # resistor arrays
 #
 # Bars of res_high_po (w 1.41 or 0.35) side by side from one generator call, in a
@@ -403,10 +499,9 @@ proc dummy_row {type params x y} {
 # between neighbouring heads, alternately at the top and the bottom, so that its first
 # bar's free head is at the bottom.  The bars at both ends are dummies with both heads
 # on the ring.  With drops, the ring leaves that many heights below the bottom heads
-# for head_drop.  Returns the x of every bar, the heights of the head centres, the top of
-# the ring, and for each chain the x of its first and last bar and the side of the
+# for head_drop.  Returns the x of every bar, the heights of the head centres, the top
+# of the ring, and for each chain the x of its first and last bar and the side of the
 # last bar's free head.
-
 proc resistor_array {x bottom w l chains {drops 0}} {
     set count 0
     foreach chain $chains {incr count $chain}
@@ -416,14 +511,14 @@ proc resistor_array {x bottom w l chains {drops 0}} {
     set pitch [expr {$w + 0.48}]
     set half [expr {($bars - 1) * $pitch / 2.0 + $w / 2.0}]
     set centre [expr {$x + $half}]
-    set y [expr {$bottom + $::bar_half($cell) + 1.5 + ($drops ? 1.3 + 0.55 * $drops : 0)}]
-    set top [expr {$y + $::bar_half($cell) + 1.5}]
+    set y [expr {$bottom + $::half_height($cell) + 1.5 + ($drops ? 1.3 + 0.55 * $drops : 0)}]
+    set top [expr {$y + $::half_height($cell) + 1.5}]
     place $cell $centre $y
     set xs {}
     for {set i 0} {$i < $bars} {incr i} {
         lappend xs [expr {$centre + ($i - ($bars - 1) / 2.0) * $pitch}]
     }
-    set head [expr {$::bar_half($cell) - 1.08}]
+    set head [expr {$::half_height($cell) - 1.08}]
     set ends {}
     set first 1
     foreach chain $chains {
@@ -462,69 +557,14 @@ proc head_drop {net x low drop} {
     feed $net $x $y
 }
 
-# rows are stacked upwards from ::y, with a tap strip across the band every 22 um
-proc next_row {w} {
-    if {$::y + $w + 2.2 - $::tapped > 22 && $::y - $::tapped > 2} {
-        tap_strip $::kind $::left [expr {$::ring_right}] [expr {$::y + 0.3}]
-        set ::tapped [expr {$::y + 0.3}]
-        set ::y [expr {$::y + 0.8}]
-    }
-    set centre [expr {$::y + $w / 2.0 + 1.3}]
-    set ::y [expr {$centre + $w / 2.0 + 0.9}]
-    return $centre
-}
-
-# a band of rows in its tap ring, fed to the supply's spine from the ring's corner
-proc band {kind supply x1 y1 x2 y2} {
-    tap_ring $kind $x1 $y1 $x2 $y2
-    if {$kind eq "n"} {
-        rect nwell $x1 $y1 $x2 $y2
-    }
-    via m1 m2 $x1 $y1
-    feed $supply $x1 $y1
-}
-
-# a straight tap between the two sides of a ring, so that no diffusion is 15 um from a tap
-proc tap_strip {kind x1 x2 y} {
-    set diffusion [expr {$kind eq "p" ? "psd" : "nsd"}]
-    set contact [expr {$kind eq "p" ? "psc" : "nsc"}]
-    rect $diffusion $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
-    rect $contact [expr {$x1 + 0.3}] [expr {$y - 0.085}] [expr {$x2 - 0.3}] [expr {$y + 0.085}]
-    rect li $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
-    rect mcon [expr {$x1 + 0.4}] [expr {$y - 0.085}] [expr {$x2 - 0.4}] [expr {$y + 0.085}]
-    hwire m1 $x1 $x2 $y 0.29
-}
-
-# rectangles of one layer in a saved cell, in um
-proc mag_rects {cell layer} {
-    set file [open $cell.mag]
-    set text [read $file]
-    close $file
-    set unit 0.01
-    if {[regexp {magscale (\d+) (\d+)} $text -> numerator denominator]} {
-        set unit [expr {0.01 * $numerator / $denominator}]
-    }
-    set found {}
-    set inside 0
-    foreach line [split $text \n] {
-        if {[regexp {^<< (\S+) >>} $line -> name]} {
-            set inside [expr {$name eq $layer}]
-        } elseif {$inside && [regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> a b c d]} {
-            lappend found [list [expr {$a * $unit}] [expr {$b * $unit}] [expr {$c * $unit}] [expr {$d * $unit}]]
-        }
-    }
-    return $found
-}
-
-# MIM array
+# MIM arrays
 #
 # One generator call draws nx by ny units with the plates of each column joined.  The
 # top plates are run on m4 from the top row to a strap above the array, the bottom
 # plates' m4 contact strips to a strap below it; each strap runs left to a via stack
 # down to m2 at x_stack, outside the capacitor.  With separate set, each column's top
-# plate gets its own strap, one 1.5 um above the other from the left.  Returns the
-# heights of the top straps and then of the bottom strap.
-
+# plate gets its own strap, 1.5 um above the one before.  Returns the heights of the
+# top straps, then of the bottom strap.
 proc mim_array {x y w l nx ny x_stack {separate 0}} {
     set cell [device sky130_fd_pr__cap_mim_m3_1 [list w $w l $l nx $nx ny $ny]]
     set low 1e9
@@ -584,67 +624,23 @@ proc mim_array {x y w l nx ny x_stack {separate 0}} {
     return $straps
 }
 
-# an NMOS whose body is its source: one row in its own p-well, ringed by a p-tap to
-# the body net, over a deep n-well island whose n-tap ring is fed to VDD
-proc isolated_nmos {type params x columns gates body width} {
-    set island [expr {$::y + 6.0}]
-    set inner [expr {$island + 2.2}]
-    set ::tapped $inner
-    set ::y [expr {$inner + 0.6}]
-    set ::ring_right [expr {$x + $width + 1.5}]
-    mos_row $type $params $x [next_row [dict get $params w]] $columns $gates
-    set ring_top [expr {$::y + 0.3}]
-    tap_ring p $::left $inner $::ring_right $ring_top
-    via m1 m2 $::left $inner
-    feed $body $::left $inner
-    set island_left [expr {$::left - 2.2}]
-    set island_right [expr {$::ring_right + 2.2}]
-    set island_top [expr {$ring_top + 2.2}]
-    deep_nwell $island_left $island $island_right $island_top
-    set corner_x [expr {$island_left - 0.03}]
-    set corner_y [expr {$island - 0.03}]
-    via m1 m2 $corner_x $corner_y
-    feed VDD $corner_x $corner_y
-    set ::y [expr {$island_top + 5.0}]
-}
-
-# a PMOS whose body is its source: one row in its own n-well with an n-tap ring
-proc isolated_pmos {type params x columns gates body width} {
-    set bottom [expr {$::y + 3.0}]
-    set ::kind n
-    set ::tapped $bottom
-    set ::y [expr {$bottom + 0.6}]
-    set ::ring_right [expr {$x + $width + 1.5}]
-    mos_row $type $params $x [next_row [dict get $params w]] $columns $gates
-    band n $body $::left $bottom $::ring_right [expr {$::y + 0.3}]
-}
-
-# the start of a band of rows: its tap kind, the bottom of its ring and its width
-proc open_band {kind bottom x width} {
-    set ::kind $kind
-    set ::tapped $bottom
-    set ::y [expr {$bottom + 0.6}]
-    set ::ring_right [expr {$x + $width + 1.5}]
-}
-
-# the width of a MOS from the generator, diffusion edge to edge, with its dummies
-proc mos_width {l {nf 1} {dummies 0}} {
-    set width [expr {$nf * ($l + 0.29) + 0.29}]
-    if {$dummies} {set width [expr {$width + 2 * ($l + 0.58 + 0.3)}]}
-    return $width
-}
-
-# the width of a row of devices, as row places them
-proc row_width {segments {dummies 0}} {
-    set width -0.3
-    foreach segment $segments {
-        lassign $segment type params
-        set nf [expr {[dict exists $params nf] ? [dict get $params nf] : 1}]
-        set width [expr {$width + 0.3 + [mos_width [dict get $params l] $nf]}]
+# rectangles of one layer in a saved cell, in um
+proc mag_rects {cell layer} {
+    set file [open $cell.mag]
+    set text [read $file]
+    close $file
+    set unit 0.01
+    if {[regexp {magscale (\d+) (\d+)} $text -> numerator denominator]} {
+        set unit [expr {0.01 * $numerator / $denominator}]
     }
-    if {$dummies} {
-        set l [dict get [lindex $segments 0 1] l]
-        set width [expr {$width + 2 * ($l + 0.58 + 0.3)}]
+    set found {}
+    set inside 0
+    foreach line [split $text \n] {
+        if {[regexp {^<< (\S+) >>} $line -> name]} {
+            set inside [expr {$name eq $layer}]
+        } elseif {$inside && [regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> a b c d]} {
+            lappend found [list [expr {$a * $unit}] [expr {$b * $unit}] [expr {$c * $unit}] [expr {$d * $unit}]]
+        }
     }
-    return $width
+    return $found
 }

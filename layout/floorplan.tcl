@@ -1,7 +1,3 @@
-# norton: the blocks in a mirror-symmetric floorplan, P side left and N side right, with
-# cmfb, bias and cdn6 on the axis; each P-side block is flipped so that its spines face
-# the axis, as the N side's do
-
 proc size_of {cell} {
     load $cell
     select top cell
@@ -11,6 +7,9 @@ proc size_of {cell} {
     list [expr {$left * $scale}] [expr {$bottom * $scale}] [expr {$right * $scale}] [expr {$top * $scale}]
 }
 
+# the blocks in a mirror-symmetric floorplan, P side left and N side right, with cmfb,
+# bias and cdn6 on the axis; each P-side block is flipped so that its spines face the
+# axis, as the N side's do.  Not wired yet.
 proc norton {} {
     cell norton {
         set gap 10.0

@@ -1,15 +1,13 @@
-# cf_ab and cf_inv: the class AB follower core with its own push-pull copies, drawn by one
-# procedure so that every copy is interdigitated with the core's push-pull
-
 # copy 0 is the core's push-pull; halves of every copy sit symmetric about the middle
 proc copy_order {copies} {
     set outer {}
     for {set k $copies} {$k >= 1} {incr k -1} {lappend outer $k}
-    if {$copies == 1} {return {1 0 0 1}}
     set half [concat [lrange $outer 0 end-1] 0 [lindex $outer end]]
     return [concat $half [lreverse $half]]
 }
 
+# cf_ab and cf_inv: cf_core drawn inside each, so that the wrapper's push-pull copies are
+# interdigitated with the core's own push-pull
 proc follower {name} {
     set core cf_core
     set copies {}
@@ -19,7 +17,7 @@ proc follower {name} {
     set copies [lsort -integer $copies]
     set count [llength $copies]
 
-    # drains of the copies, in the wrapper's port order
+    # drains of the copies
     set drain(0) X
     foreach k $copies {set drain($k) [lindex [dict get [part $name xmp$k] nodes] 0]}
 

@@ -1,4 +1,4 @@
-# builds every cell in the working folder (build/layout) and writes norton.gds there
+# run in build/layout: every cell is saved there and written into norton.gds
 
 set here [file dirname [file normalize [info script]]]
 source $here/draw.tcl

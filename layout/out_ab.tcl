@@ -1,5 +1,3 @@
-# out_ab: class AB output stage with its Miller capacitor
-
 proc out_ab {} {
     set c out_ab
     cell out_ab {

@@ -1,4 +1,4 @@
-# klayout -zz -r layout/plot.py -rd gds=build/layout/CELL.gds -rd cell=CELL -rd png=build/plots/CELL.png
+# klayout -zz -r layout/plot.py -rd gds=build/layout/norton.gds -rd cell=CELL -rd png=build/plots/CELL.png
 import os
 import sys
 
@@ -19,6 +19,6 @@ view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 view.zoom_fit()
 box = layout.cell(cell).dbbox()
-width = 1200
+width = 800
 height = max(200, int(width * box.height() / box.width()))
 view.save_image(png, width, height)
