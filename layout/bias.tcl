@@ -1,7 +1,7 @@
 proc bias {} {
     set c bias
     cell bias {
-        set edge [spines 0.5 0.7 {VSS VDD NB PB ABN ABP nab1 pab1}]
+        set edge [spines 0.5 0.75 {VSS VDD NB PB ABN ABP nab1 pab1}]
         set ::left [expr {$edge + 1.0}]
         set left $::left
         set x [expr {$left + 1.5}]
@@ -30,7 +30,6 @@ proc bias {} {
         # lower ABP diode, its body at its source
         isolated_pmos [kind $c xpab2] [fingers $c xpab2] $x {ABP pab1@ring} {ABP} pab1 [mos_width [size $c xpab2 l]]
 
-        draw_spines
-        pins bias
+        finish bias
     }
 }

@@ -7,7 +7,7 @@ proc cdn6 {} {
     cell cdn6 {
         set nets {VSS VDD VCM NB PB A B T0 T1 T2 T3 T4 T5 T0B T1B T2B T3B T4B T5B
                   G X VG D2 TL L5 L4 L3 Y L2 L1 L0 LT}
-        set edge [spines 0.5 0.7 $nets]
+        set edge [spines 0.5 0.75 $nets]
         set ::left [expr {$edge + 1.0}]
         set left $::left
         set x [expr {$left + 1.5}]
@@ -73,7 +73,6 @@ proc cdn6 {} {
 
         # PB has no load here
         reach PB 0
-        draw_spines
-        pins cdn6
+        finish cdn6
     }
 }

@@ -1,7 +1,7 @@
 proc cf_out {} {
     set c cf_out
     cell cf_out {
-        set edge [spines 0.5 0.7 {VSS VDD NB VB VC D HZ cg rt rd}]
+        set edge [spines 0.5 0.75 {VSS VDD NB VB VC D HZ cg rt rd}]
         set ::left [expr {$edge + 1.0}]
         set left $::left
         set x [expr {$left + 1.5}]
@@ -34,7 +34,6 @@ proc cf_out {} {
             {HZ VDD HZ VDD HZ VDD HZ VDD HZ} [lrepeat 8 VC]
         band n VDD $left $bottom $::ring_right [expr {$::y + 0.3}]
 
-        draw_spines
-        pins cf_out
+        finish cf_out
     }
 }

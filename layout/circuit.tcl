@@ -109,11 +109,14 @@ proc mim_units {subckt name} {
     list [format %.3f [expr {double($w) / $n}]] [format %.3f [expr {double($l) / $n}]] $n
 }
 
-# every port of a cell labelled on its spine, numbered in the schematic's order
-proc pins {subckt} {
+# the spines drawn, the port spines over the cell's whole height so that the level
+# above can reach them anywhere, and every port labelled in the schematic's order
+proc finish {subckt} {
+    set ::span($subckt) [draw_spines $::ports($subckt)]
     set number 1
     foreach port $::ports($subckt) {
         if {![info exists ::reach($port)]} {error "port $port of $subckt has no spine"}
+        set ::port_x($subckt,$port) $::spine($port)
         pin $port m3 $::spine($port) [lindex $::reach($port) 0] $number
         incr number
     }

@@ -1,7 +1,7 @@
 proc cmfb {} {
     set c cmfb
     cell cmfb {
-        set edge [spines 0.5 0.7 {VSS VDD NB VCM VC OUTP OUTN CMS rr sc sr ct}]
+        set edge [spines 0.5 0.75 {VSS VDD NB VCM VC OUTP OUTN CMS rr sc sr ct}]
         set ::left [expr {$edge + 1.0}]
         set left $::left
         set x [expr {$left + 1.5}]
@@ -68,7 +68,6 @@ proc cmfb {} {
         head_feed OUTN [lindex $chain_n 0] [expr {$low + 0.6}]
         head_feed CMS [lindex $chain_n 1] $low
 
-        draw_spines
-        pins cmfb
+        finish cmfb
     }
 }

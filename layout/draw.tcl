@@ -51,14 +51,14 @@ proc vwire {layer x y1 y2 {width ""}} {
 
 # vias with the kit's own enclosures
 proc cut {kind x y} {
-    set half [dict get {mcon 0.085 via1 0.13 via2 0.14 via3 0.16} $kind]
+    set half [dict get {mcon 0.085 via1 0.13 via2 0.14 via3 0.16 via4 0.59} $kind]
     area [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
     sky130::${kind}_draw
 }
 
 proc via {from to x y} {
-    set layers {li m1 m2 m3 m4}
-    set kinds {mcon via1 via2 via3}
+    set layers {li m1 m2 m3 m4 m5}
+    set kinds {mcon via1 via2 via3 via4}
     set first [lsearch $layers $from]
     set last [lsearch $layers $to]
     for {set i $first} {$i < $last} {incr i} {
@@ -237,13 +237,24 @@ proc feed {net x y} {
     reach $net $y
 }
 
-proc draw_spines {} {
+proc draw_spines {{full {}}} {
+    set low 1e9
+    set high -1e9
+    foreach net [array names ::reach] {
+        lassign $::reach($net) a b
+        set low [expr {min($low, $a)}]
+        set high [expr {max($high, $b)}]
+    }
     foreach net [array names ::spine] {
+        if {[lsearch $full $net] >= 0} {
+            set ::reach($net) [list $low $high]
+        }
         if {[info exists ::reach($net)]} {
-            lassign $::reach($net) low high
-            vwire m3 $::spine($net) [expr {$low - 0.3}] [expr {$high + 0.3}]
+            lassign $::reach($net) a b
+            vwire m3 $::spine($net) [expr {$a - 0.3}] [expr {$b + 0.3}]
         }
     }
+    return [list $low $high]
 }
 
 # rows

@@ -24,7 +24,7 @@ proc follower {name} {
     cell $name {
         set nets {VSS VDD NB PB ABN ABP VB X GP GN ea tail sl1 sl2 gz smp0 smn0}
         foreach k $copies {lappend nets $drain($k) smp$k smn$k}
-        set edge [spines 0.5 0.7 $nets]
+        set edge [spines 0.5 0.75 $nets]
         set ::left [expr {$edge + 1.0}]
         set left $::left
         set x [expr {$left + 1.5}]
@@ -152,7 +152,6 @@ proc follower {name} {
         head_feed GP $first_x [expr {$low - 0.6}]
         head_feed gz $last_x [expr {$low + 0.6}]
 
-        draw_spines
-        pins $name
+        finish $name
     }
 }

@@ -1,7 +1,7 @@
 proc out_ab {} {
     set c out_ab
     cell out_ab {
-        set edge [spines 0.5 0.7 {VSS VDD PB NB ABN ABP HZ HZN OUT oz}]
+        set edge [spines 0.5 0.75 {VSS VDD PB NB ABN ABP HZ HZN OUT oz}]
         set ::left [expr {$edge + 1.0}]
         set left $::left
         set x [expr {$left + 1.5}]
@@ -43,7 +43,6 @@ proc out_ab {} {
         via m1 m2 [lindex $bars 1] $high
         feed oz [lindex $bars 1] $high
 
-        draw_spines
-        pins out_ab
+        finish out_ab
     }
 }
