@@ -17,7 +17,7 @@ snap internal
 
 # stop with a failure on the first error, which Magic would otherwise only print
 if {[catch {
-    foreach block {bias cdn6 cf_ab cf_core cf_inv cf_out cmfb out_ab} {
+    foreach block {bias cdn6 cf_ab cf_core cf_inv cf_out cmfb norton out_ab} {
         read_circuit [file join $here .. circuit $block.spice]
     }
     cdn6
