@@ -113,6 +113,9 @@ proc mim_units {subckt name} {
 # above can reach them anywhere, and every port labelled in the schematic's order
 proc finish {subckt} {
     set ::span($subckt) [draw_spines $::ports($subckt)]
+    foreach net [array names ::reach] {
+        set ::net_at($subckt,$net) [list $::spine($net) [lindex $::reach($net) 0]]
+    }
     set number 1
     foreach port $::ports($subckt) {
         if {![info exists ::reach($port)]} {error "port $port of $subckt has no spine"}

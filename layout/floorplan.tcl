@@ -54,6 +54,7 @@ proc instance {name x y flip gap} {
     set part [part norton $name]
     set block [dict get $part model]
     if {$flip} {place $block $x $y h} else {place $block $x $y}
+    set ::placed($name) [list $block $x $y $flip]
     lassign $::span($block) low high
     foreach port $::ports($block) net [dict get $part nodes] {
         set px [expr {$flip ? $x - $::port_x($block,$port) : $x + $::port_x($block,$port)}]
@@ -148,6 +149,16 @@ proc norton {} {
             set x $::top_spine($gap,$net)
             area [expr {$x - 0.05}] [expr {$y - 0.05}] [expr {$x + 0.05}] [expr {$y + 0.05}]
             label $net c m3
+        }
+
+        # inner nets of the blocks that benches probe, by the flat names of the extraction
+        foreach {name net} {xcm CMS xcop cg xcon cg xfap GP xfap GN xfan GP xfan GN
+                            xfip GP xfip GN xfin GP xfin GN xtrim G xtrim X} {
+            lassign $::placed($name) block x y flip
+            lassign $::net_at($block,$net) nx ny
+            set px [expr {$flip ? $x - $nx : $x + $nx}]
+            area [expr {$px - 0.05}] [expr {$y + $ny - 0.05}] [expr {$px + 0.05}] [expr {$y + $ny + 0.05}]
+            label ${name}_$net c m3
         }
     }
 }
