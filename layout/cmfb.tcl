@@ -57,11 +57,16 @@ proc cmfb {} {
         head_feed sr [lindex $chain_r 0] [expr {$low + 0.6}]
         head_feed ct [lindex $chain_r 1] $low
 
-        # sense resistors, twenty bars each
+        # sense resistors, twenty bars each, beside the degeneration and raised so that
+        # their feeds cross it between its heads
+        set first_top $top
+        set ::left [expr {$::ring_right + 1.0}]
         set l [resistor_length $c {xrsp xrsn}]
         set bars_each 20
-        lassign [resistor_array $x [expr {$::y + 3.0}] [size $c xrsp w] [format %.3f [expr {double($l) / $bars_each}]] \
-            [list $bars_each $bars_each]] bars high low top ends
+        lassign [resistor_array [expr {$::left + 1.5}] [expr {$low + 1.5}] [size $c xrsp w] \
+            [format %.3f [expr {double($l) / $bars_each}]] [list $bars_each $bars_each]] bars high low top ends
+        set ::left $left
+        set ::y [expr {max($first_top, $top)}]
         lassign $ends chain_p chain_n
         head_feed OUTP [lindex $chain_p 0] [expr {$low - 0.6}]
         head_feed CMS [lindex $chain_p 1] $low

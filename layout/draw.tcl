@@ -574,23 +574,16 @@ proc head_drop {net x low drop} {
 # top plates are run on m4 from the top row to a strap above the array, the bottom
 # plates' m4 contact strips to a strap below it; each strap runs left to a via stack
 # down to m2 at x_stack, outside the capacitor.  With separate set, each column's top
-# plate gets its own strap, 1.5 um above the one before.  Returns the heights of the
-# top straps, then of the bottom strap.
-proc mim_array {x y w l nx ny x_stack {separate 0}} {
+# plate gets its own strap, 1.5 um above the one before.  The straps sit above and
+# below the plates by the distances given.  Returns the heights of the top straps, then
+# of the bottom strap.
+proc mim_array {x y w l nx ny x_stack {separate 0} {above 1.5} {below 1.5}} {
     set cell [device sky130_fd_pr__cap_mim_m3_1 [list w $w l $l nx $nx ny $ny]]
-    set low 1e9
-    set high -1e9
-    set west 1e9
-    foreach r [mag_rects $cell metal3] {
-        lassign $r a b c d
-        set low [expr {min($low, $b)}]
-        set high [expr {max($high, $d)}]
-        set west [expr {min($west, $a)}]
-    }
+    lassign [mim_extent $w $l $nx $ny] west east low high
     set dx [expr {$x - $west}]
     place $cell $dx $y
-    set top_strap [expr {$y + $high + 1.5}]
-    set bottom_strap [expr {$y + $low - 1.5}]
+    set top_strap [expr {$y + $high + $above}]
+    set bottom_strap [expr {$y + $low - $below}]
 
     # columns of top plates and of bottom-plate strips, by their centres
     set plates [dict create]
@@ -633,6 +626,18 @@ proc mim_array {x y w l nx ny x_stack {separate 0}} {
     via m2 m4 $x_stack $bottom_strap
     lappend straps $bottom_strap
     return $straps
+}
+
+# the bottom plates' extent of a MIM array about its origin: west, east, low, high
+proc mim_extent {w l nx ny} {
+    set cell [device sky130_fd_pr__cap_mim_m3_1 [list w $w l $l nx $nx ny $ny]]
+    set found {1e9 -1e9 1e9 -1e9}
+    foreach r [mag_rects $cell metal3] {
+        lassign $r a b c d
+        lassign $found west east low high
+        set found [list [expr {min($west, $a)}] [expr {max($east, $c)}] [expr {min($low, $b)}] [expr {max($high, $d)}]]
+    }
+    return $found
 }
 
 # rectangles of one layer in a saved cell, in um

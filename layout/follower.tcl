@@ -29,17 +29,32 @@ proc follower {name} {
         set left $::left
         set x [expr {$left + 1.5}]
 
-        # capacitors: X to VSS, GP to GN, the zero's gz to VDD
-        set ::y 0
+        # capacitors side by side: X to VSS, GP to GN, the zero's gz to VDD; the straps of
+        # each array pass above and below those on its left
+        set arrays {}
+        set low 0
+        set high 0
         foreach {capacitor top bottom} {xcx X VSS xcgg GP GN xcz gz VDD} {
             lassign [mim_units $core $capacitor] unit_w unit_l units
-            set size [expr {$units * ($unit_w + 1.86) + ($units - 1) * 1.2}]
-            lassign [mim_array $x [expr {$::y + 2.0 + $size / 2.0}] $unit_w $unit_l $units $units $left] \
-                top_strap bottom_strap
+            set extent [mim_extent $unit_w $unit_l $units $units]
+            lappend arrays [list $unit_w $unit_l $units $extent $top $bottom]
+            set low [expr {min($low, [lindex $extent 2])}]
+            set high [expr {max($high, [lindex $extent 3])}]
+        }
+        set centre [expr {-$low + 1.5 + 1.5 * [llength $arrays]}]
+        set position $x
+        set lift 1.5
+        foreach array $arrays {
+            lassign $array unit_w unit_l units extent top bottom
+            lassign $extent west east a b
+            lassign [mim_array $position $centre $unit_w $unit_l $units $units $left 0 \
+                [expr {$high - $b + $lift}] [expr {$a - $low + $lift}]] top_strap bottom_strap
             feed $top $left $top_strap
             feed $bottom $left $bottom_strap
-            set ::y [expr {$top_strap + 1.0}]
+            set position [expr {$position + $east - $west + 3.0}]
+            set lift [expr {$lift + 1.5}]
         }
+        set ::y [expr {$top_strap + 1.0}]
 
         # error pair interdigitated ABBA on one diffusion, dummies at its ends
         set pair [fingers $core xmx 10]
@@ -145,12 +160,17 @@ proc follower {name} {
         }
         if {$vdd_top} {feed VDD $vdd_top $high}
 
-        # Rz in two bars
-        lassign [resistor_array $x [expr {$::y + 3.0}] [size $core xrz w] [expr {[size $core xrz l] / 2.0}] {2}] \
-            bars high low top found
+        # Rz in two bars beside the array, raised so that its feeds cross the array between
+        # its heads, where it has no m2
+        set main_top $top
+        set ::left [expr {$::ring_right + 1.0}]
+        lassign [resistor_array [expr {$::left + 1.5}] [expr {$low + 1.5}] [size $core xrz w] \
+            [expr {[size $core xrz l] / 2.0}] {2}] bars high low top found
+        set ::left $left
         lassign [lindex $found 0] first_x last_x
         head_feed GP $first_x [expr {$low - 0.6}]
         head_feed gz $last_x [expr {$low + 0.6}]
+        set ::y [expr {max($main_top, $top)}]
 
         finish $name
     }
