@@ -6,17 +6,11 @@ proc cf_out {} {
         set left $::left
         set x [expr {$left + 1.5}]
 
-        # cg's capacitor to VSS
-        lassign [mim_units $c xccg] unit_w unit_l count
-        lassign [mim_array $x 0 $unit_w $unit_l $count $count $left] top_strap bottom_strap
-        feed cg $left $top_strap
-        feed VSS $left $bottom_strap
-
         # the sink at D, the common gate, the regulating pair and its tail
         set sinks [fingers $c {xms1 xms2 xms3 xms4 xms5 xms6}]
         set pair [fingers $c {xmd xmr}]
         set tail [fingers $c {xmrt1 xmrt2}]
-        set bottom [expr {$top_strap + 2.0}]
+        set bottom 0
         open_band p $bottom $x [mos_width [dict get $sinks l] 6]
         mos_row [kind $c xms1] $sinks $x [next_row [dict get $sinks w]] {D VSS D VSS D VSS D} [lrepeat 6 NB]
         mos_row [kind $c xmcg] [fingers $c xmcg] $x [next_row [size $c xmcg w]] {HZ D} {cg}
@@ -33,6 +27,10 @@ proc cf_out {} {
         mos_row [kind $c xmpt1] $sources $x [next_row [dict get $sources w]] \
             {HZ VDD HZ VDD HZ VDD HZ VDD HZ} [lrepeat 8 VC]
         band n VDD $left $bottom $::ring_right [expr {$::y + 0.3}]
+
+        # cg's capacitor to VSS, over the rows
+        lassign [mim_units $c xccg] unit_w unit_l count
+        mim_array $x [expr {$::y / 2.0}] $unit_w $unit_l $count $count cg VSS
 
         finish cf_out
     }

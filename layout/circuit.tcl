@@ -113,6 +113,7 @@ proc mim_units {subckt name} {
 # above can reach them anywhere, and every port labelled in the schematic's order
 proc finish {subckt} {
     set ::span($subckt) [draw_spines $::ports($subckt)]
+    set ::m4_taken($subckt) $::m4_used
     foreach net [array names ::reach] {
         set ::net_at($subckt,$net) [list $::spine($net) [lindex $::reach($net) 0]]
     }

@@ -6,14 +6,6 @@ proc cmfb {} {
         set left $::left
         set x [expr {$left + 1.5}]
 
-        # sense capacitors, bottom plates at CMS
-        lassign [mim_units $c xcsp] unit_w unit_l count
-        if {$count != 1 || [mim_units $c xcsn] ne [mim_units $c xcsp]} {error "cmfb: sense capacitors of one unit each"}
-        lassign [mim_array $x 0 $unit_w $unit_l 2 1 $left 1] outp_strap outn_strap bottom_strap
-        feed OUTP $left $outp_strap
-        feed OUTN $left $outn_strap
-        feed CMS $left $bottom_strap
-
         # the pair, common-centroid in four halves with a dummy at each end; the tail
         set pair [fingers $c xmc 2]
         if {$pair ne [fingers $c xmr 2]} {error "cmfb: the pair differs"}
@@ -21,7 +13,7 @@ proc cmfb {} {
         set half [dict merge $pair {nf 2}]
         dict set half w [expr {[dict get $pair w] / 2.0}]
         set tail [fingers $c xmt]
-        set bottom [expr {$outn_strap + 2.0}]
+        set bottom 0
         set halves [list \
             [list $type $half {VC sc VC} {CMS CMS}] \
             [list $type $half {rr sr rr} {VCM VCM}] \
@@ -46,6 +38,11 @@ proc cmfb {} {
         mos_row [kind $c xmdr1] [fingers $c {xmdr1 xmdr2 xmdr3 xmdr4}] $x [next_row [dict get $loads w]] \
             {rr VDD rr VDD rr} [lrepeat 4 rr]
         band n VDD $left $bottom $::ring_right [expr {$::y + 0.3}]
+
+        # sense capacitors over the rows, bottom plates at CMS
+        lassign [mim_units $c xcsp] unit_w unit_l count
+        if {$count != 1 || [mim_units $c xcsn] ne [mim_units $c xcsp]} {error "cmfb: sense capacitors of one unit each"}
+        mim_array $x [expr {$::y / 2.0}] $unit_w $unit_l 2 1 {OUTP OUTN} CMS
 
         # degeneration, one chain of two bars each
         set l [resistor_length $c {xrdc xrdr}]

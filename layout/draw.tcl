@@ -213,6 +213,7 @@ proc deep_nwell {x1 y1 x2 y2} {
 proc spines {x pitch nets} {
     array unset ::spine
     array unset ::reach
+    set ::m4_used {}
     foreach net $nets {
         set ::spine($net) $x
         set x [expr {$x + $pitch}]
@@ -572,12 +573,12 @@ proc head_drop {net x low drop} {
 #
 # One generator call draws nx by ny units with the plates of each column joined.  The
 # top plates are run on m4 from the top row to a strap above the array, the bottom
-# plates' m4 contact strips to a strap below it; each strap runs left to a via stack
-# down to m2 at x_stack, outside the capacitor.  With separate set, each column's top
-# plate gets its own strap, 1.5 um above the one before.  The straps sit above and
-# below the plates by the distances given.  Returns the heights of the top straps, then
-# of the bottom strap.
-proc mim_array {x y w l nx ny x_stack {separate 0} {above 1.5} {below 1.5}} {
+# plates' m4 contact strips to a strap below it, and each strap runs left on m4 to its
+# net's spine.  No block wires on m4 but these straps, so an array may sit over rows of
+# devices.  With one top net per column, each column gets its own strap, 1.5 um above
+# the one before.  The straps sit above and below the plates by the distances given.
+
+proc mim_array {x y w l nx ny top_nets bottom_net {above 1.5} {below 1.5}} {
     set cell [device sky130_fd_pr__cap_mim_m3_1 [list w $w l $l nx $nx ny $ny]]
     lassign [mim_extent $w $l $nx $ny] west east low high
     set dx [expr {$x - $west}]
@@ -598,34 +599,34 @@ proc mim_array {x y w l nx ny x_stack {separate 0} {above 1.5} {below 1.5}} {
         set middle [snapped [expr {($a + $c) / 2.0}]]
         if {![dict exists $strips $middle] || [dict get $strips $middle] > $b} {dict set strips $middle $b}
     }
-    set straps {}
-    set east -1e9
     set level $top_strap
-    foreach middle [lsort -real [dict keys $plates]] {
-        set top [dict get $plates $middle]
+    set columns [lsort -real [dict keys $plates]]
+    if {[llength $top_nets] != 1 && [llength $top_nets] != [llength $columns]} {
+        error "MIM array of [llength $columns] columns with top nets $top_nets"
+    }
+    foreach middle $columns net [lrange [concat $top_nets [lrepeat [llength $columns] ""]] 0 [llength $columns]-1] {
         set east [expr {$dx + $middle}]
-        vwire m4 $east [expr {$y + $top - 1.0}] $level 0.5
-        if {$separate} {
-            hwire m4 $x_stack $east $level 0.5
-            via m2 m4 $x_stack $level
-            lappend straps $level
+        vwire m4 $east [expr {$y + [dict get $plates $middle] - 1.0}] $level 0.5
+        if {[llength $top_nets] > 1} {
+            strap $net $east $level
             set level [expr {$level + 1.5}]
         }
     }
-    if {!$separate} {
-        hwire m4 $x_stack $east $top_strap 0.5
-        via m2 m4 $x_stack $top_strap
-        lappend straps $top_strap
-    }
+    if {[llength $top_nets] == 1} {strap $top_nets $east $top_strap}
     set east -1e9
     dict for {middle bottom} $strips {
         vwire m4 [expr {$dx + $middle}] [expr {$y + $bottom}] $bottom_strap 0.5
         set east [expr {max($east, $dx + $middle)}]
     }
-    hwire m4 $x_stack $east $bottom_strap 0.5
-    via m2 m4 $x_stack $bottom_strap
-    lappend straps $bottom_strap
-    return $straps
+    strap $bottom_net $east $bottom_strap
+}
+
+# an m4 strap from (x, y) left to the net's spine
+proc strap {net x y} {
+    hwire m4 $::spine($net) $x $y 0.5
+    via m3 m4 $::spine($net) $y
+    reach $net $y
+    lappend ::m4_used $y
 }
 
 # the bottom plates' extent of a MIM array about its origin: west, east, low, high

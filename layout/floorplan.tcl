@@ -12,7 +12,8 @@ proc size_of {cell} {
 # Each gap between the axis and a side holds one m3 spine for every net of the blocks
 # beside it.  A block's port spine reaches the gap's spine by an m4 feed that crosses
 # only the block's own channel; the heights in a gap are handed out so that no two
-# feeds meet.  A net on both gaps is bridged over the axis on m5, which no block uses.
+# feeds meet, nor a feed and a block's own MIM strap.  A net on both gaps is bridged
+# over the axis on m5, which no block uses.
 
 proc gap_spines {gap x nets} {
     foreach net $nets {
@@ -55,6 +56,7 @@ proc instance {name x y flip gap} {
     set block [dict get $part model]
     if {$flip} {place $block $x $y h} else {place $block $x $y}
     set ::placed($name) [list $block $x $y $flip]
+    foreach level $::m4_taken($block) {lappend ::taken($gap) [list [expr {$y + $level}] 1.0]}
     lassign $::span($block) low high
     foreach port $::ports($block) net [dict get $part nodes] {
         set px [expr {$flip ? $x - $::port_x($block,$port) : $x + $::port_x($block,$port)}]

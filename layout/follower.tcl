@@ -29,33 +29,6 @@ proc follower {name} {
         set left $::left
         set x [expr {$left + 1.5}]
 
-        # capacitors side by side: X to VSS, GP to GN, the zero's gz to VDD; the straps of
-        # each array pass above and below those on its left
-        set arrays {}
-        set low 0
-        set high 0
-        foreach {capacitor top bottom} {xcx X VSS xcgg GP GN xcz gz VDD} {
-            lassign [mim_units $core $capacitor] unit_w unit_l units
-            set extent [mim_extent $unit_w $unit_l $units $units]
-            lappend arrays [list $unit_w $unit_l $units $extent $top $bottom]
-            set low [expr {min($low, [lindex $extent 2])}]
-            set high [expr {max($high, [lindex $extent 3])}]
-        }
-        set centre [expr {-$low + 1.5 + 1.5 * [llength $arrays]}]
-        set position $x
-        set lift 1.5
-        foreach array $arrays {
-            lassign $array unit_w unit_l units extent top bottom
-            lassign $extent west east a b
-            lassign [mim_array $position $centre $unit_w $unit_l $units $units $left 0 \
-                [expr {$high - $b + $lift}] [expr {$a - $low + $lift}]] top_strap bottom_strap
-            feed $top $left $top_strap
-            feed $bottom $left $bottom_strap
-            set position [expr {$position + $east - $west + 3.0}]
-            set lift [expr {$lift + 1.5}]
-        }
-        set ::y [expr {$top_strap + 1.0}]
-
         # error pair interdigitated ABBA on one diffusion, dummies at its ends
         set pair [fingers $core xmx 10]
         if {$pair ne [fingers $core xmv 10]} {error "$name: the error pair differs"}
@@ -82,7 +55,7 @@ proc follower {name} {
         foreach k [copy_order $count] {
             lappend halves [list [kind $core xmn0] $pushpull [list $drain($k) smn$k] {GN}]
         }
-        set bottom [expr {$::y + 2.0}]
+        set bottom 0
         open_band p $bottom $x [expr {max([row_width $segment 1], [row_width $halves 1], \
             [mos_width [dict get $tail l] [dict get $tail nf]])}]
         row $x [next_row [dict get $pair w]] $segment 1
@@ -120,6 +93,30 @@ proc follower {name} {
         mos_row [kind $core xmab1] $sources $x [next_row [dict get $sources w]] {GP VDD GP} {PB PB}
         row $x [next_row [dict get $pushpull w]] $halves 1
         band n VDD $left $bottom $::ring_right [expr {$::y + 0.3}]
+
+        # capacitors side by side over the rows: X to VSS, GP to GN, the zero's gz to VDD;
+        # the straps of each array pass above and below those on its left
+        set arrays {}
+        set low 0
+        set high 0
+        foreach {capacitor top bottom} {xcx X VSS xcgg GP GN xcz gz VDD} {
+            lassign [mim_units $core $capacitor] unit_w unit_l units
+            set extent [mim_extent $unit_w $unit_l $units $units]
+            lappend arrays [list $unit_w $unit_l $units $extent $top $bottom]
+            set low [expr {min($low, [lindex $extent 2])}]
+            set high [expr {max($high, [lindex $extent 3])}]
+        }
+        set centre [expr {$::y / 2.0}]
+        set position $x
+        set lift 1.5
+        foreach array $arrays {
+            lassign $array unit_w unit_l units extent top bottom
+            lassign $extent west east a b
+            mim_array $position $centre $unit_w $unit_l $units $units $top $bottom \
+                [expr {$high - $b + $lift}] [expr {$a - $low + $lift}]
+            set position [expr {$position + $east - $west + 3.0}]
+            set lift [expr {$lift + 1.5}]
+        }
 
         # the loads' and the push-pull's degeneration in one array of equal bars
         set short [size $core xrmp0 l]

@@ -6,16 +6,10 @@ proc out_ab {} {
         set left $::left
         set x [expr {$left + 1.5}]
 
-        # Cc as n x n MIM units
-        lassign [mim_units $c xcc] unit_w unit_l count
-        lassign [mim_array $x 0 $unit_w $unit_l $count $count $left] top_strap bottom_strap
-        feed HZ $left $top_strap
-        feed oz $left $bottom_strap
-
         # output NMOS in eight fingers and the I_ab sinks
         set output [fingers $c xmno 8]
         set sinks [fingers $c {xmbs1 xmbs2}]
-        set bottom [expr {$top_strap + 2.0}]
+        set bottom 0
         open_band p $bottom $x [expr {max([mos_width 8 8], [mos_width [dict get $sinks l] 2])}]
         mos_row [kind $c xmno] $output $x [next_row [dict get $output w]] \
             {OUT VSS OUT VSS OUT VSS OUT VSS OUT} [lrepeat 8 HZN]
@@ -35,6 +29,10 @@ proc out_ab {} {
             {OUT VDD OUT VDD OUT VDD OUT VDD OUT} [lrepeat 8 HZ]
         mos_row [kind $c xmab1] $sources $x [next_row [dict get $sources w]] {HZ VDD HZ} {PB PB}
         band n VDD $left $bottom $::ring_right [expr {$::y + 0.3}]
+
+        # Cc as n x n MIM units over the rows
+        lassign [mim_units $c xcc] unit_w unit_l count
+        mim_array $x [expr {$::y / 2.0}] $unit_w $unit_l $count $count HZ oz
 
         # Rz between OUT and the capacitor
         lassign [resistor_array $x [expr {$::y + 3.0}] 1.41 [resistor_length $c xrz] 1] bars high low top
