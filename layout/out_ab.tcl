@@ -10,7 +10,7 @@ proc out_ab {} {
         set output [fingers $c xmno 8]
         set sinks [fingers $c {xmbs1 xmbs2}]
         set bottom 0
-        open_band p $bottom $x [expr {max([mos_width 8 8], [mos_width [dict get $sinks l] 2])}]
+        open_band p $bottom $x [expr {max([mos_width [size $c xmno l] 8], [mos_width [dict get $sinks l] 2])}]
         mos_row [kind $c xmno] $output $x [next_row [dict get $output w]] \
             {OUT VSS OUT VSS OUT VSS OUT VSS OUT} [lrepeat 8 HZN]
         mos_row [kind $c xmbs1] $sinks $x [next_row [dict get $sinks w]] {HZN VSS HZN} {NB NB}
@@ -24,7 +24,7 @@ proc out_ab {} {
         set output [fingers $c xmpo 8]
         set sources [fingers $c {xmab1 xmab2}]
         set bottom [expr {$::y + 3.0}]
-        open_band n $bottom $x [expr {max([mos_width 8 8], [mos_width [dict get $sources l] 2])}]
+        open_band n $bottom $x [expr {max([mos_width [size $c xmpo l] 8], [mos_width [dict get $sources l] 2])}]
         mos_row [kind $c xmpo] $output $x [next_row [dict get $output w]] \
             {OUT VDD OUT VDD OUT VDD OUT VDD OUT} [lrepeat 8 HZ]
         mos_row [kind $c xmab1] $sources $x [next_row [dict get $sources w]] {HZ VDD HZ} {PB PB}
