@@ -9,18 +9,21 @@ xrsn OUTN CMS VSS sky130_fd_pr__res_high_po w=0.35 l=2031
 xcsp OUTP CMS sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 xcsn OUTN CMS sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 
-* error pair, 135 k of degeneration a side: the crossover stays near 80 kHz (120 kHz at ss with low
+* error pair, 135 k of degeneration a side: the crossover stays near 85 kHz (130 kHz at ss with low
 * resistors), below the poles of CMS and of the outputs
 xmc VC CMS sc VSS sky130_fd_pr__nfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmr rr VCM sr VSS sky130_fd_pr__nfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xrdc sc ct VSS sky130_fd_pr__res_high_po w=1.41 l=579
 xrdr sr ct VSS sky130_fd_pr__res_high_po w=1.41 l=579
+* tail: cf_out's six sink devices, so rr tracks VC over the corners and cc starts near its final
+* charge at power-on
 xmt ct NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=16 nf=1 m=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * load: a mirror at DC, a diode above the corner of rb and cc
 * The VC side's gate lg takes rr through rb and VC through cc. At DC the load is a mirror, so the
-* pair balances whatever current the cf_out sources need. Above 1/(pi rb cc) ~ 8 kHz it is a diode
-* again, so the loop keeps the single pole of out_ab's Miller capacitor at crossover.
+* pair balances whatever current the cf_out sources need. Above 1/(pi rb cc) ~ 16 kHz it is a
+* diode again, so the loop keeps the single pole of out_ab's Miller capacitor at crossover. A
+* longer rb cc buys phase but lengthens the start-up tail (cc must settle through rb).
 xmdc1 VC lg VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmdc2 VC lg VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmdc3 VC lg VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
