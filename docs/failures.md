@@ -14,3 +14,7 @@ Each was seen in a simulation named beside it (ngspice 45, sky130A models, tt un
 | 8 | Once cdn6 was in, the amplifier oscillated at 1.1 MHz at x1 from its operating point (cf_inv's GP swinging 0.2 V), and the start-up bench at x1 never settled. | transient from the operating point and start-up bench, code 0 | cdn6 draws 0.21 uA of common mode from each virtual ground, so the followers' legs carry unequal currents; the floating class AB pair (1/gm ~ 140 k) drives the gates of MN0 and its copies (~1.5 pF) with a pole near 0.7 MHz that only the NMOS half of cf_core's loop sees. | 2 pF from GP to GN in cf_core (doubling I_ab, or 5 pF, also cured it in the same run). |
 | 9 | A weak point left open: cf_ab alone, fed through 320 k and carrying 2.8 uA of DC either way, still peaks 13 to 14 dB in its current transfer (5.5 dB at rest). It recovers from an 8 uA kick and the whole amplifier passes every row, but the margin is thin. | cf_ab alone, AC at three DC currents | the class AB loop's dynamics move with the legs' currents | to revisit with the corners (candidates: more floating-pair current, a larger GP-GN capacitor). |
 
+| C10 | The output common mode missed VCM by +42 mV at ss_cold and -37 mV at ff_hot (-0.2 mV at tt). | ac bench, vocm_mv, every corner | The CMFB's diode load gave the loop a DC gain near one at VC, so the corner shift of the current that the cf_out sources need showed as CM error. | Mirror load at DC, diode above 16 kHz (lg takes rr through 4 MOhm and VC through 5 pF): 0.17 mV or less at every corner and code. |
+| C11 | With the first mirror load (2 pF, 4 MOhm, 45 k degeneration) the CM margin fell to 44 deg at tt and 30 deg at ss with low resistors. | stability bench, tt and ss_low_rc | The mirror half doubles the low-frequency gain, so the zero sits at 2/(rb cc), not 1/(rb cc), close to the 160 kHz crossover. | 5 pF and 135 k of degeneration (crossover 85 kHz): 60.7 deg worst corner, 53.6 deg at ss_low_rc. |
+| C12 | With rb cc at 40 us the start-up took 88 us at ss_cold. | start-up bench, ss_cold | cc charges through rb, and the weak fast path maps its error to ten times as much output CM error. | rb cc at 20 us and a tail of cf_out's sink devices, so cc starts near its final charge: 45 us worst. |
+| C13 | PB rode up with VDD and took about 45 us to come back; a PMOS pull-down stopped near 1 V and an NMOS one driven from an NB-biased inverter pulled PB to 0.18 V. | start-up bench, tt | 0.25 uA against about 20 pF of source gates; body effect on the PMOS; the inverter's NB sink is weak while IBIAS ramps. | A copy of the PB unit against a half-unit sink drives a CMOS inverter and an NMOS pull-down on PB, off at rest. |
