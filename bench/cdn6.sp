@@ -1,5 +1,5 @@
 cdn6 block bench: trim current I_T, differential current, LSB, span, DNL, R_AB, power-up
-* The block cdn6 (circuit/cdn6.spice) with its bias made here as docs/interfaces.md says, and
+* The block cdn6 (circuit/cdn6.spice) with its bias made here as doc/interfaces.md says, and
 * its outputs A and B held at VCM = 0.9 V by voltage sources that measure their currents.
 * Currents are those the block delivers INTO A and B (negative: cdn6 sinks; see the circuit's
 * header). Figures, "name = number":
@@ -34,7 +34,7 @@ vdd  vdd  0 dc {vdd} pwl(0 0 10u {vdd})
 vddb vddb 0 dc {vdd} pwl(0 0 10u {vdd})
 vcm  vcm  0 dc 0.9 pwl(0 0.9 150u 0.9 150.1u 0.91)
 
-* Bias (docs/interfaces.md, Bias nets): IBIAS = 1 uA into four nfet_01v8 W=1 L=4 diodes, one
+* Bias (doc/interfaces.md, Bias nets): IBIAS = 1 uA into four nfet_01v8 W=1 L=4 diodes, one
 * instance each -> NB; one NB unit sinks 0.25 uA from a pfet_01v8 W=1 L=4 diode -> PB.
 ib   vdd nb 1u
 xbn1 nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4

@@ -1,6 +1,6 @@
-"""Generator of the datasheet's plots in docs/plots/ (PNG files committed with this script).
+"""Generator of the datasheet's plots in doc/plots/ (PNG files committed with this script).
 
-    python3 docs/plots.py      (needs ngspice, the sky130A kit under $PDK_ROOT and matplotlib)
+    python3 doc/plots.py      (needs ngspice, the sky130A kit under $PDK_ROOT and matplotlib)
 
 Runs the whole amplifier at tt (1.8 V, 27 C, nominal models, no mismatch) in ngspice, with the
 specification's fixture (bench/fixture.spice), and draws:
@@ -21,7 +21,7 @@ import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ["bias", "cf_core", "cf_ab", "cf_inv", "cf_out", "out_ab", "cmfb", "cdn6", "norton", "rarray", "gain_dec"]
-TAG = "made by docs/plots.py, ngspice, tt 1.8 V 27 C"
+TAG = "made by doc/plots.py, ngspice, tt 1.8 V 27 C"
 
 
 def header():
@@ -34,7 +34,7 @@ def header():
 
 def run(body, folder):
     deck = Path(folder) / "plot.sp"
-    deck.write_text("* docs/plots.py\n" + header() + body + "\n.end\n")
+    deck.write_text("* doc/plots.py\n" + header() + body + "\n.end\n")
     done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=folder)
     if done.returncode != 0 or "Error" in done.stdout:
         raise SystemExit(f"ngspice failed on {deck}:\n{done.stdout[-2000:]}")
@@ -63,7 +63,7 @@ wrdata gain_{code}.txt g
     ax.legend(fontsize=8, loc="lower left")
     ax.set_title(f"Differential gain ({TAG})", fontsize=9)
     fig.tight_layout()
-    fig.savefig(ROOT / "docs/plots/gain.png")
+    fig.savefig(ROOT / "doc/plots/gain.png")
 
 
 def trim_plot(folder):
@@ -101,7 +101,7 @@ end
     ax.grid(True, alpha=0.3)
     ax.set_title(f"Trim curve, x32, inputs at common mode ({TAG})", fontsize=9)
     fig.tight_layout()
-    fig.savefig(ROOT / "docs/plots/trim.png")
+    fig.savefig(ROOT / "doc/plots/trim.png")
 
 
 if __name__ == "__main__":

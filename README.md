@@ -32,7 +32,7 @@ crossing paths through cf_inv make DP take I_P - I_N and DN the opposite, so the
 cancels before the output stages and the CMFB acts only on HZP and HZN. Gain = Rf/R1 with Rf
 fixed, so the bandwidth does not move with the code. One file a block in circuit/; the
 interfaces the plan leaves open (bias nets, resistor unit, trim sign, current convention) are in
-docs/interfaces.md.
+doc/interfaces.md.
 
 ## Results
 
@@ -66,8 +66,8 @@ not built yet (the layout of norton, the datasheet) and one design-review run mi
 corners (output common mode within 10 mV of VCM: +42 mV at ss_cold, -37 mV at ff_hot).
 In that CI run the sign-off's spec check took 623 s and `make test` 627 s, on 8 cores.
 
-Plots (made by docs/plots.py at tt): docs/plots/gain.png (gain against frequency, every code) and
-docs/plots/trim.png (output offset against the trim code at x32).
+Plots (made by doc/plots.py at tt): doc/plots/gain.png (gain against frequency, every code) and
+doc/plots/trim.png (output offset against the trim code at x32).
 
 ## Commands
 
@@ -91,4 +91,4 @@ built yet stands in signoff/pending, which every run prints.
   the plan's budget arithmetic), with pytest in tests/ and synthetic inputs in tests/cases/.
 - signoff/: the configuration, the locked limits (an equal copy of the specification's lock) and
   the pending list.
-- docs/review.md (the review table), docs/failures.md (design failures, causes, fixes).
+- doc/review.md (the review table), doc/failures.md (design failures, causes, fixes).

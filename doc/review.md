@@ -17,7 +17,7 @@ typical corner (tt, 1.8 V, 27 C); figures name the run that made them (see the f
 | R9 input CM away from VCM | every leg carries +-2.5 uA of CM current; gain error and offset shift at 0.85 and 0.95 V | incm bench (gain_err_cm085_db, gain_err_cm095_db, dvos_cm085_mv, dvos_cm095_mv) | gain error 0.016 dB at 0.85 V and 0.95 V, output CM -0.2 mV, offset shift < 0.001 mV (`signoff sim ... incm --corner tt` on the final circuit, 2026-12-23, nominal devices: the shift through mismatch is not yet measured over seeds) |
 | R10 current-offset budget | device-by-device offset budget beside the devices; offset_untrimmed over 50 seeds | comments in cf_core, cf_ab, cf_inv; trim bench (offset_pre_mv) | offset_untrimmed at most 84 mV over 50 seeds (mean 20 mV), inside 240 |
 | R11 follower current noise under its own floor | every device at VG or HZ in the noise budget; noise at every corner; the largest contributors printed | noise bench (vn_nv) and bench/noise_post.py (five largest contributors) | noise_x32 at most 102 nV/rtHz (ss_hot), 88 at tt; contributors at tt: the four devices of the two cf_ab error pairs (23.4..23.7 nV/rtHz each), then the I_ab sinks of cf_core (17.3 each) (`signoff sim ... noise --corner tt` with bench/noise_post.py, final circuit, 2026-12-23). Stretch 60 at tt missed (pending) |
-| S1 start-up row passes a dead state | the start-up bench also holds the final outputs (10 mV) and supply current (5 %) against the live operating point, else prints a failing time | startup bench (startup_live, live_dv_mv, live_di_pct; settle_us = 290 when not live) | Fixed, and it caught a real latch: the outputs stuck at VDD at x1 (docs/failures.md, item 6). settle_us at most 46.7 us (ss_cold, x1) with startup_live = 1 at every corner and code |
+| S1 start-up row passes a dead state | the start-up bench also holds the final outputs (10 mV) and supply current (5 %) against the live operating point, else prints a failing time | startup bench (startup_live, live_dv_mv, live_di_pct; settle_us = 290 when not live) | Fixed, and it caught a real latch: the outputs stuck at VDD at x1 (doc/failures.md, item 6). settle_us at most 46.7 us (ss_cold, x1) with startup_live = 1 at every corner and code |
 | S2 the search gets only a comparison | docent_cal's input is the signed ADC reading of Vod, resolution well below one LSB; raising T raises Vod; the trim bench runs the same algorithm | trim bench: docent.trim.search on Vod rounded to 0.25 mV (block interfaces page: raising T raises Vod) | Bench side fixed; the logic is not built yet (pending: docent_cal, with this input written into its description) |
 | S3 nothing holds the inputs at common mode during the search | a hold request and acknowledge; the chip holds INP and INN at 0.9 V, settled, during the search; stated in the datasheet | pending: docent_cal (hold request/acknowledge in its description) and datasheet | Not built yet (pending) |
 
