@@ -4,8 +4,9 @@
 vdd VDD 0 dc {vdd}
 
 * input common mode (vicm) against VCM = 0.9 V
-* At x32, 0.85 and 0.95 V put about 2.5 uA of common mode into each virtual ground, the most
-* that the input range allows, and the cores' dynamics move with their legs' DC current.
+* At x32, 0.85 and 0.95 V (--at vicm=0.85,0.95) put about 2.5 uA of common mode into each
+* virtual ground, the most that the input range allows. The cores' dynamics move with their
+* legs' DC current, so those cases are run as well.
 vip SP 0 dc {vicm}
 vin SN 0 dc {vicm}
 

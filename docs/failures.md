@@ -14,6 +14,7 @@ Each was seen in a simulation named beside it (ngspice 45, sky130A models, tt un
 | 8 | Once cdn6 was in, the amplifier oscillated at 1.1 MHz at x1 from its operating point (cf_inv's GP swinging 0.2 V), and the start-up bench at x1 never settled. | transient from the operating point and start-up bench, code 0 | cdn6 draws 0.21 uA of common mode from each virtual ground, so the followers' legs carry unequal currents; the floating class AB pair (1/gm ~ 140 k) drives the gates of MN0 and its copies (~1.5 pF) with a pole near 0.7 MHz that only the NMOS half of cf_core's loop sees. | 2 pF from GP to GN in cf_core (doubling I_ab, or 5 pF, also cured it in the same run). |
 | 9 | A weak point left open: cf_ab alone, fed through 320 k and carrying 2.8 uA of DC either way, still peaks 13 to 14 dB in its current transfer (5.5 dB at rest). It recovers from an 8 uA kick and the whole amplifier passes every row, but the margin is thin. | cf_ab alone, AC at three DC currents | the class AB loop's dynamics move with the legs' currents | to revisit with the corners (candidates: more floating-pair current, a larger GP-GN capacitor). |
 
-| L10 | The follower cores' local loops had too little margin: cf_inv 18 to 19 deg near 1 MHz at x1 and x32, 6 deg at x32 with the input common mode at 0.85 V; cf_ab 39 deg at x1. | loops bench (Blackman's formula at X, GP and GN held), tt | The loop has two high-impedance nodes, GP and X. The lead of the Rz Cz network at GP is bounded by Cz over GP's own capacitance (4 pF against about 2.5 pF), and 130 k with that capacitance put a pole at the crossover. With 2.5 uA of common mode MN0 carries nearly all of it, the loop gain doubles, and the floating pair's pole at GN, which only the NMOS half sees, takes the rest. | Cgg 2 pF to 8 pF; cf_core's Rz Cz 65 k and 8 pF; cf_inv adds 74 k and 43 pF at GP. 50 to 58 deg at every corner, x1 and x32, and 50 deg or more in the common-mode cases. |
-| L11 | Attempts on L10 that were not kept: Cz 16 to 51 pF in cf_core with Rz 37 to 70 k (cf_inv reached 59 to 64 deg, but cf_ab's virtual ground at x32 slowed to a 29 kHz crossover and pm_differential fell from 65 to 35 deg at ff_hot, bandwidth_x32 from 61 to 29 kHz at tt); 100 k push-pull degeneration (no gain in margin); twice I_ab with a W=4 floating pair (the x32 common-mode case fell to 18 deg); 4 pF at X (the crossover moved onto the zero). | loops, stab and ac benches, tt | The margin is set by the lead network's capacitance ratio, and the differential loop needs cf_ab's loop fast at x32. | L10's fix, which damps cf_inv harder than cf_ab. |
+| L10 | The follower cores' local loops had too little margin: cf_inv 18 to 19 deg near 1 MHz at x1 and x32, 6 deg at x32 with the input common mode at 0.85 V; cf_ab 39 deg at x1. | loops bench (Blackman's formula at X, GP and GN held), tt | The loop has two high-impedance nodes, GP and X. The lead of the Rz Cz network at GP is bounded by Cz over GP's own capacitance (4 pF against about 2.5 pF), and 130 k with that capacitance put a pole at the crossover. With 2.5 uA of common mode MN0 carries nearly all of it, the loop gain doubles, and the floating pair's pole at GN, which only the NMOS half sees, takes the rest. | Cgg 2 pF to 8 pF; cf_core's Rz Cz 65 k and 8 pF; cf_inv adds 74 k and 43 pF at GP. 50.5 to 58 deg at every corner, x1 and x32, and 49.6 deg or more in the common-mode cases that can be read (L13). |
+| L11 | Attempts on L10 that were not kept: Cz 16 to 51 pF in cf_core with Rz 37 to 70 k (cf_inv reached 59 to 64 deg, but cf_ab's virtual ground at x32 slowed to a 29 kHz crossover and pm_differential at x32 fell from 65 to 38 deg at tt and to 35 deg at ff_hot, bandwidth_x32 from 61 to 29 kHz at tt); 100 k push-pull degeneration (no gain in margin); twice I_ab with a W=4 floating pair (the x32 common-mode case fell to 18 deg); 4 pF at X (the crossover moved onto the zero). | loops, stab and ac benches, tt | The margin is set by the lead network's capacitance ratio, and the differential loop needs cf_ab's loop fast at x32. | L10's fix, which damps cf_inv harder than cf_ab. |
 | L12 | cf_out's regulation had 12.8 dB of loop gain at 100 Hz at ss_cold (9.3 mV and 18 dB at ss_hot), and D sat 14.4 mV below VCM. | loops bench, ss_cold | MCG (LVT W=4 L=1 at 2.3 uA) put its gate within 0.25 V of VDD at 1.7 V, -20 C, where the regulator's W=1 L=2 load had little room, and the L=2 pair had little gain. | MCG W=40 L=0.5 (weak inversion, lower V_GS), pair and load W=4 L=4: 31 dB and D within 4.2 mV of VCM at ss_cold, at most 43 dB and 1.8 mV elsewhere. |
+| L13 | Open: at ff_hot, x32, input common mode 0.85 V, cf_inv's return ratio at XP has a pair of right-half-plane poles near 2 kHz (its phase turns up past 180 deg, reading 411 deg), so no margin can be read there and the loops bench refuses the case. The amplifier itself is stable there: a 50 nA, 2 us kick into XP from the operating point dies out (6 mV during the kick, below 1 nV after 0.5 ms). | loops bench with vicm = 0.85, ff_hot, code 5; transient from the operating point | The impedance at XP with the loop alive has right-half-plane zeros: the circuit with XP held (and the outputs held) is unstable near 2 kHz. Holding D, HZ or PB as well removes it, so that mode runs through cf_out, out_ab's input and the PMOS bias. | Not found yet. |
