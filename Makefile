@@ -11,7 +11,7 @@ SIM     := signoff sim $(CONFIG)
 BENCHES := ac thd supply iq noise psrr stab startup trim incm rarray gain_dec cdn6
 PYTHON  ?= python3
 
-.PHONY: all sim test pytest signoff crossings clean
+.PHONY: all sim test pytest signoff layout crossings clean
 all: sim
 
 sim:
@@ -39,6 +39,12 @@ CROSSINGS := ss_cold_high_vdd,ff_hot_low_vdd,ss_low_rc,ff_high_rc,tt_low_vdd,tt_
 crossings:
 	signoff sim bench/crossings.toml ac stab loops startup cdn6 rarray gain_dec --corner $(CROSSINGS) \
 	  --out build/crossings
+
+# norton's layout from the Magic script: build/layout/norton.gds
+layout:
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+		$(CURDIR)/layout/norton.tcl </dev/null
 
 clean:
 	rm -rf build

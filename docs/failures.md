@@ -18,3 +18,7 @@ Each was seen in a simulation named beside it (ngspice 45, sky130A models, tt un
 | L11 | Attempts on L10 that were not kept: Cz 16 to 51 pF in cf_core with Rz 37 to 70 k (cf_inv reached 59 to 64 deg, but cf_ab's virtual ground at x32 slowed to a 29 kHz crossover and pm_differential at x32 fell from 65 to 38 deg at tt and to 35 deg at ff_hot, bandwidth_x32 from 61 to 29 kHz at tt); 100 k push-pull degeneration (no gain in margin); twice I_ab with a W=4 floating pair (the x32 common-mode case fell to 18 deg); 4 pF at X (the crossover moved onto the zero). | loops, stab and ac benches, tt | The margin is set by the lead network's capacitance ratio, and the differential loop needs cf_ab's loop fast at x32. | L10's fix, which damps cf_inv harder than cf_ab. |
 | L12 | cf_out's regulation had 12.8 dB of loop gain at 100 Hz at ss_cold (9.3 mV and 18 dB at ss_hot), and D sat 14.4 mV below VCM. | loops bench, ss_cold | MCG (LVT W=4 L=1 at 2.3 uA) put its gate within 0.25 V of VDD at 1.7 V, -20 C, where the regulator's W=1 L=2 load had little room, and the L=2 pair had little gain. | MCG W=40 L=0.5 (weak inversion, lower V_GS), pair and load W=4 L=4: 31 dB and D within 4.2 mV of VCM at ss_cold, at most 43 dB and 1.8 mV elsewhere. |
 | L13 | Open: at ff_hot, x32, input common mode 0.85 V, cf_inv's return ratio at XP has a pair of right-half-plane poles near 2 kHz (its phase turns up past 180 deg, reading 411 deg), so no margin can be read there and the loops bench refuses the case. The amplifier itself is stable there: a 50 nA, 2 us kick into XP from the operating point dies out (6 mV during the kick, below 1 nV after 0.5 ms). | loops bench with vicm = 0.85, ff_hot, code 5; transient from the operating point | The impedance at XP with the loop alive has right-half-plane zeros: the circuit with XP held (and the outputs held) is unstable near 2 kHz. Holding D, HZ or PB as well removes it, so that mode runs through cf_out, out_ab's input and the PMOS bias. | Not found yet. |
+| C10 | The output common mode missed VCM by +42 mV at ss_cold and -37 mV at ff_hot (-0.2 mV at tt). | ac bench, vocm_mv, every corner | The CMFB's diode load gave the loop a DC gain near one at VC, so the corner shift of the current that the cf_out sources need showed as CM error. | Mirror load at DC, diode above 16 kHz (lg takes rr through 4 MOhm and VC through 5 pF): 0.17 mV or less at every corner and code. |
+| C11 | With the first mirror load (2 pF, 4 MOhm, 45 k degeneration) the CM margin fell to 44 deg at tt and 30 deg at ss with low resistors. | stability bench, tt and ss_low_rc | The mirror half doubles the low-frequency gain, so the zero sits at 2/(rb cc), not 1/(rb cc), close to the 160 kHz crossover. | 5 pF and 135 k of degeneration (crossover 85 kHz): 60.7 deg worst corner, 53.6 deg at ss_low_rc. |
+| C12 | With rb cc at 40 us the start-up took 88 us at ss_cold. | start-up bench, ss_cold | cc charges through rb, and the weak fast path maps its error to ten times as much output CM error. | rb cc at 20 us and a tail of cf_out's sink devices, so cc starts near its final charge: 45 us worst. |
+| C13 | PB rode up with VDD and took about 45 us to come back; a PMOS pull-down stopped near 1 V and an NMOS one driven from an NB-biased inverter pulled PB to 0.18 V. | start-up bench, tt | 0.25 uA against about 20 pF of source gates; body effect on the PMOS; the inverter's NB sink is weak while IBIAS ramps. | A copy of the PB unit against a half-unit sink drives a CMOS inverter and an NMOS pull-down on PB, off at rest. |
