@@ -85,6 +85,13 @@ proc series {subckt} {
     return $params
 }
 
+# named devices in series with one gate
+proc series_of {subckt names} {
+    set params [fingers $subckt $names]
+    dict set params nf [llength $names]
+    return $params
+}
+
 proc series_kind {subckt} {
     kind $subckt [lindex [dict keys $::circuit($subckt)] 0]
 }

@@ -23,6 +23,8 @@ proc follower {name} {
 
     cell $name {
         set nets {VSS VDD NB PB ABN ABP VB X GP GN ea tail sl1 sl2 gz smp0 smn0}
+        set damping [dict exists $::circuit($name) xrz2]
+        if {$damping} {lappend nets gz2}
         foreach k $copies {lappend nets $drain($k) smp$k smn$k}
         set edge [spines 0.5 0.75 $nets]
         set ::left [expr {$edge + 1.0}]
@@ -94,13 +96,15 @@ proc follower {name} {
         row $x [next_row [dict get $pushpull w]] $halves 1
         band n VDD $left $bottom $::ring_right [expr {$::y + 0.3}]
 
-        # capacitors side by side over the rows: X to VSS, GP to GN, the zero's gz to VDD;
-        # the straps of each array pass above and below those on its left
+        # capacitors side by side over the rows: X to VSS, GP to GN, the zeros' gz and gz2
+        # to VDD; the straps of each array pass above and below those on its left
         set arrays {}
         set low 0
         set high 0
-        foreach {capacitor top bottom} {xcx X VSS xcgg GP GN xcz gz VDD} {
-            lassign [mim_units $core $capacitor] unit_w unit_l units
+        set capacitors [list $core xcx X VSS $core xcgg GP GN $core xcz gz VDD]
+        if {$damping} {lappend capacitors $name xcz2 gz2 VDD}
+        foreach {subckt capacitor top bottom} $capacitors {
+            lassign [mim_units $subckt $capacitor] unit_w unit_l units
             set extent [mim_extent $unit_w $unit_l $units $units]
             lappend arrays [list $unit_w $unit_l $units $extent $top $bottom]
             set low [expr {min($low, [lindex $extent 2])}]
@@ -168,6 +172,18 @@ proc follower {name} {
         head_feed GP $first_x [expr {$low - 0.6}]
         head_feed gz $last_x [expr {$low + 0.6}]
         set ::y [expr {max($main_top, $top)}]
+
+        # the second Rz likewise, beside the first and raised again
+        if {$damping} {
+            set ::left [expr {$::ring_right + 1.0}]
+            lassign [resistor_array [expr {$::left + 1.5}] [expr {$low + 1.5}] [size $name xrz2 w] \
+                [expr {[size $name xrz2 l] / 2.0}] {2}] bars high low top found
+            set ::left $left
+            lassign [lindex $found 0] first_x last_x
+            head_feed GP $first_x [expr {$low - 0.6}]
+            head_feed gz2 $last_x [expr {$low + 0.6}]
+            set ::y [expr {max($::y, $top)}]
+        }
 
         finish $name
     }
