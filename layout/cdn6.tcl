@@ -71,6 +71,13 @@ proc cdn6 {} {
         via m1 m2 [lindex $bars 1] $low
         feed X [lindex $bars 1] $low
 
+        # R_T's inner nodes at their straps, for the benches' wire loads
+        set ::inner(cdn6) {}
+        for {set s 0} {$s < 52} {incr s} {
+            set sx [expr {([lindex $bars [expr {$s + 1}]] + [lindex $bars [expr {$s + 2}]]) / 2.0}]
+            lappend ::inner(cdn6) r[expr {$s + 1}] $sx [expr {$s % 2 ? $low : $high}]
+        }
+
         # PB has no load here
         reach PB 0
         finish cdn6

@@ -162,5 +162,11 @@ proc norton {} {
             area [expr {$px - 0.05}] [expr {$y + $ny - 0.05}] [expr {$px + 0.05}] [expr {$y + $ny + 0.05}]
             label ${name}_$net c m3
         }
+        lassign $::placed(xtrim) block x y flip
+        foreach {net nx ny} $::inner($block) {
+            set px [expr {$flip ? $x - $nx : $x + $nx}]
+            area [expr {$px - 0.05}] [expr {$y + $ny - 0.05}] [expr {$px + 0.05}] [expr {$y + $ny + 0.05}]
+            label xtrim_$net c m1
+        }
     }
 }
