@@ -32,7 +32,7 @@ signoff:
 	  echo "== $$config: signoff run took $$(( $$(date +%s) - start )) s"; \
 	done
 
-test: pytest signoff
+test: pytest layout signoff
 
 # the shortest bench of each block once at the crossings of the range (outside CI)
 CROSSINGS := ss_cold_high_vdd,ff_hot_low_vdd,ss_low_rc,ff_high_rc,tt_low_vdd,tt_high_vdd
