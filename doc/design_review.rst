@@ -194,5 +194,5 @@ Findings of later reviews
    * - At ff_hot, x32, input CM 0.85 V, cf_inv's return ratio cannot be read (poles near 2 kHz with the outputs and XP held)
      - open; the circuit is stable there (a kick dies out), failures note L13
 
-Run: `signoff run signoff/docent_gain.toml` on the merged circuits, 2026-12-23 (18 min, on 8 cores
-shared with other work), and `signoff run signoff/norton.toml`, both in `.ci/run` on a clean clone.
+Run: `signoff run signoff/docent_gain.toml` (1016 s) and `signoff run signoff/norton.toml` (66 s)
+in `.ci/run` on a clean clone, 2026-12-23, 8 cores.

@@ -69,7 +69,9 @@ The output common mode sits within 0.2 mV of VCM at every corner (ac bench). The
 gain_dec_code4 (a wrong literal in the code-4 decoder) is caught by gain_error_typical. norton
 passes DRC (KLayout deck and Magic's rules) and LVS in netgen, 478 devices in 0.74 mm2
 (doc/plots/layout.png, made by layout/plot.py). The verdict of docent_gain is SIGNOFF OPEN:
-what is not met or not built stands in signoff/pending, which every run prints.
+what is not met or not built stands in signoff/pending, which every run prints. norton's own
+run ends SIGNOFF PASS. In that CI run docent_gain's sign-off took 1016 s, norton's 66 s and
+`make test` 1089 s, on 8 cores.
 
 Plots made by doc/plots.py at tt (doc/plots/gain.png, doc/plots/trim.png) were made on the circuit
 before the damping, CMFB and start-up changes of this revision and are not yet redrawn.
