@@ -13,7 +13,7 @@ xrmn1 smn1 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=215
 
 * second damping network at GP
 * X is a pure capacitance here, so this loop has two integrators below the zero of cf_core's
-* Rz Cz. 43 pF more at GP (80 k) moves the zero well below the crossover (about 0.5 MHz).
+* Rz Cz. 43 pF more at GP through about 74 k moves the zero well below the crossover (about 0.5 MHz).
 xrz2 GP gz2 VSS sky130_fd_pr__res_high_po w=0.35 l=80
 xcz2 gz2 VDD sky130_fd_pr__cap_mim_m3_1 w=147 l=147
 .ends cf_inv

@@ -28,7 +28,7 @@ xmrl2 cg rd VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=
 xccg cg VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16   $ 0.5 pF: dominant pole, far below the pole of D
 
 * output leg source, common-mode controlled
-* Eight units mirror the CMFB diode of four, about 2.2 uA at rest.
+* Eight units on VC, the CMFB's output; about 2.2 uA at rest.
 xmpt1 HZ VC VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpt2 HZ VC VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpt3 HZ VC VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

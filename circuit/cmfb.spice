@@ -3,7 +3,8 @@
 .subckt cmfb VDD VSS OUTP OUTN VCM VC NB
 
 * sense, 2 MOhm a side: 0.125 uA at 0.25 V of swing, small against Rf
-* 0.5 pF across each resistor: CMS follows the outputs above ~0.6 MHz, near the loop's crossover
+* 0.5 pF across each resistor: CMS follows the outputs above ~0.6 MHz, so the sense adds no pole
+* near the loop's crossover
 xrsp OUTP CMS VSS sky130_fd_pr__res_high_po w=0.35 l=2031
 xrsn OUTN CMS VSS sky130_fd_pr__res_high_po w=0.35 l=2031
 xcsp OUTP CMS sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
