@@ -20,7 +20,6 @@ cdn6 block bench: trim current I_T, differential current, LSB, span, DNL, R_AB, 
 *   x_step_overshoot_pct  overshoot of the reference node X after a 10 mV step of VCM at 150 us
 *                       (a check of the reference loop's stability; 0.1 us steps, coarser ones overstate it)
 
-.param vdd=1.8
 .param t0v=0 t1v=0 t2v=0 t3v=0 t4v=0 t5v=0 vab=0
 .include ../circuit/cdn6.spice
 

@@ -1,6 +1,5 @@
 * core: return ratio of norton alone at 100 Hz, closed at x32 by kit resistor units
 .include ../circuit/norton.spice
-.include ../circuit/wires_core.spice
 
 vdd VDD 0 dc {vdd}
 vcm VCM 0 dc 0.9

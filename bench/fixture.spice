@@ -6,9 +6,8 @@
 * INN. Each output carries 5 pF. Gain code G = {code}, trim code T = {tcode} (32: mid-scale);
 * logic inputs at 0 or {vdd}.
 .include ../circuit/docent_gain.spice
-* estimated wire loads (docent/wires.py); norton's go once its extraction is simulated
+* estimated wire loads of the top's nets (docent/wires.py); norton's wiring is in its extraction
 .include ../circuit/wires_top.spice
-.include ../circuit/wires_norton.spice
 .param code=5 tcode=32
 vcm VCM 0 dc 0.9
 ibias VDD IBIAS dc 1u

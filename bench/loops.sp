@@ -11,8 +11,8 @@ vip SP 0 dc {vicm}
 vin SN 0 dc {vicm}
 
 * Blackman's formula at a port of each loop: T = Z_killed/Z - 1, where the loop is killed by
-* holding its controlling nodes with 1 F (DC unchanged). Every probe is a net of norton, so the
-* deck runs as it stands on norton's extraction once those nets are labelled.
+* holding its controlling nodes with 1 F (DC unchanged). Every probe is a net of norton labelled in
+* its layout's top cell, named as the extraction names it (the schematic's xcm/cms is xcm_cms).
 
 * outer loops held
 * The differential and common-mode loops close through OUTP and OUTN, and X, GP and GN of each
@@ -26,37 +26,37 @@ conth OUTN 0 1
 * push-pull drains into X and the copies' currents reach no other node of that core.
 ifap 0 xdut.vgp dc 0 ac 0
 efap pfap 0 xdut.vgp 0 1
-cfapp xdut.xcore.xfap.gp 0 1e-18
-cfapn xdut.xcore.xfap.gn 0 1e-18
+cfapp xdut.xcore.xfap_gp 0 1e-18
+cfapn xdut.xcore.xfap_gn 0 1e-18
 ifan 0 xdut.vgn dc 0 ac 0
 efan pfan 0 xdut.vgn 0 1
-cfanp xdut.xcore.xfan.gp 0 1e-18
-cfann xdut.xcore.xfan.gn 0 1e-18
+cfanp xdut.xcore.xfan_gp 0 1e-18
+cfann xdut.xcore.xfan_gn 0 1e-18
 ifip 0 xdut.xcore.xp dc 0 ac 0
 efip pfip 0 xdut.xcore.xp 0 1
-cfipp xdut.xcore.xfip.gp 0 1e-18
-cfipn xdut.xcore.xfip.gn 0 1e-18
+cfipp xdut.xcore.xfip_gp 0 1e-18
+cfipn xdut.xcore.xfip_gn 0 1e-18
 ifin 0 xdut.xcore.xn dc 0 ac 0
 efin pfin 0 xdut.xcore.xn 0 1
-cfinp xdut.xcore.xfin.gp 0 1e-18
-cfinn xdut.xcore.xfin.gn 0 1e-18
+cfinp xdut.xcore.xfin_gp 0 1e-18
+cfinn xdut.xcore.xfin_gn 0 1e-18
 
 * cf_out regulators: port cg, held D
 * The regulating pair is the only device that D drives into cg, so holding D kills that loop
 * alone, and with the outputs held the signal current through the cascode returns nowhere.
-icop 0 xdut.xcore.xcop.cg dc 0 ac 0
-ecop pcop 0 xdut.xcore.xcop.cg 0 1
+icop 0 xdut.xcore.xcop_cg dc 0 ac 0
+ecop pcop 0 xdut.xcore.xcop_cg 0 1
 ccop xdut.xcore.dp 0 1e-18
-icon 0 xdut.xcore.xcon.cg dc 0 ac 0
-econ pcon 0 xdut.xcore.xcon.cg 0 1
+icon 0 xdut.xcore.xcon_cg dc 0 ac 0
+econ pcon 0 xdut.xcore.xcon_cg 0 1
 ccon xdut.xcore.dn 0 1e-18
 
 * cdn6 reference: port X, held G
 * G drives only the PMOS units, whose currents come back to X alone (the copies into VG feed
 * pinched drains), so no other loop passes X and G.
-iref 0 xdut.xcore.xtrim.x dc 0 ac 0
-eref pref 0 xdut.xcore.xtrim.x 0 1
-cref xdut.xcore.xtrim.g 0 1e-18
+iref 0 xdut.xcore.xtrim_x dc 0 ac 0
+eref pref 0 xdut.xcore.xtrim_x 0 1
+cref xdut.xcore.xtrim_g 0 1e-18
 
 .control
 set wr_vecnames

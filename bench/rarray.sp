@@ -17,7 +17,6 @@
 * signal point, so the junction leakage at the taps (about 0.1 nA at ss, 85 C) does not enter:
 * it is a fixed offset current, not a gain.
 
-.param vdd=1.8
 .include ../circuit/rarray.spice
 .include ../circuit/gain_dec.spice
 

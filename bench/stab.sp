@@ -9,6 +9,7 @@
 * the node that only the CM loop passes: Z(VC) = Z_killed / (1 + T), with T = 0 when VC is held
 * (VC drives gates, so holding it breaks the loop). Z_killed is taken with the loop's controlling
 * node CMS held to ground by 1 F (DC unchanged); T = Z_killed / Z - 1 goes to stab_cm.txt.
+* Inner nets carry the extraction's flat names (xcm_cms), which norton's layout labels.
 * bench/stab_post.py computes both phase margins (docent.loop).
 .include fixture.spice
 vdd VDD 0 dc {vdd}
@@ -17,7 +18,7 @@ vin SN 0 dc 0.9
 iinjp 0 xdut.outpc dc 0 ac 0
 iinjn 0 xdut.outnc dc 0 ac 0
 iinjc 0 xdut.xcore.vc dc 0 ac 0
-chold xdut.xcore.xcm.cms 0 1e-18
+chold xdut.xcore.xcm_cms 0 1e-18
 .control
 set wr_vecnames
 set wr_singlescale

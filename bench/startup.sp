@@ -5,9 +5,12 @@
 * A loop that starts into a dead state settles too (a class AB follower resting at zero current
 * leaves outputs and supply current flat at wrong levels), so the finals are also held against the
 * live operating point of the same circuit (the op that the ac bench starts from): outputs within
-* 10 mV, supply current within 5 % and the trim reference current I_T (the eight copy units of
-* cdn6 into VG) within 1 %. Where they are not, settle_us is printed as the whole run, 290 us, a
-* failing time, and startup_live = 0 says why (second review of the plan, case 1).
+* 10 mV, supply current within 5 % and the trim reference current within 1 %: that is V(X)/R_T
+* of cdn6, read as V(X) against the op's (R_T is the same in both), and the eight copy units that
+* make I_T share the reference units' gate G, so I_T follows it. X is labelled in norton's layout
+* and named xtrim_x as the extraction names it. Where they are not, settle_us is printed as the
+* whole run, 290 us, a failing time, and startup_live = 0 says why (second review of the plan,
+* case 1).
 .include fixture.spice
 vdd VDD 0 dc {vdd} pwl(0 0 10u {vdd})
 vip SP 0 dc 0.9
@@ -17,14 +20,7 @@ op
 let op_p = v(outp)
 let op_n = v(outn)
 let op_i = -i(vdd)
-let op_t = @m.xdut.xcore.xtrim.xc1.xp1.msky130_fd_pr__pfet_01v8_lvt[id]
-let op_t = op_t + @m.xdut.xcore.xtrim.xc2.xp1.msky130_fd_pr__pfet_01v8_lvt[id]
-let op_t = op_t + @m.xdut.xcore.xtrim.xc3.xp1.msky130_fd_pr__pfet_01v8_lvt[id]
-let op_t = op_t + @m.xdut.xcore.xtrim.xc4.xp1.msky130_fd_pr__pfet_01v8_lvt[id]
-let op_t = op_t + @m.xdut.xcore.xtrim.xc5.xp1.msky130_fd_pr__pfet_01v8_lvt[id]
-let op_t = op_t + @m.xdut.xcore.xtrim.xc6.xp1.msky130_fd_pr__pfet_01v8_lvt[id]
-let op_t = op_t + @m.xdut.xcore.xtrim.xc7.xp1.msky130_fd_pr__pfet_01v8_lvt[id]
-let op_t = op_t + @m.xdut.xcore.xtrim.xc8.xp1.msky130_fd_pr__pfet_01v8_lvt[id]
+let op_t = v(xdut.xcore.xtrim_x)
 set s_op_p = $&op_p
 set s_op_n = $&op_n
 set s_op_i = $&op_i
@@ -59,24 +55,10 @@ let level = v(t5)
 alter @vt5[pwl] = [ 0 0 10u $&level ]
 
 save v(outp) v(outn) i(vdd)
-save @m.xdut.xcore.xtrim.xc1.xp1.msky130_fd_pr__pfet_01v8_lvt[id]
-save @m.xdut.xcore.xtrim.xc2.xp1.msky130_fd_pr__pfet_01v8_lvt[id]
-save @m.xdut.xcore.xtrim.xc3.xp1.msky130_fd_pr__pfet_01v8_lvt[id]
-save @m.xdut.xcore.xtrim.xc4.xp1.msky130_fd_pr__pfet_01v8_lvt[id]
-save @m.xdut.xcore.xtrim.xc5.xp1.msky130_fd_pr__pfet_01v8_lvt[id]
-save @m.xdut.xcore.xtrim.xc6.xp1.msky130_fd_pr__pfet_01v8_lvt[id]
-save @m.xdut.xcore.xtrim.xc7.xp1.msky130_fd_pr__pfet_01v8_lvt[id]
-save @m.xdut.xcore.xtrim.xc8.xp1.msky130_fd_pr__pfet_01v8_lvt[id]
+save v(xdut.xcore.xtrim_x)
 tran 0.1u 300u 0 0.2u
 let idd = -i(vdd)
-let it = @m.xdut.xcore.xtrim.xc1.xp1.msky130_fd_pr__pfet_01v8_lvt[id]
-let it = it + @m.xdut.xcore.xtrim.xc2.xp1.msky130_fd_pr__pfet_01v8_lvt[id]
-let it = it + @m.xdut.xcore.xtrim.xc3.xp1.msky130_fd_pr__pfet_01v8_lvt[id]
-let it = it + @m.xdut.xcore.xtrim.xc4.xp1.msky130_fd_pr__pfet_01v8_lvt[id]
-let it = it + @m.xdut.xcore.xtrim.xc5.xp1.msky130_fd_pr__pfet_01v8_lvt[id]
-let it = it + @m.xdut.xcore.xtrim.xc6.xp1.msky130_fd_pr__pfet_01v8_lvt[id]
-let it = it + @m.xdut.xcore.xtrim.xc7.xp1.msky130_fd_pr__pfet_01v8_lvt[id]
-let it = it + @m.xdut.xcore.xtrim.xc8.xp1.msky130_fd_pr__pfet_01v8_lvt[id]
+let it = v(xdut.xcore.xtrim_x)
 meas tran fin_p avg v(outp) from=280u to=300u
 meas tran fin_n avg v(outn) from=280u to=300u
 meas tran fin_i avg idd from=280u to=300u
@@ -107,8 +89,8 @@ end
 let live_dv_mv = 1000*max(live_p, live_n)
 let live_di_pct = 100*live_i
 let live_dt_pct = 100*live_t
-let it_ua = 1e6*abs(fin_t)
+let x_mv = 1000*fin_t
 let settle_us = startup_live*(t_last - 10u)*1e6 + (1 - startup_live)*290
-print it_ua live_dv_mv live_di_pct live_dt_pct startup_live settle_us
+print x_mv live_dv_mv live_di_pct live_dt_pct startup_live settle_us
 .endc
 .end

@@ -1,9 +1,8 @@
 """Estimated wire loads of the schematic, written as capacitors on hierarchical node names.
 
-python3 -m docent.wires writes circuit/wires_norton.spice (the nets inside the drawn core, which
-go once its extraction is simulated) and circuit/wires_top.spice (the nets of the top cell and of
-the schematic-only blocks rarray and gain_dec, which stay), and circuit/wires_core.spice (norton
-alone, as the core bench instantiates it: xcore, its ports on nets of the same names).
+python3 -m docent.wires writes circuit/wires_top.spice: the nets of the top cell and of the
+schematic-only blocks rarray and gain_dec. norton is drawn, and its extraction carries its own
+wiring, so its nets get no estimate.
 
 The estimate, per net, from the flattened netlist:
 - a net inside one block: 8 um of wire for each terminal that it joins (device pitch in a row
@@ -143,13 +142,9 @@ def main(root="."):
     files = [f for f in files if not f.name.startswith("wires_")]
     netlist = Netlist(files)
     top = netlist.terminals("docent_gain", "xdut")
-    core = {net: load for net, load in estimate(top).items() if net.startswith("xdut.xcore.")}
     rest = {net: load for net, load in estimate(top).items() if not net.startswith("xdut.xcore.")}
-    write(circuit / "wires_norton.spice", "wire loads of norton, estimated (schematic only)", core, "n")
     write(circuit / "wires_top.spice", "wire loads of the top cell, rarray and gain_dec, estimated", rest, "t")
-    alone = estimate(netlist.terminals("norton", "xcore"))
-    write(circuit / "wires_core.spice", "wire loads of norton alone (the core bench), estimated", alone, "c")
-    print(f"wires: {len(core)} nets in norton, {len(rest)} in the top cell and its schematic blocks")
+    print(f"wires: {len(rest)} nets in the top cell and its schematic blocks")
 
 
 if __name__ == "__main__":

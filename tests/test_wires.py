@@ -47,6 +47,6 @@ def test_committed_files_are_current(tmp_path):
         if not path.name.startswith("wires_"):
             (tmp_path / "circuit" / path.name).write_text(path.read_text())
     wires.main(tmp_path)
-    for name in ("wires_norton.spice", "wires_top.spice", "wires_core.spice"):
+    for name in ("wires_top.spice",):
         assert (tmp_path / "circuit" / name).read_text() == (ROOT / "circuit" / name).read_text(), \
             f"circuit/{name} is stale: run python3 -m docent.wires"
