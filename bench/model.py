@@ -1,0 +1,293 @@
+"""model: the Verilog-A model fitted at one corner and held against the transistors (row
+model_gain_match).
+
+The block benches run first, at the corner, through the header and the cells' netlist that
+signoff hands over: the core (norton alone closed at x32 by resistor units, as bench/core.sp),
+rarray (bench/rarray.sp), cdn6 (all 64 trim codes of the cdn6 block bench's circuit) and thd
+(bench/thd.sp). docent.model_fit turns their figures into the model's parameters. The model is
+compiled into the run's folder, and the gain at code 5 of the model and of the whole amplifier
+(bench/fixture.spice) are compared from 100 Hz to 10 kHz.
+
+Prints gain_match_db, the gains and bandwidths of both, and every fitted parameter as
+"name = number"; writes model_card.spice, the fitted .model line; exits non-zero when a
+simulation or a fit fails.
+"""
+import math
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from docent import model_fit  # noqa: E402
+from docent.deck import BENCH, bench_body, deck, header_text, need_env  # noqa: E402
+from docent.errors import MeasureError  # noqa: E402
+from docent.loop import tian_return_ratio  # noqa: E402
+from docent.model_deck import CARD, compile_model, model_fixture, run  # noqa: E402
+from docent.ngspice_io import read_measures, read_wrdata  # noqa: E402
+from docent.spectrum import thd_db  # noqa: E402
+
+THD_AMPLITUDE_V = 0.5
+THD_SETTLE_S = 4e-3
+
+
+def netlist_defines(netlist, cell):
+    text = Path(netlist).read_text()
+    return re.search(rf"^\s*\.subckt\s+{cell}\s", text, re.IGNORECASE | re.MULTILINE) is not None
+
+
+def block_body(name, netlist):
+    """A block bench without the cells that the netlist already holds and without its own vdd."""
+    out = []
+    for line in bench_body(name).splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".param" and re.match(r"vdd\s*=", " ".join(words[1:])):
+            continue
+        if words and words[0].lower() == ".include" and "/circuit/" in words[1]:
+            cell = Path(words[1]).stem
+            if netlist_defines(netlist, cell):
+                continue
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def control_split(body):
+    """The circuit part of a deck body and its control block."""
+    head, marker, tail = body.partition(".control")
+    if not marker:
+        raise MeasureError("bench body has no .control block")
+    return head, marker + tail
+
+
+def simulate(folder, name, text, model=False):
+    if ".control\n" not in text:
+        raise MeasureError(f"deck {name} has no .control block")
+    return run(folder, name, text.replace(".control\n", ".control\nset num_threads=1\n", 1), model)
+
+
+# block decks
+
+def core_deck(header, netlist):
+    circuit, control = control_split(block_body("core.sp", netlist))
+    circuit += "irxp 0 VGP dc 0 ac 0\nirxn 0 VGN dc 0 ac 0\n"
+    extra = """
+* common-mode impedance at the virtual grounds
+alter iinjp acmag = 0
+alter iinjn acmag = 0
+alter irxp acmag = 1
+alter irxn acmag = 1
+ac lin 1 100 100
+let zcm = real(v(vgp))
+echo "zcm_ohm = $&zcm"
+.endc"""
+    control = control.replace(".endc", extra, 1)
+    return deck("model: core at x32", header, circuit + control, netlist)
+
+
+def rarray_deck(header, netlist):
+    body = block_body("rarray.sp", netlist)
+    anchor = '  echo "gain_ratio_c$c = $&gr"'
+    if anchor not in body:
+        raise MeasureError("bench/rarray.sp no longer prints gain_ratio_c<c> as this bench expects")
+    body = body.replace(anchor, anchor + '\n  echo "rf_path_ohm = $&rfp"', 1)
+    return deck("model: rarray", header, body, netlist)
+
+
+def cdn6_deck(header, netlist):
+    circuit, _ = control_split(block_body("cdn6.sp", netlist))
+    control = """.control
+let code = 0
+while code < 64
+  let b0 = code % 2
+  let b1 = floor(code/2) % 2
+  let b2 = floor(code/4) % 2
+  let b3 = floor(code/8) % 2
+  let b4 = floor(code/16) % 2
+  let b5 = floor(code/32) % 2
+  alterparam t0v = $&b0
+  alterparam t1v = $&b1
+  alterparam t2v = $&b2
+  alterparam t3v = $&b3
+  alterparam t4v = $&b4
+  alterparam t5v = $&b5
+  reset
+  op
+  let dif = i(va) - i(vb)
+  let total = -(i(va) + i(vb))
+  echo "trim_point $&code $&dif $&total"
+  let code = code + 1
+end
+.endc
+"""
+    return deck("model: cdn6, every trim code", header, circuit + control, netlist)
+
+
+def thd_deck(header, netlist):
+    return deck("model: thd at x32", header, block_body("thd.sp", netlist), netlist)
+
+
+GAIN_CONTROL = """vdd VDD 0 dc {{vdd}}
+vip SP 0 dc 0.9 ac 0.5
+vin SN 0 dc 0.9 ac 0.5 180
+.control
+{load}ac dec 20 10 1meg
+let av = (v(outp)-v(outn))/(v(sp)-v(sn))
+wrdata {name}.txt av
+.endc
+"""
+
+
+def circuit_gain_deck(header, netlist):
+    body = f".include {BENCH / 'fixture.spice'}\n" + GAIN_CONTROL.format(load="", name="gain_circuit")
+    return deck("model: gain of the transistors at x32", header, body, netlist)
+
+
+def model_gain_deck(header, osdi, card):
+    load = f"pre_osdi {osdi}\n"
+    body = card + model_fixture() + GAIN_CONTROL.format(load=load, name="gain_model")
+    return f"* model: gain of the Verilog-A model at x32\n{header}\n{body}\n.end\n"
+
+
+def model_thd_deck(header, osdi, card):
+    out = []
+    for line in bench_body("thd.sp").splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".include" and words[1].endswith("fixture.spice"):
+            out.append(card + model_fixture())
+        elif words and words[0].lower() == ".control":
+            out += [line, f"pre_osdi {osdi}"]
+        else:
+            out.append(line.replace("wrdata thd.txt", "wrdata thd_model.txt"))
+    body = "\n".join(out) + "\n"
+    if "thd_model.txt" not in body or "pre_osdi" not in body:
+        raise MeasureError("bench/thd.sp no longer has the fixture include or the wrdata this bench expects")
+    return f"* model: thd at x32 of the Verilog-A model\n{header}\n{body}\n.end\n"
+
+
+# readers
+
+def trim_points(log):
+    points = {}
+    for line in log.splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0] == "trim_point":
+            try:
+                points[int(round(float(words[1])))] = (float(words[2]), float(words[3]))
+            except ValueError:
+                raise MeasureError(f"cdn6: garbled line '{line.strip()}'") from None
+    if sorted(points) != list(range(64)):
+        raise MeasureError(f"cdn6: {len(points)} of the 64 trim codes were simulated")
+    return points
+
+
+def gain_file(folder, name):
+    data = read_wrdata(folder / f"{name}.txt", 1, complex_values=True)
+    return data.scale, data.vectors[0]
+
+
+def gain_at_db(f, a, at_hz=100.0):
+    k = int(np.argmin(np.abs(np.log10(f) - math.log10(at_hz))))
+    if abs(math.log10(f[k] / at_hz)) > 1e-6:
+        raise MeasureError(f"no point at {at_hz:g} Hz in the gain sweep")
+    return 20 * math.log10(abs(a[k]))
+
+
+def bandwidth_hz(f, a):
+    magnitude = np.abs(a)
+    reference = np.interp(2.0, np.log10(f), magnitude)
+    below = np.nonzero((magnitude < reference / 2 ** 0.5) & (f > 100))[0]
+    if below.size == 0:
+        raise MeasureError("the gain never falls 3 dB below its 100 Hz value")
+    k = below[0]
+    x0, x1 = np.log10(f[k - 1]), np.log10(f[k])
+    y0, y1 = magnitude[k - 1], magnitude[k]
+    target = reference / 2 ** 0.5
+    return 10 ** (x0 + (target - y0) / (y1 - y0) * (x1 - x0))
+
+
+def main():
+    try:
+        folder = Path(need_env("SIGNOFF_DIR"))
+        netlist = need_env("SIGNOFF_NETLIST")
+        header = header_text()
+        vcm = 0.9
+
+        decks = {
+            "thd": thd_deck(header, netlist),
+            "core": core_deck(header, netlist),
+            "rarray": rarray_deck(header, netlist),
+            "cdn6": cdn6_deck(header, netlist),
+            "gain_circuit": circuit_gain_deck(header, netlist),
+        }
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            jobs = {name: pool.submit(simulate, folder, name, text) for name, text in decks.items()}
+            logs = {name: job.result() for name, job in jobs.items()}
+
+        # resistor network
+        figures = read_measures(logs["rarray"])
+        parameters = model_fit.resistors(figures)
+
+        # follower and transresistance
+        zcm = read_measures(logs["core"], ["zcm_ohm"])["zcm_ohm"]
+        r1_core = parameters["runit"] + model_fit.SOURCE_OHM
+        rf_core = parameters["rf"]
+        parameters["rx"] = model_fit.follower_resistance(zcm, r1_core, rf_core)
+        dm = read_wrdata(folder / "core_dm.txt", 4, complex_values=True)
+        loop = tian_return_ratio(*dm.vectors)
+        beta = model_fit.feedback_factor(r1_core, rf_core, parameters["rx"])
+        core, fit_error_db = model_fit.transresistance(dm.scale, loop, beta)
+        parameters.update(core)
+
+        # trim divider
+        points = trim_points(logs["cdn6"])
+        codes = list(range(64))
+        parameters.update(model_fit.trim(codes, [points[c][0] for c in codes], points[32][1], vcm))
+
+        # cubic term from the closed loop's distortion
+        record = read_wrdata(folder / "thd.txt", 1)
+        thd_circuit = thd_db(record.scale, record.vectors[0], 1e3, settle=THD_SETTLE_S)
+        r1_x32 = parameters["first"] * parameters["runit"] + parameters["ron0"] / 32 + model_fit.SOURCE_OHM
+        beta_x32 = model_fit.feedback_factor(r1_x32, parameters["rf"] + parameters["ron0"], parameters["rx"])
+        loop_3k = model_fit.two_pole(3e3, core["zt"], core["fp1"], core["fp2"]) * beta_x32
+        parameters["c3"] = model_fit.cubic(thd_circuit, THD_AMPLITUDE_V, complex(loop_3k))
+
+        # the model against the transistors
+        card = model_fit.model_card(CARD, parameters)
+        corner = need_env("SIGNOFF_CORNER")
+        (folder / "model_card.spice").write_text(
+            f"* fitted by bench/model.py at {corner}\n.temp {need_env('SIGNOFF_TEMP')}\n"
+            f".param vdd={need_env('SIGNOFF_VDD')}\n{card}")
+        osdi = compile_model(folder)
+        simulate(folder, "gain_model", model_gain_deck(header, osdi, card), model=True)
+        f_model, a_model = gain_file(folder, "gain_model")
+        f_circuit, a_circuit = gain_file(folder, "gain_circuit")
+        match = model_fit.gain_match_db(f_model, a_model, f_circuit, a_circuit)
+        gain_model = gain_at_db(f_model, a_model)
+        gain_circuit = gain_at_db(f_circuit, a_circuit)
+        bw_model = bandwidth_hz(f_model, a_model)
+        bw_circuit = bandwidth_hz(f_circuit, a_circuit)
+        simulate(folder, "thd_model", model_thd_deck(header, osdi, card), model=True)
+        record = read_wrdata(folder / "thd_model.txt", 1)
+        thd_model = thd_db(record.scale, record.vectors[0], 1e3, settle=THD_SETTLE_S)
+    except (MeasureError, OSError, ValueError, subprocess.TimeoutExpired) as error:
+        sys.exit(f"model: {error}")
+
+    print(f"gain_match_db = {match:.5f}")
+    print(f"gain_model_db = {gain_model:.5f}")
+    print(f"gain_circuit_db = {gain_circuit:.5f}")
+    print(f"bw_model_khz = {bw_model / 1e3:.4f}")
+    print(f"bw_circuit_khz = {bw_circuit / 1e3:.4f}")
+    print(f"thd_model_db = {thd_model:.3f}")
+    print(f"thd_circuit_db = {thd_circuit:.3f}")
+    print(f"zt_fit_error_db = {fit_error_db:.4f}")
+    print(f"zcm_ohm = {zcm:.6g}")
+    for name, value in parameters.items():
+        print(f"{name} = {value:.8g}")
+
+
+if __name__ == "__main__":
+    main()

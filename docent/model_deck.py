@@ -1,0 +1,63 @@
+"""Decks of the Verilog-A model: its compilation and the common conditions around it."""
+
+import subprocess
+import sys
+
+from .deck import BENCH, ROOT
+from .errors import MeasureError
+
+SOURCE = ROOT / "model" / "docent_gain.va"
+CARD = "fitted"
+
+
+def compile_model(folder):
+    """model/docent_gain.va compiled into folder; openvaf's report goes to stderr."""
+    osdi = folder.resolve() / "docent_gain.osdi"
+    try:
+        done = subprocess.run(["openvaf", str(SOURCE), "-o", str(osdi)], capture_output=True, text=True)
+    except FileNotFoundError:
+        raise MeasureError("openvaf is not installed") from None
+    sys.stderr.write(done.stdout + done.stderr)
+    if done.returncode != 0 or not osdi.is_file():
+        raise MeasureError(f"openvaf exited {done.returncode} on {SOURCE}")
+    return osdi
+
+
+def model_fixture():
+    """bench/fixture.spice with the model in place of the top cell and its wire loads."""
+    out, placed = [], False
+    for line in (BENCH / "fixture.spice").read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".include":
+            continue
+        if words and words[0].lower() == "xdut":
+            out.append("n" + " ".join(words[:-1])[1:] + f" {CARD}")
+            placed = True
+            continue
+        out.append(line)
+    if not placed:
+        raise MeasureError("bench/fixture.spice has no xdut line to replace with the model")
+    return "\n".join(out) + "\n"
+
+
+def run(folder, name, text, model=False):
+    """ngspice in batch mode on one deck written into folder; the log, or MeasureError.
+
+    With model set, a parameter that the compiled model does not know also fails the run,
+    because ngspice only warns and drops it.
+    """
+    folder = folder.resolve()
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=folder,
+                          timeout=3600)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0:
+        raise MeasureError(f"ngspice exited {done.returncode} on {path}")
+    for line in log.splitlines():
+        if line.lstrip().lower().startswith(("error", "fatal")):
+            raise MeasureError(f"ngspice on {path}: {line.strip()}")
+        if model and "unrecognized parameter" in line:
+            raise MeasureError(f"ngspice on {path}: {line.strip()}")
+    return log
