@@ -3,7 +3,8 @@
 #              then the results table that signoff leaves for the datasheet
 #   make test  pytest, then the whole sign-off of each configuration: every bench at every corner
 #              and every sample, and the drawn core's own checks
-# Both need ngspice 45, the sky130A kit under $PDK_ROOT and signoff on PATH.
+# Both need ngspice 45, the sky130A kit under $PDK_ROOT and signoff on PATH; the model bench
+# also needs openvaf. make model-cards, ecg and trimcurve fit the model and run its long records.
 
 CONFIG  := signoff/docent_gain.toml
 CONFIGS := signoff/docent_gain.toml signoff/norton.toml
@@ -11,7 +12,7 @@ SIM     := signoff sim $(CONFIG)
 BENCHES := ac thd supply iq noise psrr stab startup trim incm rarray gain_dec cdn6
 PYTHON  ?= python3
 
-.PHONY: all sim test pytest signoff layout crossings clean
+.PHONY: all sim test pytest signoff layout flow crossings plots model-cards ecg trimcurve clean
 all: sim
 
 sim:
@@ -40,11 +41,38 @@ crossings:
 	signoff sim bench/crossings.toml ac stab loops startup cdn6 rarray gain_dec --corner $(CROSSINGS) \
 	  --out build/crossings
 
+# the fitted model at every corner, then the long records on it (outside CI); -j 1 because
+# the model bench runs two simulations at once
+MODEL_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+model-cards:
+	$(SIM) model --corner $(MODEL_CORNERS) --out build/model -j 1
+	$(PYTHON) -m docent.model_records cards build/model/spec/model model/cards
+
+ecg:
+	$(PYTHON) -m docent.model_records ecg model/cards/tt.spice build/records
+
+trimcurve:
+	$(PYTHON) -m docent.model_records trimcurve model/cards build/records
+
 # norton's layout from the Magic script: build/layout/norton.gds
 layout:
 	rm -rf build/layout && mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
 		$(CURDIR)/layout/norton.tcl </dev/null
+
+# the datasheet's curves at tt on norton's extraction (outside CI; needs matplotlib)
+plots: layout trimcurve
+	signoff extract signoff/norton.toml norton
+	$(PYTHON) doc/plots.py
+	klayout -zz -r layout/plot.py -rd gds=build/layout/norton.gds -rd cell=norton -rd png=doc/plots/layout.png
+
+# docent_cal through the stock OpenROAD flow outside signoff (build/flow), and its layout plot
+CAL_RTL   ?= rtl/docent_cal.sv
+CAL_FINAL := build/flow/work/results/sky130hd/docent_cal/base/6_final.gds
+flow:
+	flow/run.sh build/flow $(CAL_RTL)
+	klayout -zz -r layout/plot.py -rd gds=$(CAL_FINAL) -rd cell=docent_cal -rd png=doc/plots/cal_layout.png \
+		-rd layers=67/20,68/20,69/20,70/20,71/20,72/20 -rd width=560
 
 clean:
 	rm -rf build

@@ -32,8 +32,9 @@ mismatch seeds at tt.
      - single-ended bandwidth formula
      - medium
      - f_-3dB = 1/(pi Rf Cc), Cc 10 pF
-     - ac bench, bandwidth_x32 >= 43.3 kHz (ss_hot); stab bench, pm_differential >= 53.5 deg;
-       model_gain_match not built (pending)
+     - ac bench, bandwidth_x32 >= 40.9 kHz (ss_hot, extracted core); stab bench,
+       pm_differential >= 54.9 deg; model bench, the two-pole model within 0.018 dB of the
+       transistors at x32 (model_gain_match)
    * - R4
      - trim ladder is a resistor between the virtual grounds
      - high
@@ -58,12 +59,16 @@ mismatch seeds at tt.
      - a trim at x32 does not hold at other codes
      - medium
      - one trim word per gain code in the logic
-     - trim bench prints the offsets at codes 0..4; docent_cal not built (pending)
+     - trim bench prints the offsets at codes 0..4; cal_sim checks every stored word, codes 6
+       and 7 read the x32 word (failures 0)
    * - R9
      - input CM away from VCM drives a gain-scaled CM current
      - medium
      - every leg carries +-2.5 uA of CM current
-     - incm bench; loops bench at vicm 0.85 and 0.95 V (one case unread, see L13 in the failures note)
+     - incm bench; loops bench at vicm 0.85 and 0.95 V, x32 (extracted core, 2026-12-23): 0.95 V
+       reads at every corner, 53.2 deg or more; 0.85 V reads only at ss_cold, 49.6 deg, and the
+       kick bench shows the other four settle (failures note L13, listed in signoff/pending as
+       loops_cm_case)
    * - R10
      - current-offset budget out of reach
      - high
@@ -73,7 +78,7 @@ mismatch seeds at tt.
      - follower current noise under its own floor
      - medium
      - quiet error pair, L=16 sources
-     - noise_x32 <= 101.8 nV/rtHz; stretch 60 missed at tt (87.7, pending)
+     - noise_x32 <= 102.1 nV/rtHz (extracted core); stretch 60 missed at tt (87.7, pending)
    * - S1
      - start-up row passes a dead state
      - high
@@ -83,12 +88,13 @@ mismatch seeds at tt.
      - the search gets only a comparison
      - medium
      - signed ADC reading of Vod, 0.25 mV
-     - trim bench; docent_cal not built (pending)
+     - trim bench; docent_cal reads a 14-bit signed Vod at 0.25 mV (cal_sim, failures 0)
    * - S3
      - nothing holds the inputs during the search
      - medium
      - hold request and acknowledge
-     - docent_cal and datasheet not built (pending)
+     - cal_sim cases ack_late, ack_never and ack_drop; the datasheet's start-up calibration
+       section says what the chip must do
    * - D1
      - cf_inv P local loop 16.5 deg at 1.13 MHz (ss_cold, x32)
      - high
@@ -99,24 +105,32 @@ mismatch seeds at tt.
      - start-up passes a dead trim reference
      - medium
      - the bench also holds I_T within 1 % of the operating point
-     - startup bench; on a copy with cdn6's G held at VDD: I_T 9.3 % off, settle_us 290 (tt,
-       x32, `signoff sim signoff/docent_gain.toml startup --corner tt --at code=5`)
+     - startup bench, which holds V(X) of cdn6 (I_T = V(X)/2R_T) within 1 % of the op. On a
+       copy of the bench with 1 ohm from VDD to cdn6's G after the op, on the extracted core:
+       X 287 mV against 897 mV (68 % off), settle_us 290, while the outputs stayed within
+       0.06 mV and the supply current within 4.3 % (tt, x32, `signoff sim` of that copy)
    * - D3
      - the bench powered everything but VDD from t = 0
      - medium
      - VCM, inputs, IBIAS and logic levels ramp with VDD
-     - startup bench, settle_us <= 69.5 us (ss_hot, x32)
+     - startup bench, settle_us <= 74.7 us (ss_hot, x32, extracted core)
    * - D4
      - output CM 43 mV off VCM
      - high
      - CMFB with a mirror load at DC and a diode above 16 kHz
-     - ac bench vocm_mv -0.04..+0.17 mV at every corner
+     - ac bench vocm_mv -0.04..+0.18 mV at every corner (extracted core)
    * - D5
      - crossings worse than the corners
      - medium
      - designed for the crossings
-     - bench/crossings.toml by `make crossings`; CM margin 53.6 deg at ss with low passives
-       (before the last merge); the whole crossing run is not yet redone (pending)
+     - `make crossings` (bench/crossings.toml: ss 1.98 V -20 C high passives, ff 1.7 V 85 C low,
+       ss with low passives, ff with high, tt at 1.7 and 1.98 V; extracted core, 2026-12-23, 936 s):
+       gain error <= 0.039 dB, bandwidth >= 34.7 kHz, pm_differential >= 53.8 deg, CM margin
+       >= 49.4 deg (ss low passives), settle_us <= 82.6 us, output CM within 0.15 mV, gain_dec
+       decodes every code, cdn6 span 262 mV of Rf. Missed: the local-loop margin at ss with low
+       passives, 42.5 deg in cf_inv (x32; 43.4 deg at x1), against 45 (listed as crossings_d5;
+       four attempts in failures note X1: the best, 8 pF more from GP to GN, gave 47.3 deg but
+       slowed the tt power-up transient past signoff's limit in CI, and was reverted)
    * - D6
      - the noise reader left out every resistor
      - medium
@@ -126,12 +140,14 @@ mismatch seeds at tt.
      - no junction areas, no wire loads
      - medium
      - ad/as/pd/ps on every MOS; estimated wire loads by docent.wires, kept apart
-     - every row rerun; tests/test_wires.py holds the generated files current
+     - every row rerun on the schematic; then norton drawn and its estimate dropped, so its
+       extraction carries its wiring and the top, rarray and gain_dec keep the estimate
+       (tests/test_wires.py holds circuit/wires_top.spice current)
    * - D8
      - cf_out regulation 13.2 dB at ss_cold, D 14 mV below VCM
      - medium
      - LVT common gate W=40 L=0.5, pair and load W=4 L=4
-     - loops bench: 31.2 dB and -4.2 mV at ss_cold
+     - loops bench: 31.2 dB and -4.2 mV at ss_cold (extracted core)
    * - D9
      - PB slews for ~45 us at power-up
      - medium
@@ -151,7 +167,8 @@ mismatch seeds at tt.
      - probes inside the drawn core
      - high
      - every probed net labelled in norton's top cell; Blackman's formula needs no break
-     - loops and stab benches on the extraction: not yet run (pending)
+     - loops and stab benches on the extraction at every corner: pm_local_loops >= 48.1 deg
+       (ff_cold, x32; 51.3 deg on the schematic), pm_common_mode >= 57.1 deg
    * - L2
      - one drawn cf_core cannot serve both followers
      - high
@@ -161,17 +178,19 @@ mismatch seeds at tt.
      - the logic's wait after a trim change sized at typical
      - high
      - counted wait for 7 time constants at 20 kHz
-     - cal_logic_bench, not built (pending)
+     - cal_sim, failures 0; a copy with a 20 us wait gave 7 failures (the -128 mV case)
    * - L4
      - two logic sequences end stuck or unknown
      - high
      - time-out, restart on hold_ack low, codes 6 and 7 on the x32 word
-     - cal_logic_bench and the reset test, not built (pending)
+     - cal_sim (time-out, restart on a falling hold_ack, codes 6 and 7), failures 0; the reset
+       test in Icarus (tests/test_cal_reset.py)
    * - L5
      - a fault in the drawn core reaches no figure of the model
      - medium
      - the layout script reads its sizes from the circuit files; the model fault goes in rarray
-     - first circuit fault gain_dec_code4, caught by gain_error_typical; the model fault is not built
+     - gain_dec_code4 caught by gain_error_typical; rarray_rf_unit_skipped caught by
+       gain_error_typical and moves the model's fitted Rf from 640 k to 620 k
 
 Findings of later reviews
 -------------------------
@@ -188,11 +207,34 @@ Findings of later reviews
    * - cdn6 draws its current out of the virtual grounds (0.21 uA of CM each)
      - the followers take either sign
    * - Extracted wiring is far above the wire-load estimate (VGP 360 fF, HZP 630 fF, cdn6 VG 860 fF)
-     - most of it is device-level (MIM bottom plates, gate straps); it counts once the rows run extracted
+     - most of it is device-level (MIM bottom plates, gate straps); every row now runs on the
+       extraction and holds, with the local-loop margin down from 51.3 to 48.1 deg
    * - cf_inv's second damping capacitor is 43 pF (147 um square a side)
      - kept: damping cf_core harder cut pm_differential to 35 deg
-   * - At ff_hot, x32, input CM 0.85 V, cf_inv's return ratio cannot be read (poles near 2 kHz with the outputs and XP held)
-     - open; the circuit is stable there (a kick dies out), failures note L13
+   * - At x32, input CM 0.85 V, cf_inv's return ratio cannot be read (poles near 2 kHz with the outputs and XP held):
+       first seen at ff_hot; a rerun (2026-12-23) found it at tt, ss_hot, ff_cold and ff_hot, so the
+       earlier 'one case' was stale
+     - open; the circuit is stable there (kick bench at the four corners: a 50 nA kick into XP dies
+       out), failures note L13, listed as loops_cm_case
 
-Run: `signoff run signoff/docent_gain.toml` (1016 s) and `signoff run signoff/norton.toml` (66 s)
-in `.ci/run` on a clean clone, 2026-12-23, 8 cores.
+   * - A floating NMOS drawn outside its deep n-well (a layout slip)
+     - planted as out_ab_mb_substrate, caught by LVS in norton's fault check
+
+   * - The rarray and cdn6 block benches carry their own .param vdd=1.8, which could override the corner's supply
+     - removed; a rerun of both benches at the six crossings (2026-12-23) printed the same figures as before, so the corner's supply had been the one simulated
+   * - Removing a net from a schematic leaves its estimated wire-load capacitor as a floating node until circuit/wires_top.spice is regenerated
+     - tests/test_wires.py fails on a stale file; a planted fault that deleted a unit hit this and was redrawn as a wrong net name (failures note M1)
+   * - ngspice only warns on a model card's unknown parameter, so a fitted value can be dropped unseen
+     - the model has its own rf parameter, and the model decks fail on a parameter the model does not know (failures note M2)
+   * - The plan's port table of docent_cal has no fail output, which the hold time-out needs
+     - docent_cal has fail (doc/docent_cal.md); the plan is the specification owner's document and is left as it is
+   * - This Yosys writes signed port declarations that this OpenROAD's netlist reader rejects (STA-0171)
+     - flow/run.sh strips signed from the synthesised netlist before floorplan (failures note F1)
+   * - With ABC_CLOCK_PERIOD_IN_PS unset, the flow takes the SDC's period in ns as ps
+     - flow/config.mk sets it from the 100 ns clock
+   * - The plan's review document names the review table under another path, and the second review's cases S1 to S3 stand only in the plan's own text
+     - the table is here, in doc/; S1 to S3 are entered from the plan's text
+
+Runs: `signoff run signoff/docent_gain.toml` (extracted core) and `signoff run
+signoff/norton.toml` in `.ci/run` on a clean clone of commit 574eb60, 2026-12-23, both SIGNOFF
+PASS; `make crossings` for D5.

@@ -36,45 +36,60 @@ doc/interfaces.md.
 
 ## Results
 
-Figures from `signoff run signoff/docent_gain.toml` and `signoff run signoff/norton.toml`, run by
-`.ci/run` on a clean clone (2026-12-23). docent_gain simulates the schematic netlists, with
-junction areas and estimated wire loads, worst over the five corners of the specification (tt;
-ss 1.7 V at -20 and 85 C, res and cap high; ff 1.98 V at -20 and 85 C, low) and, for the trim
-rows, over 50 mismatch seeds at tt. norton is drawn and its own row runs on its extraction; the
-whole amplifier does not yet simulate that extraction (pending).
+Figures from `signoff run signoff/docent_gain.toml` and `signoff run signoff/norton.toml`, run
+by `.ci/run` on a clean clone of commit 574eb60 (2026-12-23): both end SIGNOFF PASS. docent_gain
+simulates norton's extraction (Magic, capacitance only, from build/layout/norton.gds) inside the
+schematic netlists of rarray and gain_dec, which keep their junction areas and estimated wire
+loads. Worst over the five corners of the specification (tt; ss 1.7 V at -20 and 85 C, res and
+cap high; ff 1.98 V at -20 and 85 C, low) and, for the trim rows, over 50 mismatch seeds at tt.
+"Extracted core" in the table means that netlist; signoff's own table calls it "met on the
+schematic" because rarray and gain_dec are not drawn.
 
 | Row | Limit | Worst | Where | From | Status |
 |---|---|---|---|---|---|
-| gain error at 100 Hz, codes 0..5 | <= 0.25 dB | 0.036 dB | ff_hot, x32 | schematic | met |
-| gain error at 100 Hz, tt | <= 0.25 dB | 0.017 dB | tt, x32 | schematic | met |
-| -3 dB bandwidth at x32 | >= 20 kHz | 43.3 kHz | ss_hot | schematic | met |
-| THD, 1 Vpp diff. out, 1 kHz, x32 | <= -60 dB | -90.3 dB | ss_cold | schematic | met |
-| supply current, tt | <= 50 uA | 36.9 uA | tt | schematic | met |
-| quiescent current / typical | 0.6 .. 1.8 | 1.00 .. 1.015 | | schematic | met |
-| input-referred noise, 1 kHz, x32 | <= 120 nV/rtHz | 101.8 nV/rtHz | ss_hot | schematic | met |
-| offset before trim, x32 (50 seeds) | <= 240 mV | 83.4 mV | tt, seed 39 | schematic | met |
-| trim span, smaller side (50 seeds) | >= 240 mV | 259.7 mV | tt, seed 21 | schematic | met |
-| offset after the trim search (50 seeds) | <= 6 mV | 4.25 mV | tt, seed 41 | schematic | met |
-| phase margin, differential loop, x1 and x32 | >= 45 deg | 53.5 deg | ff_hot, x32 | schematic | met |
-| phase margin, common-mode loop, x1 and x32 | >= 45 deg | 60.0 deg | ff_hot, x32 | schematic | met |
-| phase margin, local loops, x1 and x32 | >= 45 deg | 51.3 deg | ff_cold, x32 | schematic | met |
-| settling after power-on, x1 and x32 | <= 100 us | 69.5 us | ss_hot, x32 | schematic | met |
+| gain error at 100 Hz, codes 0..5 | <= 0.25 dB | 0.036 dB | ff_hot, x32 | extracted core | met |
+| gain error at 100 Hz, tt | <= 0.25 dB | 0.018 dB | tt, x32 | extracted core | met |
+| -3 dB bandwidth at x32 | >= 20 kHz | 40.9 kHz | ss_hot | extracted core | met |
+| THD, 1 Vpp diff. out, 1 kHz, x32 | <= -60 dB | -88.9 dB | ss_cold | extracted core | met |
+| supply current, tt | <= 50 uA | 36.8 uA | tt | extracted core | met |
+| quiescent current / typical | 0.6 .. 1.8 | 1.00 .. 1.015 | | extracted core | met |
+| input-referred noise, 1 kHz, x32 | <= 120 nV/rtHz | 102.1 nV/rtHz | ss_hot | extracted core | met |
+| offset before trim, x32 (50 seeds) | <= 240 mV | 82.4 mV | tt, seed 1 | extracted core | met |
+| trim span, smaller side (50 seeds) | >= 240 mV | 258.9 mV | tt, seed 34 | extracted core | met |
+| offset after the trim search (50 seeds) | <= 6 mV | 4.55 mV | tt, seed 7 | extracted core | met |
+| phase margin, differential loop, x1 and x32 | >= 45 deg | 54.9 deg | ff_hot, x32 | extracted core | met |
+| phase margin, common-mode loop, x1 and x32 | >= 45 deg | 57.1 deg | ss_cold, x32 | extracted core | met |
+| phase margin, local loops, x1 and x32 | >= 45 deg | 48.1 deg | ff_cold, x32 | extracted core | met |
+| settling after power-on, x1 and x32 | <= 100 us | 74.7 us | ss_hot, x32 | extracted core | met |
 | core loop gain at 100 Hz, norton alone at x32 | >= 40 dB | 47.4 dB | ss_hot | extraction | met |
-| Verilog-A model against transistors | <= 0.1 dB | - | - | - | not built (pending) |
-| start-up search logic: bench, setup, hold, DRC | 0, >= 0 ns, >= 0 ns, 0 | - | - | - | not built (pending) |
-| PSRR at 1 kHz, x32 (stretch) | >= 60 dB | 70.2 dB | ss_cold | schematic | met |
-| noise at 1 kHz, x32, tt (stretch) | <= 60 nV/rtHz | 87.7 nV/rtHz | tt | schematic | missed (pending) |
+| Verilog-A model against transistors, gain at x32 | <= 0.1 dB | 0.018 dB | ss_hot | model against extracted core | met |
+| start-up search logic: failed checks in cal_sim | 0 | 0 | | model and RTL | met |
+| start-up search logic: setup slack, routed | >= 0 ns | 77.2 ns | slow corner | routed block | met |
+| start-up search logic: hold slack, routed | >= 0 ns | 0.099 ns | fast corner | routed block | met |
+| start-up search logic: routing DRC | 0 | 0 | | routed block | met |
+| PSRR at 1 kHz, x32 (stretch) | >= 60 dB | 66.9 dB | ss_cold | extracted core | met |
+| noise at 1 kHz, x32, tt (stretch) | <= 60 nV/rtHz | 87.7 nV/rtHz | tt | extracted core | missed (pending) |
 
-The output common mode sits within 0.2 mV of VCM at every corner (ac bench). The planted fault
-gain_dec_code4 (a wrong literal in the code-4 decoder) is caught by gain_error_typical. norton
-passes DRC (KLayout deck and Magic's rules) and LVS in netgen, 478 devices in 0.74 mm2
-(doc/plots/layout.png, made by layout/plot.py). The verdict of docent_gain is SIGNOFF OPEN:
-what is not met or not built stands in signoff/pending, which every run prints. norton's own
-run ends SIGNOFF PASS. In that CI run docent_gain's sign-off took 1016 s, norton's 66 s and
-`make test` 1089 s, on 8 cores.
+The output common mode sits within 0.2 mV of VCM at every corner (ac bench). Four planted faults
+are caught: gain_dec_code4 (a wrong literal in the code-4 decoder) and rarray_rf_unit_skipped
+(Rf's last unit wired from the wrong node, 31 units, which also moves the model's fitted Rf from
+640 k to 620 k) by gain_error_typical, cal_truncate (docent_cal keeps c where it must round) by
+cal_logic_bench, and out_ab_mb_substrate (out_ab's floating NMOS drawn in the substrate instead
+of its deep n-well island) by LVS. norton passes DRC (KLayout deck and Magic's rules)
+and LVS in netgen, 478 devices in 0.74 mm2 (doc/plots/layout.png, made by layout/plot.py). The
+verdicts are SIGNOFF PASS for both configurations. The stretch noise row and three open items
+of the design review stand in signoff/pending, which every run prints. In that CI run
+docent_gain's sign-off took 2833 s, norton's 105 s and `make test` 2947 s on 8 cores, above the
+30 minutes aimed at. `signoff run --release` on each configuration (same clone, 2026-12-23)
+also ends SIGNOFF PASS. The same circuits and layout were signed off again by `.ci/run` on a
+clean clone of commit 6b5d26f (2026-12-23): both SIGNOFF PASS, docent_gain in 3917 s, norton in
+125 s, `make test` in 4052 s, with other simulations sharing the 8 cores. A later trial that
+added a capacitor to cf_inv (failures note X1) was signed off by no run and was reverted.
 
-Plots made by doc/plots.py at tt (doc/plots/gain.png, doc/plots/trim.png) were made on the circuit
-before the damping, CMFB and start-up changes of this revision and are not yet redrawn.
+The datasheet (doc/datasheet.md) has the pins, the operating conditions, the start-up
+calibration, the curves and the device choices. The Verilog-A model is described in doc/model.md
+and its long records (a 64 s synthetic ECG and the 64-code trim curve at every corner) in
+doc/model_records.md; docent_cal in doc/docent_cal.md and its flow in doc/cal_flow.md.
 
 ## Commands
 
@@ -82,12 +97,19 @@ before the damping, CMFB and start-up changes of this revision and are not yet r
   they judge; signoff leaves the results table in build/signoff/docent_gain.sim/spec/table.md).
 - `make layout`: norton's GDS from layout/norton.tcl (Magic).
 - `make crossings`: the benches at the crossings of the range, outside CI.
+- `make plots`: the datasheet's curves at tt on norton's extraction and the model's trim curve
+  (doc/plots.py; needs matplotlib), and the layout's picture.
+- `make model-cards`: the model bench at the five corners, writing the fitted cards in
+  model/cards; `make ecg` and `make trimcurve`: the long records on those cards.
+- `make flow`: docent_cal through the OpenROAD flow outside signoff, and its layout picture.
 - `make test`: pytest of the measurement and sizing package (docent/), the layout, then
   `signoff run` on signoff/docent_gain.toml and signoff/norton.toml: every bench at every corner of the specification and
   every mismatch sample. `.ci/run` installs what it needs and runs `make test`.
 
 The project needs `signoff`, the machine's tested sign-off command (`signoff help`), besides
-ngspice 45 (with libngspice), the sky130A kit under $PDK_ROOT, python3 with numpy and pytest. The
+ngspice 45 (with libngspice and its Icarus shim for d_cosim), the sky130A kit under $PDK_ROOT,
+Magic, netgen, KLayout, Icarus Verilog, OpenVAF, Yosys, OpenROAD-flow-scripts ($FLOW_HOME) and
+python3 with numpy and pytest. The
 last line of `signoff run` is the verdict: only SIGNOFF PASS is signed off. What is not met or not
 built yet stands in signoff/pending, which every run prints.
 
@@ -96,12 +118,20 @@ built yet stands in signoff/pending, which every run prints.
 - circuit/: the blocks (hand-written SPICE, sizes explained beside the devices).
 - bench/: the benches, plain ngspice decks (fixture.spice holds the specification's common
   conditions); iq.py and trim.py are command benches; stab_post.py, loops_post.py, core_post.py and noise_post.py post scripts;
-  core.sp is norton's own bench; crossings.toml the crossings for `make crossings`.
+  core.sp is norton's own bench; kick.sp kicks cf_inv's virtual ground where the loops bench
+  cannot read its return ratio (outside CI:
+  `signoff sim signoff/docent_gain.toml kick --at code=5 --at vicm=0.85`); crossings.toml the
+  crossings for `make crossings`; model.py,
+  cal_sim.py and cal_flow.py are the command benches of the model and of docent_cal.
+- model/: the Verilog-A model (docent_gain.va) and the cards fitted at each corner (generated by
+  `make model-cards`).
+- rtl/: docent_cal, the start-up offset search (SystemVerilog); flow/: its OpenROAD flow.
 - docent/: sizing and measurement in Python (THD, return ratios by Tian's and Blackman's methods, the
   trim search, the noise reader, the wire-load estimate, budget arithmetic), with pytest in tests/ and synthetic inputs in tests/cases/.
 - signoff/: the configuration, the locked limits (an equal copy of the specification's lock) and
   the pending list.
 - layout/: norton's layout, Magic Tcl on the kit's device generators, sizes read from the
   circuit files (`make layout` builds build/layout/norton.gds, never committed).
-- doc/design_review.rst (the review table), doc/failures.md (design failures, causes, fixes),
-  doc/interfaces.md.
+- doc/datasheet.md, doc/design_review.rst (the review table), doc/failures.md (design failures,
+  causes, fixes), doc/interfaces.md, doc/model.md, doc/model_records.md, doc/docent_cal.md,
+  doc/cal_flow.md, and the plots in doc/plots/ (doc/plots.py, layout/plot.py).

@@ -13,12 +13,17 @@ Each was seen in a simulation named beside it (ngspice 45, sky130A models, tt un
 | 7 | Three attempts on item 6 that did not fix it, kept for the record: a bleed current on the load mirror's diode (the mirror had floated when X ran far below VB); a Miller capacitor (4 pF, later with a 100 k nulling resistor) from GP to X in place of the series Rz Cz damping; source degeneration of the push-pull legs (kept, for matching). | start-up bench, code 0; cf_ab alone | The Miller version damped the small signal but, kicked by 8 uA for 2 us through 320 k, held cf_ab in a 0.5 V, 600 kHz limit cycle (its feedforward zero sat at gm_pp/Cm ~ 560 kHz). | Back to the series Rz Cz at GP (the kick then dies out), and item 6's fix. |
 | 8 | Once cdn6 was in, the amplifier oscillated at 1.1 MHz at x1 from its operating point (cf_inv's GP swinging 0.2 V), and the start-up bench at x1 never settled. | transient from the operating point and start-up bench, code 0 | cdn6 draws 0.21 uA of common mode from each virtual ground, so the followers' legs carry unequal currents; the floating class AB pair (1/gm ~ 140 k) drives the gates of MN0 and its copies (~1.5 pF) with a pole near 0.7 MHz that only the NMOS half of cf_core's loop sees. | 2 pF from GP to GN in cf_core (doubling I_ab, or 5 pF, also cured it in the same run). |
 | 9 | A weak point left open: cf_ab alone, fed through 320 k and carrying 2.8 uA of DC either way, still peaks 13 to 14 dB in its current transfer (5.5 dB at rest). It recovers from an 8 uA kick and the whole amplifier passes every row, but the margin is thin. | cf_ab alone, AC at three DC currents | the class AB loop's dynamics move with the legs' currents | to revisit with the corners (candidates: more floating-pair current, a larger GP-GN capacitor). |
-
 | L10 | The follower cores' local loops had too little margin: cf_inv 18 to 19 deg near 1 MHz at x1 and x32, 6 deg at x32 with the input common mode at 0.85 V; cf_ab 39 deg at x1. | loops bench (Blackman's formula at X, GP and GN held), tt | The loop has two high-impedance nodes, GP and X. The lead of the Rz Cz network at GP is bounded by Cz over GP's own capacitance (4 pF against about 2.5 pF), and 130 k with that capacitance put a pole at the crossover. With 2.5 uA of common mode MN0 carries nearly all of it, the loop gain doubles, and the floating pair's pole at GN, which only the NMOS half sees, takes the rest. | Cgg 2 pF to 8 pF; cf_core's Rz Cz 65 k and 8 pF; cf_inv adds 74 k and 43 pF at GP. 50.5 to 58 deg at every corner, x1 and x32, and 49.6 deg or more in the common-mode cases that can be read (L13). |
 | L11 | Attempts on L10 that were not kept: Cz 16 to 51 pF in cf_core with Rz 37 to 70 k (cf_inv reached 59 to 64 deg, but cf_ab's virtual ground at x32 slowed to a 29 kHz crossover and pm_differential at x32 fell from 65 to 38 deg at tt and to 35 deg at ff_hot, bandwidth_x32 from 61 to 29 kHz at tt); 100 k push-pull degeneration (no gain in margin); twice I_ab with a W=4 floating pair (the x32 common-mode case fell to 18 deg); 4 pF at X (the crossover moved onto the zero). | loops, stab and ac benches, tt | The margin is set by the lead network's capacitance ratio, and the differential loop needs cf_ab's loop fast at x32. | L10's fix, which damps cf_inv harder than cf_ab. |
 | L12 | cf_out's regulation had 12.8 dB of loop gain at 100 Hz at ss_cold (9.3 mV and 18 dB at ss_hot), and D sat 14.4 mV below VCM. | loops bench, ss_cold | MCG (LVT W=4 L=1 at 2.3 uA) put its gate within 0.25 V of VDD at 1.7 V, -20 C, where the regulator's W=1 L=2 load had little room, and the L=2 pair had little gain. | MCG W=40 L=0.5 (weak inversion, lower V_GS), pair and load W=4 L=4: 31 dB and D within 4.2 mV of VCM at ss_cold, at most 43 dB and 1.8 mV elsewhere. |
-| L13 | Open: at ff_hot, x32, input common mode 0.85 V, cf_inv's return ratio at XP has a pair of right-half-plane poles near 2 kHz (its phase turns up past 180 deg, reading 411 deg), so no margin can be read there and the loops bench refuses the case. The amplifier itself is stable there: a 50 nA, 2 us kick into XP from the operating point dies out (6 mV during the kick, below 1 nV after 0.5 ms). | loops bench with vicm = 0.85, ff_hot, code 5; transient from the operating point | The impedance at XP with the loop alive has right-half-plane zeros: the circuit with XP held (and the outputs held) is unstable near 2 kHz. Holding D, HZ or PB as well removes it, so that mode runs through cf_out, out_ab's input and the PMOS bias. | Not found yet. |
+| L13 | Open: at ff_hot, x32, input common mode 0.85 V, cf_inv's return ratio at XP has a pair of right-half-plane poles near 2 kHz (its phase turns up past 180 deg, reading 411 deg), so no margin can be read there and the loops bench refuses the case. The amplifier itself is stable there: a 50 nA, 2 us kick into XP from the operating point dies out (6 mV during the kick, below 1 nV after 0.5 ms). A rerun on 2026-12-23 (loops bench, x32, vicm = 0.85, extracted core) found the same refusal at tt, ss_hot, ff_cold and ff_hot (reading 407 to 410 deg near 0.6 to 1 MHz); only ss_cold reads, 49.6 deg. The review table had said one case. The kick, now bench/kick.sp (outputs free), dies out at all four (same day: XP moves 2.3 to 3.3 mV during the kick, 3.6 nV or less from 100 to 200 us and 0.17 nV or less from 400 to 600 us). | loops bench with vicm = 0.85, ff_hot, code 5; transient from the operating point | The impedance at XP with the loop alive has right-half-plane zeros: the circuit with XP held (and the outputs held) is unstable near 2 kHz. Holding D, HZ or PB as well removes it, so that mode runs through cf_out, out_ab's input and the PMOS bias. | Not found yet. |
 | C10 | The output common mode missed VCM by +42 mV at ss_cold and -37 mV at ff_hot (-0.2 mV at tt). | ac bench, vocm_mv, every corner | The CMFB's diode load gave the loop a DC gain near one at VC, so the corner shift of the current that the cf_out sources need showed as CM error. | Mirror load at DC, diode above 16 kHz (lg takes rr through 4 MOhm and VC through 5 pF): 0.17 mV or less at every corner and code. |
 | C11 | With the first mirror load (2 pF, 4 MOhm, 45 k degeneration) the CM margin fell to 44 deg at tt and 30 deg at ss with low resistors. | stability bench, tt and ss_low_rc | The mirror half doubles the low-frequency gain, so the zero sits at 2/(rb cc), not 1/(rb cc), close to the 160 kHz crossover. | 5 pF and 135 k of degeneration (crossover 85 kHz): 60.7 deg worst corner, 53.6 deg at ss_low_rc. |
 | C12 | With rb cc at 40 us the start-up took 88 us at ss_cold. | start-up bench, ss_cold | cc charges through rb, and the weak fast path maps its error to ten times as much output CM error. | rb cc at 20 us and a tail of cf_out's sink devices, so cc starts near its final charge: 45 us worst. |
 | C13 | PB rode up with VDD and took about 45 us to come back; a PMOS pull-down stopped near 1 V and an NMOS one driven from an NB-biased inverter pulled PB to 0.18 V. | start-up bench, tt | 0.25 uA against about 20 pF of source gates; body effect on the PMOS; the inverter's NB sink is weak while IBIAS ramps. | A copy of the PB unit against a half-unit sink drives a CMOS inverter and an NMOS pull-down on PB, off at rest. |
+| X1 | At ss transistors with low passives (a crossing outside the corners), cf_inv's local loop has 42.5 deg of margin at x32 and 43.4 deg at x1, under 45; every other row holds there. | make crossings, loops bench, ss_low_rc, extracted core | Attempts (loops bench, ss_low_rc, x32, extracted core, 2026-12-23). 1: Rz2 of cf_inv's second damping network from about 30 to 111 k (l = 32 to 120): 39.8 to 42.8 deg. 2: Cz2 of 65 and 116 pF: 43.3 and 44.0 deg. 3: 30 k with 80 pF: 42.8 deg (2 pF more at cf_inv's X: 37.5 deg). So the GP network is not the limit: with ss transistors the floating pair's pole at GN, which only the NMOS half of the loop sees, sits near the 0.54 MHz crossover. 4: 8 pF more from GP to GN in cf_inv alone (2 pF gave 44.1 deg, 4 pF 45.6 deg): 47.3 deg at x32 and 47.7 deg at x1, 49.0 deg or more at every corner, and every row of `make crossings` met (commit 627bb16, 5048 s). But the power-up transient at tt then took ngspice over 6 minutes for one code of the supply bench (57 s before), and in the CI run of that commit supply_current and quiescent_ratio at tt did not finish within signoff's 30 minutes (SIGNOFF FAIL). | Not mended: attempt 4 reverted. Listed in signoff/pending as crossings_d5 with its best figure; the slow power-up with the second GP-GN capacitor was not analysed. |
+| CAL1 | docent_cal's first cut read Vod at c + 1 again after the SAR whenever it kept bit 1, a seventh trim change and 59 us more for most gain codes, unlike the search of the trim bench. | cal_sim, seed0 (T went 27, then 28 a second time) | The rounding step assumed that c + 1 had not been read when c is odd. c + 1 is always a SAR probe that was not kept (the one for the lowest zero bit of c), so only Vod(0) can be missing. | The last reading not kept is held as Vod(c + 1) and the last kept one as Vod(c); only c = 0 takes one more reading. |
+| CAL2 | ngspice printed "time reversal" errors from the Icarus shim at three conversion instants, with Icarus 3 ns ahead of ngspice. | cal_sim, seed0, with the sampling strobe generated in Icarus | d_cosim cannot take back a time step: ngspice rejected a step after Icarus had already run ahead to emit the strobe, while Vod crossed zero and all fourteen ADC bits changed. | The strobe that samples Vod is a pulse source in the deck, aligned with the counter in the testbench's Verilog, so Icarus drives only the trim and gain pins and the status. No reversal since. |
+| F1 | docent_cal's flow stopped at its first OpenROAD step: "STA-0171 ... 1_2_yosys.v line 26, syntax error". | flow/run.sh, synthesis to floorplan | Yosys 0.69 writes `input signed [13:0] adc_data` in the gate netlist, and the Verilog reader of the installed OpenROAD does not accept `signed`. | flow/run.sh stops the flow after synthesis, drops `signed` from the netlist's declarations (it means nothing in a gate netlist) and runs on to the end. |
+| M1 | The first planted rarray fault (unit 32 of Rf deleted, unit 31 run to rfv) gave -42.8 dB at x32 with the outputs at VDD, not a gain error of 0.28 dB. | ac bench on a patched copy, tt | Node f31 kept only its estimated wire-load capacitor (circuit/wires_top.spice), so the operating point was singular, gmin stepping failed and ngspice went on from a false point. | The fault changes one net name instead (the last unit starts at f30), which leaves every node a DC path: -0.29 dB at every code. |
+| M2 | Under that fault the model's gain stayed at 30.08 dB although the fit gave Rf = 620.0 k. | model bench on a patched copy, tt | The model had no rf parameter (it used 32 runit), and ngspice only warns about an unknown .model parameter and drops it. | rf is a parameter of the model, and the model's decks fail on "unrecognized parameter": 29.81 dB, as the transistors give. |

@@ -1,0 +1,168 @@
+# docent-gain datasheet
+
+docent-gain is a fully differential programmable-gain amplifier for the ECG and EEG channel of a
+wearable monitor chip on SKY130. It gives gains of x1 to x32 in 6 dB steps and carries a 6-bit
+offset trim, and it sits between a chopped preamplifier (output common mode 0.9 V) and a SAR
+ADC. The amplifier is a class AB CMOS Norton transresistance amplifier after Elwan, Soliman and
+Ismail ("A CMOS Norton Amplifier-Based Digitally Controlled VGA for Low-Power Wireless
+Applications", IEEE Trans. Circuits Syst. II, 2001). The Norton core (norton) is drawn in Magic,
+and the resistor arrays and the gain decoder are delivered as schematics. docent_cal, a small
+logic block beside the SAR ADC, searches the trim word of every gain code at start-up.
+
+## Block diagram
+
+```
+ INP --200R--+-- R1(G) --+ VGP    norton                                  +--> OUTP
+             |           |   cf_ab P --> cf_out P --> out_ab P (Cc) ------+
+             |  Rf 640k  |   cf_inv P --/  ^ cmfb (VC)                    |
+             +-----------)------------------------------------ from OUTN  |
+                         |   cdn6: I_T split by T[5:0] into VGP and VGN   |
+ INN --200R--+-- R1(G) --+ VGN   cf_ab N --> cf_out N --> out_ab N (Cc) --+--> OUTN
+             +-- Rf 640k from OUTP
+ G[2:0] --> gain_dec --> one tap of each R1 string (codes 5..7 give x32)
+ SAR ADC reading of Vod --> docent_cal --> T[5:0], G[2:0] during calibration, hold_req
+```
+
+Each input current enters a virtual ground held at VCM by a class AB current follower (cf_ab),
+whose translinear loop sets its standby current from IBIAS. The crossing paths through the
+inverting followers (cf_inv) give each output stage the difference of the two input currents,
+so the common mode cancels before the output stages and the CMFB acts only on the output
+nodes. The gain is Rf/R1, with Rf fixed at 32 units, so the bandwidth hardly moves with the
+code.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.7 to 1.98 V |
+| INP, INN | input | from the preamplifier, common mode 0.9 V (see Input common mode) |
+| OUTP, OUTN | output | to the SAR ADC, common mode at VCM, up to 5 pF each |
+| VCM | input | 0.9 V reference, gate load only |
+| IBIAS | input | 1 uA into the amplifier, from a source at VDD |
+| G2..G0 | input | gain code: 0..5 give x1..x32, 6 and 7 give x32 |
+| T5..T0 | input | trim code, 32 at mid-scale; raising T raises Vod |
+
+docent_cal's ports are listed in its reference page (doc/docent_cal.md), and the Verilog-A
+model's parameters in doc/model.md.
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VDD | 1.7 | 1.8 | 1.98 | V |
+| Temperature | -20 | 27 | 85 | C |
+| VCM | | 0.9 | | V |
+| IBIAS | | 1 | | uA |
+| Source resistance per input | | 200 | | ohm |
+| Load per output | | 5 | | pF |
+| Input common mode | 0.85 | 0.9 | 0.95 | V |
+| docent_cal clock | | 10 | | MHz |
+
+## Start-up calibration
+
+After power-on the amplifier settles within 100 us (74.7 us at the slowest corner). The chip
+then pulses start on docent_cal, which raises hold_req. While hold_req is high the chip must
+hold INP and INN at 0.9 V and settled, and it answers with hold_ack. docent_cal then drives each
+gain code 0..5 on cal_gain in turn, searches the trim code whose Vod reading is nearest zero
+(six successive-approximation steps on the sign of Vod and one rounding read), waits 37
+conversions (56 us, seven time constants at the 20 kHz bandwidth floor) after each change, and
+stores one word per gain code. The whole search takes 2.1 to 2.4 ms at 625 kS/s. From then on T
+follows the word of the gain code in use, and codes 6 and 7 take the x32 word. If hold_ack does
+not come within 2 ms, the search ends with fail, releases hold_req and leaves T at 32. If
+hold_ack falls during the search, the search starts again from gain code 0.
+
+## Input common mode
+
+At x32 a difference between the input common mode and VCM drives a common-mode current of
+about 2.5 uA per 50 mV into each virtual ground. Every follower leg carries this without cutting
+off. With the input common mode at 0.85 V and 0.95 V the gain error at x32 stays at or below
+0.032 dB, and the output offset moves by at most 0.0013 mV (tt, ss_cold and ff_hot, extracted
+core, no mismatch; `signoff sim signoff/docent_gain.toml incm --corner tt,ss_cold,ff_hot`,
+2026-12-23). The offset shift under mismatch was not simulated.
+
+## Results
+
+Worst figures over the five corners of the specification (tt 1.8 V 27 C; ss 1.7 V at -20 and
+85 C with high resistors and capacitors; ff 1.98 V at -20 and 85 C with low ones) and over 50
+mismatch seeds at tt for the trim rows. "Extracted core" means norton's Magic extraction
+(capacitance only) inside the schematic netlists of rarray and gain_dec. Run:
+`signoff run signoff/docent_gain.toml` in `.ci/run` on a clean clone of commit 574eb60,
+2026-12-23 (SIGNOFF PASS), unless the row names another.
+
+| Row | Limit | Worst | Where | From |
+|---|---|---|---|---|
+| Gain error at 100 Hz, codes 0..5 | <= 0.25 dB | 0.036 dB | ff_hot, x32 | extracted core |
+| -3 dB bandwidth at x32 | >= 20 kHz | 40.9 kHz | ss_hot | extracted core |
+| THD, 1 Vpp differential output, 1 kHz, x32 | <= -60 dB | -88.9 dB | ss_cold | extracted core |
+| Supply current, tt | <= 50 uA | 36.8 uA | tt | extracted core |
+| Quiescent current over typical | 0.6 to 1.8 | 1.00 to 1.015 | every corner | extracted core |
+| Input-referred noise, 1 kHz, x32 | <= 120 nV/rtHz | 102.1 nV/rtHz | ss_hot | extracted core |
+| Output offset at x32 before trim | <= 240 mV | 82.4 mV | tt, seed 1 | extracted core |
+| Trim span, smaller side | >= 240 mV | 258.9 mV | tt, seed 34 | extracted core |
+| Output offset at x32 after the trim search | <= 6 mV | 4.55 mV | tt, seed 7 | extracted core |
+| Phase margin, differential loop | >= 45 deg | 54.9 deg | ff_hot, x32 | extracted core |
+| Phase margin, common-mode loop | >= 45 deg | 57.1 deg | ss_cold, x32 | extracted core |
+| Phase margin, local loops | >= 45 deg | 48.1 deg | ff_cold, x32 | extracted core |
+| Settling after power-on | <= 100 us | 74.7 us | ss_hot, x32 | extracted core |
+| Core loop gain at 100 Hz, norton alone, x32 | >= 40 dB | 47.4 dB | ss_hot | extraction (`signoff run signoff/norton.toml`) |
+| Model against transistors, gain at x32, 100 Hz to 10 kHz | <= 0.1 dB | 0.018 dB | ss_hot | model against extracted core |
+| docent_cal bench, failed checks | 0 | 0 | | model and RTL (cal_sim) |
+| docent_cal setup slack, routed | >= 0 ns | 77.2 ns | slow (ss 100 C 1.60 V) | routed block (cal_flow) |
+| docent_cal hold slack, routed | >= 0 ns | 0.099 ns | fast (ff -40 C 1.95 V) | routed block (cal_flow) |
+| docent_cal routing DRC | 0 | 0 | | routed block (cal_flow) |
+| PSRR at 1 kHz, x32 (stretch) | >= 60 dB | 66.9 dB | ss_cold | extracted core |
+| Input-referred noise, 1 kHz, x32, tt (stretch) | <= 60 nV/rtHz | 87.7 nV/rtHz | tt | extracted core, missed |
+
+The output common mode stays within 0.2 mV of VCM at every corner. At the crossings of the
+range outside the five corners (`make crossings`, 2026-12-23) every row holds except the local
+loop margin at ss transistors with low passives, 42.5 deg in cf_inv against 45, which is listed
+as open.
+
+## Curves
+
+The curves are at tt, 1.8 V, 27 C on the extracted core, drawn by `make plots` (doc/plots.py,
+2026-12-23), except the trim curve, which runs on the Verilog-A model at every corner. At x32 the
+THD stays below -82 dB up to 2 Vpp of differential output.
+
+![Differential gain against frequency at every gain code](plots/gain.png)
+
+![THD at 1 kHz, x32, against the differential output amplitude](plots/thd.png)
+
+![Input-referred noise density at x32](plots/noise.png)
+
+![Outputs and supply current after power-on at x32](plots/startup.png)
+
+![The 64-code trim curve at x32 on the Verilog-A model, every corner (make trimcurve)](plots/trim.png)
+
+The model's trim curve has a step of 8.44 to 8.46 mV, a largest DNL of 0.029 LSB and a span
+of 261.7 to 262.3 mV over the five corners (doc/model_records.md).
+
+![norton's layout (layout/plot.py)](plots/layout.png)
+
+![docent_cal routed on sky130hd (layout/plot.py)](plots/cal_layout.png)
+
+## Device choices
+
+| Choice | Where | Why | What shows it |
+|---|---|---|---|
+| Floating NMOS in its own p-well over deep n-well, source tied to body | the floating pair of every class AB loop (cf_core in cf_ab and cf_inv, out_ab, bias) | The translinear loop equates two gate-source voltages. With the body at VSS the floating device sees body effect, and the standby current moves with process and signal; the reference circuit was built in a plain n-well process and its standby current came out 14 % above prediction for this reason | quiescent current within 1.00 to 1.015 of typical at every corner; LVS fails when one such device is drawn in the substrate (planted fault out_ab_mb_substrate) |
+| LVT devices where three gate-source voltages stack | the cf_core error pair and its load, the floating PMOS and the ABP diodes, cdn6's reference amplifier and mirror units, cf_out's common-gate device | At 1.7 V, ss, -20 C three standard-threshold V_GS and a saturated tail do not fit between the rails | every row met at ss_cold and ss_hot, 1.7 V |
+| res_high_po for every resistor | R1, Rf, R_T, the CMFB sense, the damping resistors | The kit's xhigh_po loses its temperature coefficient in ngspice and can give false operating points | gain error at most 0.039 dB over corners and crossings, since gain and trim span are ratios of one unit |
+| MOS current division for the trim | cdn6 | Switches are part of the division, so their resistance gives no error, as in the reference circuit | trim span 258.9 mV or more over 50 seeds; DNL below 0.03 LSB at the crossings |
+
+## Against the reference circuit
+
+The reference circuit is the fully differential VGA of Elwan, Soliman and Ismail (2 um CMOS,
+3.0 V, measured; Section VI and Tables I and II of their paper). docent-gain targets biopotential
+signals rather than a wireless baseband, so it trades bandwidth for supply current.
+
+| Figure | Reference circuit (measured) | docent-gain (worst corner, simulated) |
+|---|---|---|
+| Supply | 3.0 V | 1.7 to 1.98 V |
+| Standby current | 884 uA (VGA) | 36.8 uA at tt |
+| Gain control range and step | 30 dB, 1 dB | 30.1 dB, 6 dB |
+| Gain error | 0.4 dB | 0.036 dB |
+| Bandwidth | more than 4.1 MHz, 15 pF | 40.9 kHz, 5 pF |
+| Input-referred noise | 16.5 nV/rtHz at 18 dB, 71 at 0 dB | 102.1 nV/rtHz at 30 dB (1 kHz) |
+| Offset trim | 6 bits, output offset below 4 mV | 6 bits, output offset at most 4.55 mV (x32, 50 seeds) |
+| Area | 1.45 mm x 1.28 mm | 0.74 mm2 for the drawn core |

@@ -1,0 +1,69 @@
+# docent-gain: Verilog-A model
+
+`model/docent_gain.va` is a behavioural model of the whole amplifier for OpenVAF and ngspice. It
+has the pins of the top cell `docent_gain` in the same order, so a deck instantiates it as
+`N1 VDD VSS INP INN OUTP OUTN VCM IBIAS G0 G1 G2 T0 T1 T2 T3 T4 T5 name` with
+`.model name docent_gain ...`, after `pre_osdi /absolute/path/docent_gain.osdi` inside `.control`.
+It holds only continuous-time constructs. Logic inputs read as 1 above VDD/2.
+
+## Equations
+
+Each side has a virtual ground (VGP, VGN) that the follower holds at VCM through its input
+resistance rx. The input reaches it through R1 of the gain code and its tap gate, the crossed
+output through Rf and the always-on replica gate:
+
+    R1(c) = (2^(5-c) - 1 + first) runit + ron0 / 2^c,   Rf = rf + ron0,   c = min(G, 5)
+
+The followers pass the currents that enter rx, I_P and I_N, to a transresistance with a
+dominant and a second pole, and a cubic term gives the third-order distortion:
+
+    y = zt (I_P - I_N) / ((1 + s/2 pi fp1) (1 + s/2 pi fp2)),   Vod = y - c3 y^3
+
+The outputs are VCM +- Vod/2 behind ro. The trim divider draws I_T = VCM / (2 rt) from the
+two virtual grounds together and steers
+
+    I(VGP) - I(VGN) = I_T / 64 (sum_k (2 T_k - 1) 2^k tw_k - twt) + ioff
+
+so raising T raises Vod by about 8.5 mV a code at x32. The resistors carry their thermal
+noise. VDD draws idd, and IBIAS sinks into rbias.
+
+## Parameters
+
+Fitted per corner by the model bench (`signoff sim signoff/docent_gain.toml model`), from the
+block benches at that corner:
+
+| Parameter | Unit | Meaning | Block bench |
+|---|---|---|---|
+| runit | ohm | resistor unit of the R1 string | rarray |
+| first | | first string unit over runit (the 200 ohm source completes it) | rarray |
+| rf | ohm | Rf, 32 units | rarray |
+| ron0 | ohm | on-resistance of the code-0 tap gate and of its replica | rarray |
+| cvg | F | capacitance at each virtual ground, code 5 | rarray |
+| rx | ohm | follower input resistance, from the common-mode impedance at VG | core |
+| zt | ohm | transresistance at DC | core (return ratio) |
+| fp1, fp2 | Hz | dominant and second pole of the transresistance | core (return ratio) |
+| rt | ohm | trim reference resistance R_T | cdn6 |
+| tw0..tw5, twt | | weights of the trim bits and of the terminating unit | cdn6 (64 codes) |
+| c3 | 1/V^2 | cubic coefficient, from the THD at x32 and the loop gain at 3 kHz | thd |
+
+Fixed: ro = 10 ohm, idd = 36 uA (not fitted), rbias = 500 kohm, rsrc = 200 ohm (the source
+resistance that f3db_x32 assumes).
+
+The instance parameters serve the logic bench, which draws offsets and a bandwidth per instance:
+
+| Instance parameter | Unit | Default | Meaning |
+|---|---|---|---|
+| ioff | A | 0 | current between the virtual grounds; positive raises Vod |
+| voff | V | 0 | voltage between the virtual grounds; positive raises Vod |
+| f3db_x32 | Hz | 0 | 0 keeps fp1; otherwise fp1 is placed so that the -3 dB bandwidth at x32 is this |
+
+## Fit
+
+The core bench's return ratio T(f), taken at the core's outputs with norton closed at x32 by
+resistor units, is divided by the feedback factor of that network,
+beta = (R1 || rx) / (rx (Rf + R1 || rx)), and the two-pole transresistance is fitted to
+T / beta in magnitude and phase from 10 Hz up to the unity crossing. cdn6 is simulated from its
+schematic (circuit/cdn6.spice) with the circuit of its block bench, because norton's extraction
+is flat and holds no cdn6 cell. The model bench then
+compiles the model, simulates its gain and the transistors' at code 5 in the common conditions
+and prints the largest difference from 100 Hz to 10 kHz as gain_match_db.
