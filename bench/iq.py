@@ -21,7 +21,7 @@ from docent.ngspice_io import read_measures  # noqa: E402
 def supply_current(folder, name, header):
     path = Path(folder) / f"{name}.sp"
     path.write_text(deck(f"iq: supply current, {name}", header, bench_body("supply.sp")))
-    done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=folder, timeout=1800)
+    done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=folder, timeout=3600)
     (Path(folder) / f"{name}.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         raise MeasureError(f"ngspice exited {done.returncode} on {path}")

@@ -31,7 +31,7 @@ mismatch seeds at tt.
    * - R3
      - single-ended bandwidth formula
      - medium
-     - f_-3dB = 1/(pi Rf Cc), Cc 10 pF
+     - ``f_-3dB = 1/(pi Rf Cc)``, Cc 10 pF
      - ac bench, bandwidth_x32 >= 40.9 kHz (ss_hot, extracted core); stab bench,
        pm_differential >= 54.9 deg; model bench, the two-pole model within 0.018 dB of the
        transistors at x32 (model_gain_match)
@@ -129,8 +129,9 @@ mismatch seeds at tt.
        >= 49.4 deg (ss low passives), settle_us <= 82.6 us, output CM within 0.15 mV, gain_dec
        decodes every code, cdn6 span 262 mV of Rf. Missed: the local-loop margin at ss with low
        passives, 42.5 deg in cf_inv (x32; 43.4 deg at x1), against 45 (listed as crossings_d5;
-       four attempts in failures note X1: the best, 8 pF more from GP to GN, gave 47.3 deg but
-       slowed the tt power-up transient past signoff's limit in CI, and was reverted)
+       five attempts in failures note X1: the best, 8 pF more from GP to GN, gave 47.3 deg but
+       slowed the tt power-up transient past signoff's limit in CI, and was reverted; 4 pF
+       slowed it too)
    * - D6
      - the noise reader left out every resistor
      - medium
@@ -157,7 +158,9 @@ mismatch seeds at tt.
      - the tt start-up transient took minutes
      - low
      - VCM and the inputs ramp with VDD (the stacks of cdn6 chattered)
-     - startup at tt 8 s; ss_hot still about 5 minutes (cdn6's series stacks near 0.3 V), open
+     - startup at tt 8 s; ss_hot still about 5 minutes alone (cdn6's series stacks near 0.3 V),
+       about 20 minutes with other simulations sharing the cores (--release run, 2026-12-24);
+       iq and startup have 60-minute time-outs in signoff/docent_gain.toml; open
    * - D11
      - review table and circuit files not as the specification asks
      - low
@@ -236,5 +239,5 @@ Findings of later reviews
      - the table is here, in doc/; S1 to S3 are entered from the plan's text
 
 Runs: `signoff run signoff/docent_gain.toml` (extracted core) and `signoff run
-signoff/norton.toml` in `.ci/run` on a clean clone of commit 574eb60, 2026-12-23, both SIGNOFF
+signoff/norton.toml` in `.ci/run` on a clean clone of commit 9698697, 2026-12-24, both SIGNOFF
 PASS; `make crossings` for D5.

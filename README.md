@@ -37,7 +37,7 @@ doc/interfaces.md.
 ## Results
 
 Figures from `signoff run signoff/docent_gain.toml` and `signoff run signoff/norton.toml`, run
-by `.ci/run` on a clean clone of commit 574eb60 (2026-12-23): both end SIGNOFF PASS. docent_gain
+by `.ci/run` on a clean clone of commit 9698697 (2026-12-24): both end SIGNOFF PASS. docent_gain
 simulates norton's extraction (Magic, capacitance only, from build/layout/norton.gds) inside the
 schematic netlists of rarray and gain_dec, which keep their junction areas and estimated wire
 loads. Worst over the five corners of the specification (tt; ss 1.7 V at -20 and 85 C, res and
@@ -79,12 +79,13 @@ of its deep n-well island) by LVS. norton passes DRC (KLayout deck and Magic's r
 and LVS in netgen, 478 devices in 0.74 mm2 (doc/plots/layout.png, made by layout/plot.py). The
 verdicts are SIGNOFF PASS for both configurations. The stretch noise row and three open items
 of the design review stand in signoff/pending, which every run prints. In that CI run
-docent_gain's sign-off took 2833 s, norton's 105 s and `make test` 2947 s on 8 cores, above the
-30 minutes aimed at. `signoff run --release` on each configuration (same clone, 2026-12-23)
-also ends SIGNOFF PASS. The same circuits and layout were signed off again by `.ci/run` on a
-clean clone of commit 6b5d26f (2026-12-23): both SIGNOFF PASS, docent_gain in 3917 s, norton in
-125 s, `make test` in 4052 s, with other simulations sharing the 8 cores. A later trial that
-added a capacitor to cf_inv (failures note X1) was signed off by no run and was reverted.
+docent_gain's sign-off took 2896 s, norton's 92 s and `make test` 2999 s on 8 cores, above the
+30 minutes aimed at. `signoff run --release` on each configuration (same clone, 2026-12-24):
+norton ends SIGNOFF PASS; docent_gain ends SIGNOFF FAIL, 18 of 19 rows passed, because the iq
+bench at ss_hot (two power-up transients, signoff/pending startup_ss_hot_d10) had not finished
+within signoff's 30 minutes while other simulations shared the cores, so quiescent_ratio had no
+value there. iq and startup now run with 60-minute time-outs; --release was not run again. Two trials that added a capacitor to cf_inv (failures note X1) were signed
+off by no run and are not in the design.
 
 The datasheet (doc/datasheet.md) has the pins, the operating conditions, the start-up
 calibration, the curves and the device choices. The Verilog-A model is described in doc/model.md

@@ -86,8 +86,8 @@ Worst figures over the five corners of the specification (tt 1.8 V 27 C; ss 1.7 
 85 C with high resistors and capacitors; ff 1.98 V at -20 and 85 C with low ones) and over 50
 mismatch seeds at tt for the trim rows. "Extracted core" means norton's Magic extraction
 (capacitance only) inside the schematic netlists of rarray and gain_dec. Run:
-`signoff run signoff/docent_gain.toml` in `.ci/run` on a clean clone of commit 574eb60,
-2026-12-23 (SIGNOFF PASS), unless the row names another.
+`signoff run signoff/docent_gain.toml` in `.ci/run` on a clean clone of commit 9698697,
+2026-12-24 (SIGNOFF PASS), unless the row names another.
 
 | Row | Limit | Worst | Where | From |
 |---|---|---|---|---|

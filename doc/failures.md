@@ -21,7 +21,7 @@ Each was seen in a simulation named beside it (ngspice 45, sky130A models, tt un
 | C11 | With the first mirror load (2 pF, 4 MOhm, 45 k degeneration) the CM margin fell to 44 deg at tt and 30 deg at ss with low resistors. | stability bench, tt and ss_low_rc | The mirror half doubles the low-frequency gain, so the zero sits at 2/(rb cc), not 1/(rb cc), close to the 160 kHz crossover. | 5 pF and 135 k of degeneration (crossover 85 kHz): 60.7 deg worst corner, 53.6 deg at ss_low_rc. |
 | C12 | With rb cc at 40 us the start-up took 88 us at ss_cold. | start-up bench, ss_cold | cc charges through rb, and the weak fast path maps its error to ten times as much output CM error. | rb cc at 20 us and a tail of cf_out's sink devices, so cc starts near its final charge: 45 us worst. |
 | C13 | PB rode up with VDD and took about 45 us to come back; a PMOS pull-down stopped near 1 V and an NMOS one driven from an NB-biased inverter pulled PB to 0.18 V. | start-up bench, tt | 0.25 uA against about 20 pF of source gates; body effect on the PMOS; the inverter's NB sink is weak while IBIAS ramps. | A copy of the PB unit against a half-unit sink drives a CMOS inverter and an NMOS pull-down on PB, off at rest. |
-| X1 | At ss transistors with low passives (a crossing outside the corners), cf_inv's local loop has 42.5 deg of margin at x32 and 43.4 deg at x1, under 45; every other row holds there. | make crossings, loops bench, ss_low_rc, extracted core | Attempts (loops bench, ss_low_rc, x32, extracted core, 2026-12-23). 1: Rz2 of cf_inv's second damping network from about 30 to 111 k (l = 32 to 120): 39.8 to 42.8 deg. 2: Cz2 of 65 and 116 pF: 43.3 and 44.0 deg. 3: 30 k with 80 pF: 42.8 deg (2 pF more at cf_inv's X: 37.5 deg). So the GP network is not the limit: with ss transistors the floating pair's pole at GN, which only the NMOS half of the loop sees, sits near the 0.54 MHz crossover. 4: 8 pF more from GP to GN in cf_inv alone (2 pF gave 44.1 deg, 4 pF 45.6 deg): 47.3 deg at x32 and 47.7 deg at x1, 49.0 deg or more at every corner, and every row of `make crossings` met (commit 627bb16, 5048 s). But the power-up transient at tt then took ngspice over 6 minutes for one code of the supply bench (57 s before), and in the CI run of that commit supply_current and quiescent_ratio at tt did not finish within signoff's 30 minutes (SIGNOFF FAIL). | Not mended: attempt 4 reverted. Listed in signoff/pending as crossings_d5 with its best figure; the slow power-up with the second GP-GN capacitor was not analysed. |
+| X1 | At ss transistors with low passives (a crossing outside the corners), cf_inv's local loop has 42.5 deg of margin at x32 and 43.4 deg at x1, under 45; every other row holds there. | make crossings, loops bench, ss_low_rc, extracted core | Attempts (loops bench, ss_low_rc, x32, extracted core, 2026-12-23). 1: Rz2 of cf_inv's second damping network from about 30 to 111 k (l = 32 to 120): 39.8 to 42.8 deg. 2: Cz2 of 65 and 116 pF: 43.3 and 44.0 deg. 3: 30 k with 80 pF: 42.8 deg (2 pF more at cf_inv's X: 37.5 deg). So the GP network is not the limit: with ss transistors the floating pair's pole at GN, which only the NMOS half of the loop sees, sits near the 0.54 MHz crossover. 4: 8 pF more from GP to GN in cf_inv alone (2 pF gave 44.1 deg, 4 pF 45.6 deg): 47.3 deg at x32 and 47.7 deg at x1, 49.0 deg or more at every corner, and every row of `make crossings` met (a trial commit, 5048 s, that was reverted and never landed). But the power-up transient at tt then took ngspice over 6 minutes for one code of the supply bench (57 s before), and in the CI run of that commit supply_current and quiescent_ratio at tt did not finish within signoff's 30 minutes (SIGNOFF FAIL). 5 (2026-12-24, not committed): 4 pF from GP to GN instead (45 by 45 um, drawn by layout/follower.tcl beside cf_inv's other capacitors): the supply bench at tt on that extraction (`signoff sim signoff/docent_gain.toml supply --corner tt`) had not finished after 11.6 minutes (6 minutes of CPU, a CI run sharing the cores) and was stopped, so the slow power-up comes with 4 pF too. | Not mended: attempt 4 reverted. Listed in signoff/pending as crossings_d5 with its best figure; the slow power-up with the second GP-GN capacitor was not analysed. |
 | CAL1 | docent_cal's first cut read Vod at c + 1 again after the SAR whenever it kept bit 1, a seventh trim change and 59 us more for most gain codes, unlike the search of the trim bench. | cal_sim, seed0 (T went 27, then 28 a second time) | The rounding step assumed that c + 1 had not been read when c is odd. c + 1 is always a SAR probe that was not kept (the one for the lowest zero bit of c), so only Vod(0) can be missing. | The last reading not kept is held as Vod(c + 1) and the last kept one as Vod(c); only c = 0 takes one more reading. |
 | CAL2 | ngspice printed "time reversal" errors from the Icarus shim at three conversion instants, with Icarus 3 ns ahead of ngspice. | cal_sim, seed0, with the sampling strobe generated in Icarus | d_cosim cannot take back a time step: ngspice rejected a step after Icarus had already run ahead to emit the strobe, while Vod crossed zero and all fourteen ADC bits changed. | The strobe that samples Vod is a pulse source in the deck, aligned with the counter in the testbench's Verilog, so Icarus drives only the trim and gain pins and the status. No reversal since. |
 | F1 | docent_cal's flow stopped at its first OpenROAD step: "STA-0171 ... 1_2_yosys.v line 26, syntax error". | flow/run.sh, synthesis to floorplan | Yosys 0.69 writes `input signed [13:0] adc_data` in the gate netlist, and the Verilog reader of the installed OpenROAD does not accept `signed`. | flow/run.sh stops the flow after synthesis, drops `signed` from the netlist's declarations (it means nothing in a gate netlist) and runs on to the end. |
