@@ -29,8 +29,11 @@ signoff:
 	@cat signoff/pending
 	@for config in $(CONFIGS); do \
 	  start=$$(date +%s); \
-	  signoff run $$config || exit 1; \
-	  echo "== $$config: signoff run took $$(( $$(date +%s) - start )) s"; \
+	  signoff run $$config; status=$$?; \
+	  echo "== $$config: signoff run took $$(( $$(date +%s) - start )) s; time of each bench:"; \
+	  $(PYTHON) -m docent.timetable build/signoff/$$(basename $$config .toml) \
+	    || echo "== the time table of $$config could not be read (reason above)"; \
+	  [ $$status -eq 0 ] || exit $$status; \
 	done
 
 test: pytest layout signoff

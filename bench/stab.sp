@@ -1,9 +1,11 @@
 * stab: phase margins of the differential and common-mode loops (rows pm_differential,
 * pm_common_mode), at the row's codes (0 and 5).
-* Differential loop: Tian's method at the loop-break points VBRKP/VBRKN of the top cell (between
-* the core's outputs and the pins: all of the differential feedback flows through them). Run 1
-* drives the series sources +1/-1, run 2 injects +1/-1 A at their + nodes; the half-circuit
-* quantities v = (v(a_p) - v(a_n))/2 and i = (i_p - i_n)/2 go to stab_dm.txt.
+* Differential loop: Tian's method at break points between the core's outputs and the pins, all
+* of the differential feedback flows through them. The delivered top has none, so this bench
+* builds its own top, stab_top, with 0 V sources vbrkp and vbrkn there; its instance and net names
+* are the top's, so the estimated wire loads land as in the other benches. Run 1 drives the series
+* sources +1/-1, run 2 injects +1/-1 A at their core side; the half-circuit quantities
+* v = (v(a_p) - v(a_n))/2 and i = (i_p - i_n)/2 go to stab_dm.txt.
 * Common-mode loop: it closes inside the core (out_ab -> CMFB sense -> VC -> cf_out -> HZ), so no
 * break point of the top cell carries it. Its return ratio comes from Blackman's formula at VC,
 * the node that only the CM loop passes: Z(VC) = Z_killed / (1 + T), with T = 0 when VC is held
@@ -11,7 +13,18 @@
 * node CMS held to ground by 1 F (DC unchanged); T = Z_killed / Z - 1 goes to stab_cm.txt.
 * Inner nets carry the extraction's flat names (xcm_cms), which norton's layout labels.
 * bench/stab_post.py computes both phase margins (docent.loop).
-.include fixture.spice
+.subckt stab_top VDD VSS INP INN OUTP OUTN VCM IBIAS G0 G1 G2 T0 T1 T2 T3 T4 T5
+xcore VDD VSS VGP VGN OUTPC OUTNC VCM IBIAS T0 T1 T2 T3 T4 T5 norton
+vbrkp OUTPC OUTP dc 0
+vbrkn OUTNC OUTN dc 0
+xrp VDD VSS INP VGP OUTN S0 S1 S2 S3 S4 S5 S0B S1B S2B S3B S4B S5B rarray
+xrn VDD VSS INN VGN OUTP S0 S1 S2 S3 S4 S5 S0B S1B S2B S3B S4B S5B rarray
+xdec VDD VSS G0 G1 G2 S0 S1 S2 S3 S4 S5 S0B S1B S2B S3B S4B S5B gain_dec
+.ends stab_top
+
+.include ../circuit/wires_top.spice
+.include conditions.spice
+xdut VDD 0 INP INN OUTP OUTN VCM IBIAS G0 G1 G2 T0 T1 T2 T3 T4 T5 stab_top
 vdd VDD 0 dc {vdd}
 vip SP 0 dc 0.9
 vin SN 0 dc 0.9

@@ -1,10 +1,7 @@
 * docent_gain: the top cell, norton with one rarray a side and the gain decoder
-* vbrkp and vbrkn are wires in the chip; the stability bench injects there
 
 .subckt docent_gain VDD VSS INP INN OUTP OUTN VCM IBIAS G0 G1 G2 T0 T1 T2 T3 T4 T5
-xcore VDD VSS VGP VGN OUTPC OUTNC VCM IBIAS T0 T1 T2 T3 T4 T5 norton
-vbrkp OUTPC OUTP dc 0
-vbrkn OUTNC OUTN dc 0
+xcore VDD VSS VGP VGN OUTP OUTN VCM IBIAS T0 T1 T2 T3 T4 T5 norton
 
 * rf crosses: OUTN feeds VGP, OUTP feeds VGN
 xrp VDD VSS INP VGP OUTN S0 S1 S2 S3 S4 S5 S0B S1B S2B S3B S4B S5B rarray

@@ -24,19 +24,26 @@ def compile_model(folder):
 
 
 def model_fixture():
-    """bench/fixture.spice with the model in place of the top cell and its wire loads."""
-    out, placed = [], False
+    """bench/fixture.spice with the model in place of the top cell and its wire loads.
+
+    The common conditions (bench/conditions.spice) are written in, since the deck runs in another
+    folder; the circuit and wire-load includes are left out.
+    """
+    out, placed, conditions = [], False, False
     for line in (BENCH / "fixture.spice").read_text().splitlines():
         words = line.split()
         if words and words[0].lower() == ".include":
+            if words[1] == "conditions.spice":
+                out.append((BENCH / "conditions.spice").read_text().rstrip("\n"))
+                conditions = True
             continue
         if words and words[0].lower() == "xdut":
             out.append("n" + " ".join(words[:-1])[1:] + f" {CARD}")
             placed = True
             continue
         out.append(line)
-    if not placed:
-        raise MeasureError("bench/fixture.spice has no xdut line to replace with the model")
+    if not placed or not conditions:
+        raise MeasureError("bench/fixture.spice has no xdut line or no conditions include for the model")
     return "\n".join(out) + "\n"
 
 
