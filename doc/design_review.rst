@@ -194,6 +194,60 @@ mismatch seeds at tt.
      - the layout script reads its sizes from the circuit files; the model fault goes in rarray
      - gain_dec_code4 caught by gain_error_typical; rarray_rf_unit_skipped caught by
        gain_error_typical and moves the model's fitted Rf from 640 k to 620 k
+   * - E1
+     - make test took 90 minutes on 8 cores (trim 245 CPU-min, startup 125, iq 57)
+     - high
+     - open: make test now prints each bench's summed run time and longest run
+       (docent.timetable); reading the trim codes as dc sweeps was slower than separate
+       operating points and was not kept (failures E1a); the stiff power-up is not mended
+     - the time table printed by make test in CI; signoff/pending e1_time
+   * - E2
+     - cf_inv's local loop holds two integrators (X and GP), patched with 43 pF at GP: 42.5 deg at
+       x32 at ss_low_rc
+     - high
+     - open: a 75 k termination of cf_inv's X to VB in place of the second damping network gave
+       89.2 deg at tt, x32 and norton 0.49 mm2, but with it the stab bench read the common-mode
+       return ratio at -119.8 deg at 10 Hz (tt, x32), so it was not taken into the design
+       (failures E2a)
+     - loops bench; signoff/pending e2_one_integrator, crossings_d5
+   * - E3
+     - the loops bench runs input CM 0.9 V only, reads the first unity crossing and no gain
+       margin; stab_post.py lacks the right-half-plane guard
+     - medium
+     - open, not started
+     - signoff/pending e3_loop_readers, loops_cm_case
+   * - E4
+     - supply and iq ramp VDD alone and never hold their final state against the live operating
+       point
+     - medium
+     - open, not started
+     - signoff/pending e4_powerup
+   * - E5
+     - the delivered top held 0 V sources vbrkp and vbrkn between norton and the pins
+     - medium
+     - the top wires norton to its pins; the stab bench builds its own top (stab_top) with the
+       break sources, under the same instance and net names
+     - stab bench at tt: pm_differential 56.7 deg (x32), pm_common_mode 59.9 deg (x32),
+       extracted core (signoff sim, tt, 2026-12-24); every row in the CI run of 5f27289
+   * - E6
+     - noise stretch 87.7 nV/rtHz at tt against 60; the listing names devices by number on the
+       extraction
+     - low (stretch)
+     - open: the attempts on the sinks and the error pair were not finished
+     - noise bench; signoff/pending noise_x32_typical_stretch
+   * - E7
+     - THD is measured where even harmonics cancel exactly (no mismatch)
+     - medium
+     - open: no make target with seeds yet
+     - signoff/pending e7_thd_seeds
+   * - E8
+     - cf_core's I_ab comment against its op; the configuration said no row judges the loops
+       bench; README and datasheet call the noise figure extracted only
+     - low
+     - the configuration names pm_local_loops as the loops bench's row; README and datasheet say
+       that the noise row runs on the extraction (capacitance only) where the specification
+       names schematic .noise; the I_ab comment is not yet checked against the op
+     - read; signoff/pending e8_iab_comment
 
 Findings of later reviews
 -------------------------

@@ -44,6 +44,8 @@ loads. Worst over the five corners of the specification (tt; ss 1.7 V at -20 and
 cap high; ff 1.98 V at -20 and 85 C, low) and, for the trim rows, over 50 mismatch seeds at tt.
 "Extracted core" in the table means that netlist; signoff's own table calls it "met on the
 schematic" because rarray and gain_dec are not drawn.
+The noise rows run on that netlist too, although the specification names schematic .noise: the
+extraction adds only capacitance, and the figure judged and given here is the extraction's.
 
 | Row | Limit | Worst | Where | From | Status |
 |---|---|---|---|---|---|
@@ -105,7 +107,10 @@ doc/model_records.md; docent_cal in doc/docent_cal.md and its flow in doc/cal_fl
 - `make flow`: docent_cal through the OpenROAD flow outside signoff, and its layout picture.
 - `make test`: pytest of the measurement and sizing package (docent/), the layout, then
   `signoff run` on signoff/docent_gain.toml and signoff/norton.toml: every bench at every corner of the specification and
-  every mismatch sample. `.ci/run` installs what it needs and runs `make test`.
+  every mismatch sample. After each configuration it prints the time of each bench
+  (`python3 -m docent.timetable build/signoff/NAME`: runs, summed run time and longest run, from
+  the run folders' file times; run times overlap on shared cores and are not CPU time).
+  `.ci/run` installs what it needs and runs `make test`.
 
 The project needs `signoff`, the machine's tested sign-off command (`signoff help`), besides
 ngspice 45 (with libngspice and its Icarus shim for d_cosim), the sky130A kit under $PDK_ROOT,
@@ -117,8 +122,9 @@ built yet stands in signoff/pending, which every run prints.
 ## Where things are
 
 - circuit/: the blocks (hand-written SPICE, sizes explained beside the devices).
-- bench/: the benches, plain ngspice decks (fixture.spice holds the specification's common
-  conditions); iq.py and trim.py are command benches; stab_post.py, loops_post.py, core_post.py and noise_post.py post scripts;
+- bench/: the benches, plain ngspice decks (fixture.spice places the top cell in the
+  specification's common conditions, which conditions.spice holds; stab.sp builds its own top with
+  the loop-break sources, since the delivered top has none); iq.py and trim.py are command benches; stab_post.py, loops_post.py, core_post.py and noise_post.py post scripts;
   core.sp is norton's own bench; kick.sp kicks cf_inv's virtual ground where the loops bench
   cannot read its return ratio (outside CI:
   `signoff sim signoff/docent_gain.toml kick --at code=5 --at vicm=0.85`); crossings.toml the

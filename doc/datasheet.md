@@ -85,7 +85,8 @@ core, no mismatch; `signoff sim signoff/docent_gain.toml incm --corner tt,ss_col
 Worst figures over the five corners of the specification (tt 1.8 V 27 C; ss 1.7 V at -20 and
 85 C with high resistors and capacitors; ff 1.98 V at -20 and 85 C with low ones) and over 50
 mismatch seeds at tt for the trim rows. "Extracted core" means norton's Magic extraction
-(capacitance only) inside the schematic netlists of rarray and gain_dec. Run:
+(capacitance only) inside the schematic netlists of rarray and gain_dec. The noise rows run on that netlist too, although the specification names schematic .noise: the extraction adds only
+capacitance, and the figure judged and given here is the extraction's. Run:
 `signoff run signoff/docent_gain.toml` in `.ci/run` on a clean clone of commit 9698697,
 2026-12-24 (SIGNOFF PASS), unless the row names another.
 
