@@ -23,7 +23,7 @@ xml2 GP ea sl2 VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40
 xmbl1 ea NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmbl2 GP NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* floating class AB pair, I_ab about 0.5 uA
+* floating class AB pair, 0.58 uA in MB and 0.19 uA in MA from two 0.39 uA sinks (op at tt)
 * The source and sink are at L=16 because their current noise reaches X divided by gm(MX).
 * At that length the PMOS from PB carries less than the NMOS from NB, hence W=20 against W=4.
 xmab1 GP PB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=16 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58

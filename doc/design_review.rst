@@ -246,8 +246,9 @@ mismatch seeds at tt.
      - low
      - the configuration names pm_local_loops as the loops bench's row; README and datasheet say
        that the noise row runs on the extraction (capacitance only) where the specification
-       names schematic .noise; the I_ab comment is not yet checked against the op
-     - read; signoff/pending e8_iab_comment
+       names schematic .noise; cf_core's comment now gives the floating pair's currents from the
+       schematic's operating point at tt (MB 0.58 uA, MA 0.19 uA, each sink 0.39 uA)
+     - read; an ngspice operating point of the whole amplifier on the schematic at tt, x32
 
 Findings of later reviews
 -------------------------
