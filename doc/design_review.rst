@@ -233,12 +233,17 @@ mismatch seeds at tt.
      - noise stretch 87.7 nV/rtHz at tt against 60; the listing names devices by number on the
        extraction
      - low (stretch)
-     - open: the attempts on the sinks and the error pair were not finished
+     - open, no attempt made. The schematic listing at tt (`signoff sim signoff/docent_gain.toml
+       noise --corner tt --schematic`, 87.7 nV/rtHz, named devices) splits the share given to
+       cf_out: its D sinks take 13 % of the output noise power and its CM-controlled sources
+       (xmpt, 91 % flicker) 12 %; the cf_ab error pairs 29 %, the I_ab sinks 16 %, R1 9 %
      - noise bench; signoff/pending noise_x32_typical_stretch
    * - E7
      - THD is measured where even harmonics cancel exactly (no mismatch)
      - medium
-     - open: no make target with seeds yet
+     - open: no make target with seeds yet. thd_x32 has no samples, so `signoff sim --samples 5`
+       would run it without mismatch (the deck sets MC_MM_SWITCH=0); a target must switch
+       mismatch on for each seed
      - signoff/pending e7_thd_seeds
    * - E8
      - cf_core's I_ab comment against its op; the configuration said no row judges the loops
