@@ -79,8 +79,9 @@ are caught: gain_dec_code4 (a wrong literal in the code-4 decoder) and rarray_rf
 cal_logic_bench, and out_ab_mb_substrate (out_ab's floating NMOS drawn in the substrate instead
 of its deep n-well island) by LVS. norton passes DRC (KLayout deck and Magic's rules)
 and LVS in netgen, 478 devices in 0.74 mm2 (doc/plots/layout.png, made by layout/plot.py). The
-verdicts are SIGNOFF PASS for both configurations. The stretch noise row and three open items
-of the design review stand in signoff/pending, which every run prints. In that CI run
+verdicts are SIGNOFF PASS for both configurations. The stretch noise row, the row of the
+fine-step section (not built) and the open items of the design review stand in signoff/pending,
+which every run prints. In that CI run
 docent_gain's sign-off took 2896 s, norton's 92 s and `make test` 2999 s on 8 cores, above the
 30 minutes aimed at. `signoff run --release` on each configuration (same clone, 2026-12-24):
 norton ends SIGNOFF PASS; docent_gain ends SIGNOFF FAIL, 18 of 19 rows passed, because the iq
@@ -88,6 +89,15 @@ bench at ss_hot (two power-up transients, signoff/pending startup_ss_hot_d10) ha
 within signoff's 30 minutes while other simulations shared the cores, so quiescent_ratio had no
 value there. iq and startup now run with 60-minute time-outs; --release was not run again. Two trials that added a capacitor to cf_inv (failures note X1) were signed
 off by no run and are not in the design.
+
+Since that run the top cell has lost its two probe sources (the stability bench builds its own
+top with them), the common conditions sit in bench/conditions.spice, and `make test` prints each
+bench's time. On the extraction at tt the stab bench then read pm_differential 56.7 deg and
+pm_common_mode 59.9 deg at x32 (`signoff sim signoff/docent_gain.toml stab --corner tt`,
+2026-12-24). A `.ci/run` of that commit (5f27289) on a clean clone with an empty
+HOME, started at 14:21 UTC, had passed pytest (162 passed, 1 listed miss) and drawn the layout,
+and signoff had finished ac, iq, noise, stab, supply, thd, trim and loops, when this was written
+at 15:22 UTC. It had not reached its verdict, so these commits are signed off by no finished run.
 
 The datasheet (doc/datasheet.md) has the pins, the operating conditions, the start-up
 calibration, the curves and the device choices. The Verilog-A model is described in doc/model.md
