@@ -97,7 +97,9 @@ pm_common_mode 59.9 deg at x32 (`signoff sim signoff/docent_gain.toml stab --cor
 2026-12-24). A `.ci/run` of that commit (5f27289) on a clean clone with an empty
 HOME, started at 14:21 UTC, had passed pytest (162 passed, 1 listed miss) and drawn the layout,
 and signoff had finished ac, iq, noise, stab, supply, thd, trim and loops, when this was written
-at 15:22 UTC. It had not reached its verdict, so these commits are signed off by no finished run.
+at 15:22 UTC. Its worst figures read from the finished runs' logs equal the table's (gain error 0.036 dB,
+pm_differential 54.9 deg at ff_hot, pm_common_mode 57.1 deg at ss_cold, local loops
+48.1 deg). It had not reached its verdict, so these commits are signed off by no finished run.
 
 The datasheet (doc/datasheet.md) has the pins, the operating conditions, the start-up
 calibration, the curves and the device choices. The Verilog-A model is described in doc/model.md
