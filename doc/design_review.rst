@@ -255,6 +255,36 @@ mismatch seeds at tt.
        schematic's operating point at tt (MB 0.58 uA, MA 0.19 uA, each sink 0.39 uA)
      - read; an ngspice operating point of the whole amplifier on the schematic at tt, x32
 
+   * - F1
+     - the fine section's benches are not in the time budget (about 175 CPU-min more at today's
+       operating-point times)
+     - high
+     - not built yet: one loaded deck per corner and code, each point started from the last
+     - not run; the fine section waits for the time budget (signoff/pending e1_time,
+       docent_gain:spec:gain_error_fine)
+   * - F2
+     - the bandwidth at x32, F = 5 can miss 20 kHz (17.5 to 24.5 kHz by a two-pole estimate)
+     - high
+     - not built yet: Cc sized for F = 5
+     - not run; the fine bench is to print it (signoff/pending docent_gain:spec:gain_error_fine)
+   * - F3
+     - a trim word searched at F = 0 does not scale to F = 5 (up to 8.1 mV for the worst seed)
+     - high
+     - not built yet: the trim bench prints the offset at F = 5 with the F = 0 word
+     - not run (signoff/pending docent_gain:spec:gain_error_fine)
+   * - F4
+     - nothing holds the model to the transistors at F > 0
+     - medium
+     - not built yet: the core pole solved from the F = 0 feedback, the match printed at F = 5
+     - not run (signoff/pending docent_gain:spec:gain_error_fine)
+   * - F5
+     - Rf stubs and higher VG resistance at F = 5; F codes 6 and 7 must select +5 dB; the fault
+       rarray_rf_unit_skipped must follow the tapped string
+     - medium
+     - not built yet: loops and stab at F = 5, gain_dec's bench on F codes 6 and 7, the fault
+       rewritten
+     - not run (signoff/pending docent_gain:spec:gain_error_fine)
+
 Findings of later reviews
 -------------------------
 
