@@ -31,12 +31,14 @@ signoff:
 	  start=$$(date +%s); \
 	  signoff run $$config; status=$$?; \
 	  echo "== $$config: signoff run took $$(( $$(date +%s) - start )) s; time of each bench:"; \
-	  $(PYTHON) -m docent.timetable build/signoff/$$(basename $$config .toml) \
-	    || echo "== the time table of $$config could not be read (reason above)"; \
+	  $(PYTHON) -m docent.timetable build/signoff/$$(basename $$config .toml) || exit 1; \
 	  [ $$status -eq 0 ] || exit $$status; \
 	done
 
-test: pytest layout signoff
+# the whole of make test's wall and cpu time, every child process included
+test:
+	@bash -c 'TIMEFORMAT="== make test took %0R s of wall time and %0U s user + %0S s system cpu time"; \
+	  time $(MAKE) --no-print-directory pytest layout signoff'
 
 # the shortest bench of each block once at the crossings of the range (outside CI)
 CROSSINGS := ss_cold_high_vdd,ff_hot_low_vdd,ss_low_rc,ff_high_rc,tt_low_vdd,tt_high_vdd

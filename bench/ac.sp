@@ -29,5 +29,8 @@ let g3_db = g100_db - 3
 meas ac bw_hz when vdb(av)=g3_db fall=1
 let bw_khz = bw_hz/1000
 print bw_khz
+
+* cpu time for the time table
+shell sh $ROOT/bench/cpu.sh
 .endc
 .end

@@ -14,7 +14,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from docent.cal_flow import check_interface, read_drc, read_report  # noqa: E402
-from docent.deck import need_env  # noqa: E402
+from docent.deck import need_env, record_cpu  # noqa: E402
 from docent.errors import MeasureError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -57,6 +57,7 @@ def main():
     print(f"drc_errors = {figures['drc_errors']}")
     print(f"trim_bits = {buses['trim_bits']}")
     print(f"flow_s = {figures['flow_seconds']}")
+    record_cpu(folder)
 
 
 if __name__ == "__main__":

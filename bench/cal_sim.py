@@ -19,7 +19,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from docent.cal import allowed_miss_mv, best_code, logic_levels, word_miss_mv  # noqa: E402
-from docent.deck import ROOT, header_text, need_env  # noqa: E402
+from docent.deck import ROOT, header_text, need_env, record_cpu  # noqa: E402
 from docent.errors import MeasureError  # noqa: E402
 from docent.ngspice_io import read_wrdata  # noqa: E402
 
@@ -424,6 +424,7 @@ def main():
     print(f"offset_post_x32_max_mv = {worst_x32:.3f}")
     print(f"search_max_us = {longest:.1f}")
     print(f"failures = {failures}")
+    record_cpu(folder)
 
 
 if __name__ == "__main__":

@@ -197,5 +197,8 @@ end
 let x_step_overshoot_pct = 100 * (x_max - x_end) / (x_end - x_before)
 echo "startup_settle_us = $&startup_settle_us"
 echo "x_step_overshoot_pct = $&x_step_overshoot_pct"
+
+* cpu time for the time table
+shell sh $ROOT/bench/cpu.sh
 .endc
 .end

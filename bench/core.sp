@@ -119,5 +119,8 @@ let i2 = (i(vbrkp)-i(vbrkn))/2
 let v1r = ac1.v1
 let i1r = ac1.i1
 wrdata core_dm.txt v1r i1r v2 i2
+
+* cpu time for the time table
+shell sh $ROOT/bench/cpu.sh
 .endc
 .end

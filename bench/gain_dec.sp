@@ -63,5 +63,8 @@ let iqmean = iqsum / 8 * 1e9
 echo "dec_errors = $&nerr"
 echo "dec_iq_na = $&iqna"
 echo "dec_iq_mean_na = $&iqmean"
+
+* cpu time for the time table
+shell sh $ROOT/bench/cpu.sh
 .endc
 .end

@@ -32,5 +32,8 @@ print dvos_cm095_mv vocm_cm095_mv
 ac lin 1 100 100
 let gain_err_cm095_db = abs(db(v(outp)-v(outn)) - db(v(gideal)))
 print gain_err_cm095_db
+
+* cpu time for the time table
+shell sh $ROOT/bench/cpu.sh
 .endc
 .end

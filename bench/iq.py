@@ -13,7 +13,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from docent.deck import bench_body, deck, header_text, need_env, typical_header  # noqa: E402
+from docent.deck import bench_body, deck, header_text, need_env, record_cpu, typical_header  # noqa: E402
 from docent.errors import MeasureError  # noqa: E402
 from docent.ngspice_io import read_measures  # noqa: E402
 
@@ -41,6 +41,7 @@ def main():
     print(f"idd_corner_ua = {corner:.4f}")
     print(f"idd_tt_ua = {typical:.4f}")
     print(f"iq_ratio = {corner / typical:.5f}")
+    record_cpu(folder)
 
 
 if __name__ == "__main__":

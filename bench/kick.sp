@@ -19,5 +19,8 @@ let kick_mv = kick_v*1e3
 let mid_nv = mid_v*1e9
 let late_nv = late_v*1e9
 print kick_mv mid_nv late_nv
+
+* cpu time for the time table
+shell sh $ROOT/bench/cpu.sh
 .endc
 .end

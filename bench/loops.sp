@@ -92,5 +92,8 @@ foreach loop cop con ref
   alter i$loop acmag = 0
   destroy all
 end
+
+* cpu time for the time table
+shell sh $ROOT/bench/cpu.sh
 .endc
 .end

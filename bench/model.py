@@ -24,7 +24,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from docent import model_fit  # noqa: E402
-from docent.deck import BENCH, bench_body, deck, header_text, need_env  # noqa: E402
+from docent.deck import BENCH, bench_body, deck, header_text, need_env, record_cpu  # noqa: E402
 from docent.errors import MeasureError  # noqa: E402
 from docent.loop import tian_return_ratio  # noqa: E402
 from docent.model_deck import CARD, compile_model, model_fixture, run  # noqa: E402
@@ -287,6 +287,7 @@ def main():
     print(f"zcm_ohm = {zcm:.6g}")
     for name, value in parameters.items():
         print(f"{name} = {value:.8g}")
+    record_cpu(folder)
 
 
 if __name__ == "__main__":

@@ -17,5 +17,8 @@ let vn_nv = 1e9*inoise_spectrum
 let gain_1k = onoise_spectrum/inoise_spectrum
 print f_hz vn_nv gain_1k
 print all > noise_contrib.txt
+
+* cpu time for the time table
+shell sh $ROOT/bench/cpu.sh
 .endc
 .end

@@ -21,5 +21,8 @@ let an = mag(v(outn))
 let aps_db = 20*log10(max(ap, an))
 let psrr_db = 20*log10((ac1.adm/2)/max(ap, an))
 print aps_db psrr_db
+
+* cpu time for the time table
+shell sh $ROOT/bench/cpu.sh
 .endc
 .end

@@ -89,5 +89,8 @@ foreach c 0 1 2 3 4 5
   let cvgr = real(cvg)
   echo "cvg_ff_c$c = $&cvgr"
 end
+
+* cpu time for the time table
+shell sh $ROOT/bench/cpu.sh
 .endc
 .end

@@ -62,5 +62,8 @@ ac dec 20 10 100meg
 let zk = v(xdut.xcore.vc)
 let tcm = zk/ac3.zc - 1
 wrdata stab_cm.txt tcm
+
+* cpu time for the time table
+shell sh $ROOT/bench/cpu.sh
 .endc
 .end

@@ -92,5 +92,8 @@ let live_dt_pct = 100*live_t
 let x_mv = 1000*fin_t
 let settle_us = startup_live*(t_last - 10u)*1e6 + (1 - startup_live)*290
 print x_mv live_dv_mv live_di_pct live_dt_pct startup_live settle_us
+
+* cpu time for the time table
+shell sh $ROOT/bench/cpu.sh
 .endc
 .end

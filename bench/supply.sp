@@ -21,5 +21,8 @@ let idd_c0_ua = -1e6*$idd_c0
 let idd_c5_ua = -1e6*idd_b
 let idd_ua = max(idd_c0_ua, idd_c5_ua)
 print idd_c0_ua idd_c5_ua idd_ua
+
+* cpu time for the time table
+shell sh $ROOT/bench/cpu.sh
 .endc
 .end

@@ -15,5 +15,8 @@ let vod = v(outp)-v(outn)
 wrdata thd.txt vod
 meas tran vod_pp pp vod from=4m to=12m
 print vod_pp
+
+* cpu time for the time table
+shell sh $ROOT/bench/cpu.sh
 .endc
 .end

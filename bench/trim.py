@@ -17,7 +17,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from docent.deck import deck, header_text, need_env, BENCH  # noqa: E402
+from docent.deck import BENCH, deck, header_text, need_env, record_cpu  # noqa: E402
 from docent.errors import MeasureError  # noqa: E402
 from docent.ngshared import NgSpice  # noqa: E402
 from docent.trim import search, span_mv  # noqa: E402
@@ -84,6 +84,7 @@ def main():
     print(f"offset_post_mv = {abs(post):.4f}")
     for gain, value in others.items():
         print(f"offset_post_c{gain}_mv = {abs(value):.4f}")
+    record_cpu(folder)
 
 
 if __name__ == "__main__":

@@ -9,6 +9,7 @@ the conditions are the specification's, as in every other bench.
 """
 
 import os
+import resource
 from pathlib import Path
 
 from .errors import MeasureError
@@ -42,9 +43,10 @@ def typical_header(pdk_root=None):
 
 
 def bench_body(name):
-    """A plain bench deck without its title and .end, with its includes made absolute."""
+    """A plain bench deck without its title and .end, with its includes made absolute and $ROOT
+    set to the project's root, as signoff does for the decks that it runs itself."""
     path = BENCH / name
-    lines = path.read_text().splitlines()[1:]
+    lines = path.read_text().replace("$ROOT", str(ROOT)).splitlines()[1:]
     out = []
     for line in lines:
         words = line.split()
@@ -62,3 +64,13 @@ def deck(title, header, body, netlist=None):
     if not Path(netlist).is_file():
         raise MeasureError(f"{netlist}: no netlist of the cells")
     return f"* {title}\n{header}\n.include {netlist}\n{body}\n.end\n"
+
+
+def record_cpu(folder):
+    """Appends the cpu time of this command bench, its own and its finished children's, to
+    cpu.txt in its run folder (the time table of make test reads it)."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    with open(Path(folder) / "cpu.txt", "a") as handle:
+        handle.write(f"bench {seconds:.2f}\n")
