@@ -14,6 +14,9 @@ vin SN 0 dc {vicm}
 * holding its controlling nodes with 1 F (DC unchanged). Every probe is a net of norton labelled in
 * its layout's top cell, named as the extraction names it (the schematic's xcm/cms is xcm_cms).
 
+* KLU takes a third off each op and ac here; the bench runs no .noise, which KLU cannot.
+.option klu
+
 * outer loops held
 * The differential and common-mode loops close through OUTP and OUTN, and X, GP and GN of each
 * core carry the amplifier's own signal to the copies, so 1 F at both outputs in every run
@@ -24,20 +27,26 @@ conth OUTN 0 1
 * follower cores: port X, held GP and GN
 * Shorting X kills every loop through GP and GN once the outputs are held, because the
 * push-pull drains into X and the copies' currents reach no other node of that core.
+* Each port is copied to p<loop> for the loops below. The copies carry 1 Gohm, because a node held
+* only by a source has no matrix diagonal and KLU aborts on a nodeset there.
 ifap 0 xdut.vgp dc 0 ac 0
 efap pfap 0 xdut.vgp 0 1
+rfap pfap 0 1g
 cfapp xdut.xcore.xfap_gp 0 1e-18
 cfapn xdut.xcore.xfap_gn 0 1e-18
 ifan 0 xdut.vgn dc 0 ac 0
 efan pfan 0 xdut.vgn 0 1
+rfan pfan 0 1g
 cfanp xdut.xcore.xfan_gp 0 1e-18
 cfann xdut.xcore.xfan_gn 0 1e-18
 ifip 0 xdut.xcore.xp dc 0 ac 0
 efip pfip 0 xdut.xcore.xp 0 1
+rfip pfip 0 1g
 cfipp xdut.xcore.xfip_gp 0 1e-18
 cfipn xdut.xcore.xfip_gn 0 1e-18
 ifin 0 xdut.xcore.xn dc 0 ac 0
 efin pfin 0 xdut.xcore.xn 0 1
+rfin pfin 0 1g
 cfinp xdut.xcore.xfin_gp 0 1e-18
 cfinn xdut.xcore.xfin_gn 0 1e-18
 
@@ -46,9 +55,11 @@ cfinn xdut.xcore.xfin_gn 0 1e-18
 * alone, and with the outputs held the signal current through the cascode returns nowhere.
 icop 0 xdut.xcore.xcop_cg dc 0 ac 0
 ecop pcop 0 xdut.xcore.xcop_cg 0 1
+rcop pcop 0 1g
 ccop xdut.xcore.dp 0 1e-18
 icon 0 xdut.xcore.xcon_cg dc 0 ac 0
 econ pcon 0 xdut.xcore.xcon_cg 0 1
+rcon pcon 0 1g
 ccon xdut.xcore.dn 0 1e-18
 
 * cdn6 reference: port X, held G
@@ -56,16 +67,23 @@ ccon xdut.xcore.dn 0 1e-18
 * pinched drains), so no other loop passes X and G.
 iref 0 xdut.xcore.xtrim_x dc 0 ac 0
 eref pref 0 xdut.xcore.xtrim_x 0 1
+rref pref 0 1g
 cref xdut.xcore.xtrim_g 0 1e-18
 
 .control
 set wr_vecnames
 set wr_singlescale
 
+* one cold operating point
+* Every ac solves its own operating point, from nothing unless the circuit holds nodesets, so the
+* analyses run on a copy of this deck that holds this op as a nodeset of every node (docent/warm.py).
 op
 let d_cop_mv = 1000*(v(xdut.xcore.dp) - v(vcm))
 let d_con_mv = 1000*(v(xdut.xcore.dn) - v(vcm))
 print d_cop_mv d_con_mv
+wrnodev loops_op.txt
+shell python3 $ROOT/docent/warm.py loops_op.txt loops_warm.sp
+source loops_warm.sp
 destroy all
 
 foreach loop fap fan fip fin

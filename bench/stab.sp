@@ -32,9 +32,23 @@ iinjp 0 xdut.outpc dc 0 ac 0
 iinjn 0 xdut.outnc dc 0 ac 0
 iinjc 0 xdut.xcore.vc dc 0 ac 0
 chold xdut.xcore.xcm_cms 0 1e-18
+
+* KLU takes a third off each op and ac here; the bench runs no .noise, which KLU cannot.
+.option klu
+
 .control
 set wr_vecnames
 set wr_singlescale
+
+* one cold operating point
+* Every ac solves its own operating point, from nothing unless the circuit holds nodesets, so the
+* analyses run on a copy of this deck that holds this op as a nodeset of every node (docent/warm.py).
+op
+wrnodev stab_op.txt
+shell python3 $ROOT/docent/warm.py stab_op.txt stab_warm.sp
+source stab_warm.sp
+destroy all
+
 alter @v.xdut.vbrkp[acmag] = 1
 alter @v.xdut.vbrkn[acmag] = 1
 alter @v.xdut.vbrkn[acphase] = 180

@@ -1,0 +1,88 @@
+"""A second copy of a running ngspice deck that starts every operating point from a solved one.
+
+ngspice solves each analysis's operating point from the devices' initial voltages, and on the
+whole amplifier that takes dynamic gmin stepping (about 2000 Newton iterations) every time. With
+a .nodeset of every node from an operating point at the same codes it converges in a few
+iterations. Nodesets are read when a circuit is loaded, so a deck that runs many AC analyses
+solves one operating point, writes it with wrnodev, and loads this copy of itself:
+
+    op
+    wrnodev NAME_op.txt
+    shell python3 $ROOT/docent/warm.py NAME_op.txt NAME_warm.sp
+    source NAME_warm.sp
+
+The copy is the deck that ngspice was started with (read from /proc), without its .control
+block, with the operating point as .nodeset lines. It is written next to that deck, so relative
+includes resolve as they did. Nodesets do not change the solution, only where Newton starts.
+"""
+import os
+import sys
+from pathlib import Path
+
+
+class WarmError(RuntimeError):
+    """The warm deck could not be written."""
+
+
+def ngspice_deck(pid=None):
+    """Path of the deck that the ngspice process above this one runs (ngspice -b DECK)."""
+    pid = os.getppid() if pid is None else pid
+    while True:
+        try:
+            name = Path(f"/proc/{pid}/comm").read_text().strip()
+            stat = Path(f"/proc/{pid}/stat").read_text()
+        except OSError as error:
+            raise WarmError(f"no ngspice above this process ({error})") from None
+        if name == "ngspice":
+            break
+        pid = int(stat.rsplit(")", 1)[1].split()[1])
+        if pid <= 1:
+            raise WarmError("no ngspice above this process")
+    words = Path(f"/proc/{pid}/cmdline").read_bytes().decode().split("\0")
+    words = [word for word in words if word]
+    if len(words) < 2 or words[-1].startswith("-"):
+        raise WarmError(f"ngspice (pid {pid}) was not started with a deck: {' '.join(words)}")
+    return Path(f"/proc/{pid}/cwd").resolve() / words[-1]
+
+
+def nodesets(op_lines):
+    """.nodeset lines from the .ic lines that wrnodev writes."""
+    found = []
+    for line in op_lines:
+        words = line.split(None, 1)
+        if words and words[0].lower() == ".ic":
+            found.append(".nodeset " + words[1].strip())
+    if not found:
+        raise WarmError("the operating point file holds no node voltage")
+    return found
+
+
+def warm_deck(deck_lines, op_lines):
+    """The deck without its .control block and its .end, then the nodesets and .end."""
+    kept, inside = [], False
+    for line in deck_lines:
+        word = line.split(None, 1)[0].lower() if line.strip() else ""
+        if word == ".control":
+            inside = True
+        elif word == ".endc":
+            inside = False
+        elif not inside and word != ".end":
+            kept.append(line.rstrip("\n"))
+    if inside:
+        raise WarmError("the deck's .control block has no .endc")
+    return kept + nodesets(op_lines) + [".end"]
+
+
+def main(op_file, warm_name):
+    deck = ngspice_deck()
+    lines = warm_deck(deck.read_text().splitlines(), Path(op_file).read_text().splitlines())
+    (deck.parent / warm_name).write_text("\n".join(lines) + "\n")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        sys.exit("usage: warm.py OP_FILE WARM_DECK")
+    try:
+        main(*sys.argv[1:])
+    except (WarmError, OSError) as error:
+        sys.exit(f"warm.py: {error}")

@@ -31,3 +31,6 @@ temporary folder.
   whose first five registers were moved by 1.38 um after routing (60 in all); the count must
   be 3. `flow_drc_clean.drc` is the empty file of a clean block, and `flow_drc_garbled.drc` has a
   bbox line that belongs to no violation, which must fail.
+- `warm_ladder.sp`: a diode ladder that solves its operating point, writes it with wrnodev and
+  loads the warm copy of itself (docent/warm.py); the test compares both operating points and
+  their iteration counts.
