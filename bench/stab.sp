@@ -11,7 +11,9 @@
 * the node that only the CM loop passes: Z(VC) = Z_killed / (1 + T), with T = 0 when VC is held
 * (VC drives gates, so holding it breaks the loop). Z_killed is taken with the loop's controlling
 * node CMS held to ground by 1 F (DC unchanged); T = Z_killed / Z - 1 goes to stab_cm.txt.
-* Inner nets carry the extraction's flat names (xcm_cms), which norton's layout labels.
+* The injections and the hold sit in bench/stab_probes.spice, which names CMS as the schematic does
+* (xdut.xcore.xcm.cms) and which only the warm copy of this deck receives, resolved to the view
+* simulated (docent/warm.py).
 * bench/stab_post.py computes both phase margins (docent.loop).
 .subckt stab_top VDD VSS INP INN OUTP OUTN VCM IBIAS G0 G1 G2 T0 T1 T2 T3 T4 T5
 xcore VDD VSS VGP VGN OUTPC OUTNC VCM IBIAS T0 T1 T2 T3 T4 T5 norton
@@ -28,10 +30,6 @@ xdut VDD 0 INP INN OUTP OUTN VCM IBIAS G0 G1 G2 T0 T1 T2 T3 T4 T5 stab_top
 vdd VDD 0 dc {vdd}
 vip SP 0 dc 0.9
 vin SN 0 dc 0.9
-iinjp 0 xdut.outpc dc 0 ac 0
-iinjn 0 xdut.outnc dc 0 ac 0
-iinjc 0 xdut.xcore.vc dc 0 ac 0
-chold xdut.xcore.xcm_cms 0 1e-18
 
 * KLU takes a third off each op and ac here; the bench runs no .noise, which KLU cannot.
 .option klu
@@ -42,10 +40,11 @@ set wr_singlescale
 
 * one cold operating point
 * Every ac solves its own operating point, from nothing unless the circuit holds nodesets, so the
-* analyses run on a copy of this deck that holds this op as a nodeset of every node (docent/warm.py).
+* analyses run on a copy of this deck that holds this op as a nodeset of every node, and the
+* probes (docent/warm.py). The probes carry no DC, so the op is the same with and without them.
 op
 wrnodev stab_op.txt
-shell python3 $ROOT/docent/warm.py stab_op.txt stab_warm.sp
+shell python3 $ROOT/docent/warm.py stab_op.txt stab_warm.sp $ROOT/bench/stab_probes.spice
 source stab_warm.sp
 destroy all
 

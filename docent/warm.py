@@ -14,6 +14,12 @@ solves one operating point, writes it with wrnodev, and loads this copy of itsel
 The copy is the deck that ngspice was started with (read from /proc), without its .control
 block, with the operating point as .nodeset lines. It is written next to that deck, so relative
 includes resolve as they did. Nodesets do not change the solution, only where Newton starts.
+
+A third argument names a file of probes (sources, capacitors and loads on inner nets) that the
+copy alone receives. Its nets are written as in the schematic (xdut.xcore.xcm.cms). An extraction
+is flat below the drawn cell and names that net xdut.xcore.xcm_cms, so each dotted net is looked
+up among the operating point's nodes with its lower levels joined by "_" until exactly one is
+found. A net found in neither form is an error, because ngspice would make it a new floating node.
 """
 import os
 import sys
@@ -57,8 +63,53 @@ def nodesets(op_lines):
     return found
 
 
-def warm_deck(deck_lines, op_lines):
-    """The deck without its .control block and its .end, then the nodesets and .end."""
+def op_nodes(op_lines):
+    """Lower-case names of the nodes in a wrnodev file."""
+    names = set()
+    for line in nodesets(op_lines):
+        inside = line.split("v(", 1)[1].split(")", 1)[0]
+        names.add(inside.strip().lower())
+    return names
+
+
+def resolve(net, nodes):
+    """The node of the circuit that a net written as in the schematic is."""
+    if "." not in net:
+        return net
+    levels = net.lower().split(".")
+    found = []
+    for cut in range(len(levels) - 1, 0, -1):
+        name = ".".join(levels[:cut]) + "." + "_".join(levels[cut:])
+        if name in nodes and name not in found:
+            found.append(name)
+    if len(found) != 1:
+        where = "no node" if not found else "several nodes: " + ", ".join(found)
+        raise WarmError(f"probe net {net} is {where} of the circuit")
+    return found[0]
+
+
+# nodes of each element letter that a probe file may hold
+PROBE_NODES = {"c": 2, "i": 2, "r": 2, "v": 2, "e": 4, "g": 4}
+
+
+def probe_lines(lines, nodes):
+    """The probe file's element lines with every dotted net resolved (comments kept)."""
+    out = []
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            out.append(line.rstrip("\n"))
+            continue
+        count = PROBE_NODES.get(words[0][0].lower())
+        if count is None or len(words) <= count:
+            raise WarmError(f"not a probe element: {line.strip()}")
+        words[1:count + 1] = [resolve(net, nodes) for net in words[1:count + 1]]
+        out.append(" ".join(words))
+    return out
+
+
+def warm_deck(deck_lines, op_lines, probes=()):
+    """The deck without its .control block and its .end, then the probes, nodesets and .end."""
     kept, inside = [], False
     for line in deck_lines:
         word = line.split(None, 1)[0].lower() if line.strip() else ""
@@ -70,18 +121,22 @@ def warm_deck(deck_lines, op_lines):
             kept.append(line.rstrip("\n"))
     if inside:
         raise WarmError("the deck's .control block has no .endc")
-    return kept + nodesets(op_lines) + [".end"]
+    extra = probe_lines(probes, op_nodes(op_lines)) if probes else []
+    return kept + extra + nodesets(op_lines) + [".end"]
 
 
-def main(op_file, warm_name):
+def main(op_file, warm_name, probe_file=None):
     deck = ngspice_deck()
-    lines = warm_deck(deck.read_text().splitlines(), Path(op_file).read_text().splitlines())
-    (deck.parent / warm_name).write_text("\n".join(lines) + "\n")
+    warm = deck.parent / warm_name
+    warm.unlink(missing_ok=True)
+    probes = Path(probe_file).read_text().splitlines() if probe_file else ()
+    lines = warm_deck(deck.read_text().splitlines(), Path(op_file).read_text().splitlines(), probes)
+    warm.write_text("\n".join(lines) + "\n")
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: warm.py OP_FILE WARM_DECK")
+    if len(sys.argv) not in (3, 4):
+        sys.exit("usage: warm.py OP_FILE WARM_DECK [PROBES]")
     try:
         main(*sys.argv[1:])
     except (WarmError, OSError) as error:

@@ -42,3 +42,22 @@ def test_ngspice_starts_the_copy_from_the_operating_point(tmp_path):
     assert (tmp_path / "warm_ladder_warm.sp").is_file()
     assert len(iterations) == 2 and iterations[1] < iterations[0]
     assert warm == pytest.approx(cold, rel=1e-4)
+
+
+EXTRACTED = [".ic v(xdut.vgp) = 0.9", ".ic v(xdut.xcore.xcm_cms) = 0.9", ".ic v(outp) = 0.9"]
+SCHEMATIC = [".ic v(xdut.vgp) = 0.9", ".ic v(xdut.xcore.xcm.cms) = 0.9", ".ic v(outp) = 0.9"]
+PROBES = ["* hold", "chold xdut.xcore.xcm.cms 0 1e-18", "efap pfap 0 xdut.vgp 0 1", "couth OUTP 0 1"]
+
+
+def test_probes_reach_the_same_net_in_both_views():
+    for op, cms in ((EXTRACTED, "xdut.xcore.xcm_cms"), (SCHEMATIC, "xdut.xcore.xcm.cms")):
+        lines = warm_deck(["* t", ".end"], op, PROBES)
+        assert lines[1:5] == ["* hold", f"chold {cms} 0 1e-18", "efap pfap 0 xdut.vgp 0 1",
+                              "couth OUTP 0 1"]
+
+
+def test_a_probe_on_a_net_of_neither_view_is_refused():
+    with pytest.raises(WarmError, match="xdut.xcore.xcm.cmx is no node"):
+        warm_deck(["* t", ".end"], EXTRACTED, ["chold xdut.xcore.xcm.cmx 0 1e-18"])
+    with pytest.raises(WarmError, match="not a probe element"):
+        warm_deck(["* t", ".end"], EXTRACTED, ["xsub xdut.vgp 0 box"])
