@@ -10,7 +10,7 @@
 * break point of the top cell carries it. Its return ratio comes from Blackman's formula at VC,
 * the node that only the CM loop passes: Z(VC) = Z_killed / (1 + T), with T = 0 when VC is held
 * (VC drives gates, so holding it breaks the loop). Z_killed is taken with the loop's controlling
-* node CMS held to ground by 1 F (DC unchanged); T = Z_killed / Z - 1 goes to stab_cm.txt.
+* node CMS held to ground by a capacitor (DC unchanged); T = Z_killed / Z - 1 goes to stab_cm.txt.
 * The injections and the hold sit in bench/stab_probes.spice, which names CMS as the schematic does
 * (xdut.xcore.xcm.cms) and which only the warm copy of this deck receives, resolved to the view
 * simulated (docent/warm.py).
@@ -48,6 +48,7 @@ shell python3 $ROOT/docent/warm.py stab_op.txt stab_warm.sp $ROOT/bench/stab_pro
 source stab_warm.sp
 destroy all
 
+* differential loop
 alter @v.xdut.vbrkp[acmag] = 1
 alter @v.xdut.vbrkn[acmag] = 1
 alter @v.xdut.vbrkn[acphase] = 180
@@ -65,13 +66,18 @@ let i2 = (i(v.xdut.vbrkp)-i(v.xdut.vbrkn))/2
 let v1r = ac1.v1
 let i1r = ac1.i1
 wrdata stab_dm.txt v1r i1r v2 i2
+
+* common-mode loop
+* Its dominant pole sits near 2 Hz (T about 7e5 at DC at tt), so the sweeps start at 10 mHz, where
+* the sign of T can be read. Holding CMS against that loop gain at 10 mHz takes 1 MF; 1 F no
+* longer holds it below about 1 Hz.
 alter iinjp acmag = 0
 alter iinjn acmag = 0
 alter iinjc acmag = 1
-ac dec 20 10 100meg
+ac dec 20 0.01 100meg
 let zc = v(xdut.xcore.vc)
-alter chold c = 1
-ac dec 20 10 100meg
+alter chold c = 1e6
+ac dec 20 0.01 100meg
 let zk = v(xdut.xcore.vc)
 let tcm = zk/ac3.zc - 1
 wrdata stab_cm.txt tcm

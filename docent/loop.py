@@ -112,6 +112,51 @@ def phase_margin(f, t):
     return 180.0 + ph, 10.0 ** lf
 
 
+def guarded_phase_margin(f, t, dc_within_deg=30.0):
+    """phase_margin of a return ratio read from its DC end, refusing right-half-plane poles.
+
+    A margin means something only for a loop whose return ratio has no right-half-plane pole,
+    that is, whose circuit with the loop held is stable. Three signs of such a pole are refused
+    with MeasureError, each with its reason:
+    - T is negative at the lowest frequency (arg T within dc_within_deg of 180 deg): the loop
+      is positive feedback at DC, so either the held circuit or the closed loop runs away;
+    - arg T rises above +90 deg before the unity crossing (a real pole in the right half plane
+      leads the phase by up to 90 deg);
+    - arg T turns past 180 deg before the crossing (a pair of them), which reads as a margin
+      outside -180 .. 180 deg.
+    The lowest frequency must show T at its DC value: an arg T there that is neither within
+    dc_within_deg of 0 nor of 180 deg means that the sweep starts above the dominant pole, where
+    the sign of T cannot be read, and it is refused as well.
+    """
+    f = np.asarray(f, dtype=float)
+    t = np.asarray(t, dtype=complex)
+    if f.ndim != 1 or f.shape != t.shape or f.size < 2:
+        raise MeasureError(f"f and T must be 1-D of equal length (got {f.shape}, {t.shape})")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(t))):
+        raise MeasureError("f or T holds NaN or infinity")
+    start = math.degrees(np.angle(t[0]))
+    if abs(start) > 180.0 - dc_within_deg:
+        raise MeasureError(f"T = {t[0].real:.4g}{t[0].imag:+.4g}j is negative at {f[0]:g} Hz "
+                           f"(arg {start:.1f} deg): positive feedback at DC, a right-half-plane "
+                           "pole, so no margin is read")
+    if abs(start) > dc_within_deg:
+        raise MeasureError(f"arg T = {start:.1f} deg at {f[0]:g} Hz, the lowest frequency: T is "
+                           "not at its DC value there, so its sign cannot be read (start the "
+                           "sweep lower)")
+    pm, fu = phase_margin(f, t)
+    phase = np.degrees(np.unwrap(np.angle(t)))
+    before = phase[f < fu]
+    if before.size and before.max() > 90.0:
+        k = int(np.argmax(before))
+        raise MeasureError(f"arg T rises to {before[k]:.1f} deg at {f[k]:.4g} Hz, below the "
+                           f"crossing at {fu / 1e3:.4g} kHz: a right-half-plane pole, so no "
+                           "margin is read")
+    if not -180.0 <= pm <= 180.0:
+        raise MeasureError(f"the phase of T turns past 180 deg before the crossing at "
+                           f"{fu / 1e3:.4g} kHz (reads {pm:.1f} deg): right-half-plane poles")
+    return pm, fu
+
+
 def magnitude_at(f, t, at_hz):
     """20 log10 |T| at the frequency at_hz, interpolated linearly in log|T| against log f.
 
