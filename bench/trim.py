@@ -10,7 +10,9 @@ It never sees the seed.
 Design review R8: the trimmed offset at codes 0..4 with the x32 word is printed too (not judged).
 
 The deck (bench/fixture.spice with the inputs at 0.9 V) is loaded once into libngspice; trim and
-gain codes change by altering the logic sources, so the sample's mismatch stays as drawn.
+gain codes change by altering the logic sources, so the sample's mismatch stays as drawn. Each
+(trim, gain) pair is simulated once and shared by the pre-trim offset, the search, the span and
+the trimmed offsets (trim_ops counts them); the ops use KLU.
 """
 import sys
 from pathlib import Path
@@ -24,8 +26,10 @@ from docent.trim import search, span_mv  # noqa: E402
 
 ADC_LSB_MV = 0.25
 
+# no .nodeset here: with KLU one on a node held only by a source aborts the run
 BODY = f""".include {BENCH / 'fixture.spice'}
 .param code=5 tcode=32
+.option klu
 vdd VDD 0 dc {{vdd}}
 vip SP 0 dc 0.9
 vin SN 0 dc 0.9
@@ -34,23 +38,24 @@ vin SN 0 dc 0.9
 
 class Chip:
     def __init__(self, spice, vdd):
-        self.spice, self.vdd, self.reads = spice, vdd, {}
+        self.spice, self.vdd, self.vods = spice, vdd, {}
 
     def set_bits(self, prefix, value, count):
         for bit in range(count):
             self.spice.command(f"alter v{prefix}{bit} dc = {self.vdd * ((value >> bit) & 1)}")
 
     def vod_mv(self, trim, gain=5):
-        self.set_bits("t", trim, 6)
-        self.set_bits("g", gain, 3)
-        self.spice.command("op")
-        return 1000 * (self.spice.value("v(outp)") - self.spice.value("v(outn)"))
+        """Vod at (trim, gain); each pair is simulated once, since every op starts from nothing."""
+        if (trim, gain) not in self.vods:
+            self.set_bits("t", trim, 6)
+            self.set_bits("g", gain, 3)
+            self.spice.command("op")
+            self.vods[trim, gain] = 1000 * (self.spice.value("v(outp)") - self.spice.value("v(outn)"))
+        return self.vods[trim, gain]
 
     def adc(self, trim):
         """What the start-up logic reads: the ADC's signed reading of Vod at x32."""
-        if trim not in self.reads:
-            self.reads[trim] = self.vod_mv(trim)
-        return round(self.reads[trim] / ADC_LSB_MV) * ADC_LSB_MV
+        return round(self.vod_mv(trim) / ADC_LSB_MV) * ADC_LSB_MV
 
 
 def main():
@@ -62,6 +67,8 @@ def main():
         path.write_text(text)
         spice = NgSpice()
         try:
+            # a command bench misses the configuration's spice init, so one thread is set here
+            spice.command("set num_threads=1")
             spice.command(f"source {path}")
             chip = Chip(spice, vdd)
             pre = chip.vod_mv(32)
@@ -82,6 +89,7 @@ def main():
     if result.outside_span:
         print("note: the offset lies outside the trim span; the search returned an end code")
     print(f"offset_post_mv = {abs(post):.4f}")
+    print(f"trim_ops = {len(chip.vods)}")
     for gain, value in others.items():
         print(f"offset_post_c{gain}_mv = {abs(value):.4f}")
     record_cpu(folder)
