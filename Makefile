@@ -46,11 +46,10 @@ crossings:
 	signoff sim bench/crossings.toml ac stab loops startup cdn6 rarray gain_dec --corner $(CROSSINGS) \
 	  --out build/crossings
 
-# the fitted model at every corner, then the long records on it (outside CI); -j 1 because
-# the model bench runs two simulations at once
+# the fitted model at every corner, then the long records on it (outside CI)
 MODEL_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 model-cards:
-	$(SIM) model --corner $(MODEL_CORNERS) --out build/model -j 1
+	$(SIM) model --corner $(MODEL_CORNERS) --out build/model
 	$(PYTHON) -m docent.model_records cards build/model/spec/model model/cards
 
 ecg:

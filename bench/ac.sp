@@ -9,6 +9,7 @@ vip SP 0 dc 0.9 ac 0.5
 vin SN 0 dc 0.9 ac 0.5 180
 * the ideal gain as an AC level, for the control block (codes 6 and 7 also mean x32)
 videal GIDEAL 0 dc 0 ac {2^min(code,5)}
+.option klu
 .control
 op
 let vocm_mv = 1000*((v(outp)+v(outn))/2 - v(vcm))

@@ -30,6 +30,7 @@ xd6 vd6 0 0 hi hi d6s0 d6s1 d6s2 d6s3 d6s4 d6s5 d6b0 d6b1 d6b2 d6b3 d6b4 d6b5 ga
 vdd7 vd7 0 {vdd}
 xd7 vd7 0 hi hi hi d7s0 d7s1 d7s2 d7s3 d7s4 d7s5 d7b0 d7b1 d7b2 d7b3 d7b4 d7b5 gain_dec
 
+.option klu
 .control
 op
 let vsup = v(hi)

@@ -8,6 +8,7 @@ vdd VDD 0 dc {vdd}
 vip SP 0 dc {vicm} ac 0.5
 vin SN 0 dc {vicm} ac 0.5 180
 videal GIDEAL 0 dc 0 ac {2^min(code,5)}
+.option klu
 .control
 op
 let vos0_mv = 1000*(v(outp)-v(outn))

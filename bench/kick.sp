@@ -8,6 +8,7 @@ vip SP 0 dc {vicm}
 vin SN 0 dc {vicm}
 ik 0 xdut.xcore.xp pwl(0 0 10u 0 10.01u 50n 12u 50n 12.01u 0)
 
+.option klu
 .control
 tran 20n 600u
 let dx = abs(v(xdut.xcore.xp) - v(xdut.xcore.xp)[0])

@@ -16,7 +16,6 @@ import math
 import re
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -64,9 +63,10 @@ def control_split(body):
 
 
 def simulate(folder, name, text, model=False):
+    """One deck on one thread, with KLU (no deck here runs .noise)."""
     if ".control\n" not in text:
         raise MeasureError(f"deck {name} has no .control block")
-    return run(folder, name, text.replace(".control\n", ".control\nset num_threads=1\n", 1), model)
+    return run(folder, name, text.replace(".control\n", ".option klu\n.control\nset num_threads=1\n", 1), model)
 
 
 # block decks
@@ -223,9 +223,7 @@ def main():
             "cdn6": cdn6_deck(header, netlist),
             "gain_circuit": circuit_gain_deck(header, netlist),
         }
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            jobs = {name: pool.submit(simulate, folder, name, text) for name, text in decks.items()}
-            logs = {name: job.result() for name, job in jobs.items()}
+        logs = {name: simulate(folder, name, text) for name, text in decks.items()}
 
         # resistor network
         figures = read_measures(logs["rarray"])

@@ -7,6 +7,7 @@
 vdd VDD 0 dc {vdd} ac 0
 vip SP 0 dc 0.9 ac 0.5
 vin SN 0 dc 0.9 ac 0.5 180
+.option klu
 .control
 ac lin 1 1k 1k
 let adm = mag(v(outp)-v(outn))

@@ -37,6 +37,7 @@ xr vdd 0 in vg out s0 s1 s2 s3 s4 s5 s0b s1b s2b s3b s4b s5b rarray
 * tight tolerances: the tap-gate drop is 4 to 20 uV on a 0.9 V node
 .options reltol=1e-6 vntol=1e-10
 
+.option klu
 .control
 set num_threads=1
 op

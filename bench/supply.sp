@@ -7,6 +7,7 @@
 vdd VDD 0 dc {vdd} pwl(0 0 10u {vdd})
 vip SP 0 dc 0.9
 vin SN 0 dc 0.9
+.option klu
 .control
 alterparam code=0
 reset

@@ -9,6 +9,7 @@
 vdd VDD 0 dc {vdd}
 vip SP 0 dc 0.9 sin(0.9 {0.25/2^min(code,5)} 1k)
 vin SN 0 dc 0.9 sin(0.9 {-0.25/2^min(code,5)} 1k)
+.option klu
 .control
 tran 1u 12m 0 1u
 let vod = v(outp)-v(outn)

@@ -33,13 +33,48 @@ def header_text():
     return path.read_text()
 
 
+TYPICAL_MODELS = [
+    "continuous/parameters_fet_tt.spice",
+    "continuous/parameters_res_nom.spice",
+    "continuous/parameters_cap_nom.spice",
+    "continuous/models_global.spice",
+    "continuous/models_fet.spice",
+    "continuous/models_bjt.spice",
+    "continuous/models_diodes.spice",
+    "continuous/models_resistors.spice",
+    "continuous/models_capacitors.spice",
+    "corners/tt.spice",
+    "corners/tt/specialized_cells.spice",
+    "rescap/res_typical__cap_typical.spice",
+    "rescap/res_typical__cap_typical__lin.spice",
+]
+
+
 def typical_header(pdk_root=None):
-    """The typical corner of the specification (tt, 1.8 V, 27 C), for ratios against typical."""
+    """The typical corner of the specification (tt, 1.8 V, 27 C), for ratios against typical.
+
+    The kit's combined model files are included one by one, as in the header that signoff
+    writes for tt, because `.lib sky130.lib.spice tt` takes about 12 s to load.
+    """
     pdk_root = pdk_root or need_env("PDK_ROOT")
-    lib = Path(pdk_root) / "sky130A/libs.tech/combined/sky130.lib.spice"
-    if not lib.is_file():
-        raise MeasureError(f"{lib}: the kit's combined model library is missing")
-    return f".lib {lib} tt\n.option seed=1\n.temp 27\n.param vdd=1.8\n"
+    combined = Path(pdk_root) / "sky130A/libs.tech/combined"
+    lines = ["* tt, 1.8 V, 27 C",
+             ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+             ".param process_mc_factor=1", ".param mismatch_factor=1"]
+    for name in TYPICAL_MODELS:
+        path = combined / name
+        if not path.is_file():
+            raise MeasureError(f"{path}: a model file of the kit's typical corner is missing")
+        lines.append(f".include {path}")
+    lines += [".option seed=1", ".temp 27", ".param vdd=1.8"]
+    return "\n".join(lines) + "\n"
+
+
+def same_circuit(first, second):
+    """True when two decks differ in comments, blank lines and spacing alone."""
+    def words(text):
+        return [line.split() for line in text.splitlines() if line.strip() and not line.lstrip().startswith("*")]
+    return words(first) == words(second)
 
 
 def bench_body(name):

@@ -131,3 +131,40 @@ def test_cli_bad_file(tmp_path):
     out = run_cli(tmp_path / "absent.csv")
     assert out.returncode != 0
     assert "no such file" in out.stderr
+
+
+class FakeSpice:
+    """Vod = 8.5 mV a code from -60 mV at code 32, halved at each lower gain code."""
+
+    def __init__(self):
+        self.sources, self.ops = {}, 0
+
+    def command(self, line):
+        words = line.split()
+        if words[0] == "alter":
+            self.sources[words[1]] = float(words[-1])
+        elif words[0] == "op":
+            self.ops += 1
+
+    def code(self, prefix, count):
+        return sum(1 << bit for bit in range(count) if self.sources[f"v{prefix}{bit}"] > 0.9)
+
+    def value(self, name):
+        vod = (-60 + LSB * (self.code("t", 6) - 32)) / 2 ** (5 - self.code("g", 3)) / 1000
+        return 0.9 + vod / 2 if name == "v(outp)" else 0.9 - vod / 2
+
+
+def test_trim_bench_simulates_each_pair_once():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("trim_bench", ROOT / "bench" / "trim.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    spice = FakeSpice()
+    chip = bench.Chip(spice, 1.8)
+    assert chip.vod_mv(32) == pytest.approx(-60)
+    result = search(chip.adc)
+    assert chip.vod_mv(result.code) == pytest.approx(-60 + LSB * (result.code - 32))
+    assert span_mv(chip.vod_mv) == pytest.approx(LSB * 31)
+    assert chip.vod_mv(result.code, 0) == pytest.approx(chip.vod_mv(result.code) / 32)
+    pairs = {(code, 5) for code, _ in result.reads} | {(0, 5), (63, 5), (result.code, 0)}
+    assert spice.ops == len(pairs) == len(chip.vods)
