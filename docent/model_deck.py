@@ -1,5 +1,6 @@
 """Decks of the Verilog-A model: its compilation and the common conditions around it."""
 
+import resource
 import subprocess
 import sys
 
@@ -56,8 +57,12 @@ def run(folder, name, text, model=False):
     folder = folder.resolve()
     path = folder / f"{name}.sp"
     path.write_text(text)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=folder,
                           timeout=3600)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    sys.stderr.write(f"{name}: ngspice took {seconds:.1f} s of cpu\n")
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     if done.returncode != 0:
