@@ -62,11 +62,12 @@ def control_split(body):
     return head, marker + tail
 
 
-def simulate(folder, name, text, model=False):
-    """One deck on one thread, with KLU (no deck here runs .noise)."""
+def simulate(folder, name, text, model=False, klu=True):
+    """One deck on one thread; KLU unless the block bench keeps the sparse solver (cdn6)."""
     if ".control\n" not in text:
         raise MeasureError(f"deck {name} has no .control block")
-    return run(folder, name, text.replace(".control\n", ".option klu\n.control\nset num_threads=1\n", 1), model)
+    option = ".option klu\n" if klu else ""
+    return run(folder, name, text.replace(".control\n", f"{option}.control\nset num_threads=1\n", 1), model)
 
 
 # block decks
@@ -223,7 +224,7 @@ def main():
             "cdn6": cdn6_deck(header, netlist),
             "gain_circuit": circuit_gain_deck(header, netlist),
         }
-        logs = {name: simulate(folder, name, text) for name, text in decks.items()}
+        logs = {name: simulate(folder, name, text, klu=name != "cdn6") for name, text in decks.items()}
 
         # resistor network
         figures = read_measures(logs["rarray"])
