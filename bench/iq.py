@@ -5,8 +5,9 @@ mode, over a settled window of a transient from power-up, the larger of codes 0 
 corner, over the same figure at tt, 1.8 V, 27 C; both simulated here, in this one run. The deck
 of each is bench/supply.sp itself under the corner's header and under the typical one. Where the
 two decks are the same circuit and models (the corner is tt, 1.8 V, 27 C), one simulation serves
-both and typical_runs = 0 is printed.
-Prints idd_corner_ua, idd_tt_ua and iq_ratio; exits non-zero if either simulation fails.
+both.
+Prints idd_corner_ua, idd_tt_ua, iq_ratio and typical_runs (0 where one simulation served both);
+exits non-zero if either simulation fails.
 """
 import os
 import subprocess
