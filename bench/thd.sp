@@ -11,7 +11,8 @@ vip SP 0 dc 0.9 sin(0.9 {0.25/2^min(code,5)} 1k)
 vin SN 0 dc 0.9 sin(0.9 {-0.25/2^min(code,5)} 1k)
 .option klu
 .control
-tran 1u 12m 0 1u
+* a 2 us step cap: 1 us gave thd_db within 0.01 dB at tt and ss_hot for twice the time
+tran 2u 12m 0 2u
 let vod = v(outp)-v(outn)
 wrdata thd.txt vod
 meas tran vod_pp pp vod from=4m to=12m

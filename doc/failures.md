@@ -29,5 +29,5 @@ Each was seen in a simulation named beside it (ngspice 45, sky130A models, tt un
 | M2 | Under that fault the model's gain stayed at 30.08 dB although the fit gave Rf = 620.0 k. | model bench on a patched copy, tt | The model had no rf parameter (it used 32 runit), and ngspice only warns about an unknown .model parameter and drops it. | rf is a parameter of the model, and the model's decks fail on "unrecognized parameter": 29.81 dB, as the transistors give. |
 | E1a | Reading the trim curve as dc sweeps of two code nodes (all 64 trim codes at x32, then the gain codes at the trimmed word, each point started from the last) was slower than the sixteen operating points it replaced: after 5 min 19 s of wall time (3 min 40 s of CPU each) neither of two seeds had finished, where the old method took 2 min 17 s for both (about 208 s of CPU a seed, 16 dynamic gmin steppings in each log). | `signoff sim signoff/docent_gain.toml trim --corner tt --samples 2 -j 2`, extracted core, 2026-12-24 | Not analysed. A sweep point reached through a code change that flips several bits may fail the plain Newton step and fall back to gmin stepping, and 64 points are far more than the 16 that the search needs. | Not kept: the bench still solves each point from nothing. Next to try: an operating point started from the last solution for only the codes that the search asks for. |
 | E2a | cf_inv's local loop holds two integrators (X on a cf_ab copy's drain with 2 pF, and GP), patched with 43 pF through 74 k at GP. | loops bench, extracted core, tt, x32: pm_fip 50.6 deg at 431 kHz | X of cf_inv has no resistive path, so below Rz's zero the loop rolls off at 40 dB a decade. | Tried: X of cf_inv terminated to VB by a res_high_po, xcz2 and xrz2 removed, the 2 pF at X kept in cf_ab only. With 150 k (l=161), pm_fip 52.3 deg at 1.21 MHz. With 75 k (l=81), pm_fip 89.2 deg at 831 kHz and pm_min_deg 66.5 (cdn6's reference), tt, x32, input CM 0.9 V, extracted; norton SIGNOFF PASS, core_loop_gain 47.3 dB worst (ss_hot), 0.49 mm2. Not taken in: with it the stab bench (`signoff sim signoff/docent_gain.toml stab --corner tt`, x32) read the common-mode return ratio at VC as -5.5e4 - 9.5e4 j at 10 Hz (arg -119.8 deg), which the reader refuses, so pm_common_mode had no value; the cause was not looked for. The 75 k termination also adds about 13 nV/rtHz input-referred in quadrature (by hand, not simulated). The change is not in the design. |
-| T1 | The thd bench takes about 2 minutes of CPU a corner (over 10 CPU-minutes in all), the longest of the plain decks that print one figure. | `signoff sim signoff/docent_gain.toml thd --corner tt` and `--corner ss_hot`, extracted core, 2026-12-24: 117 s of CPU at each with the sparse solver | The 12 ms transient of the whole amplifier at a 1 us step cap is 12,008 time points (the cap sets the count; the error control adds 8), each a few Newton iterations on the extraction, about 8 to 10 ms a point; the operating point is a few seconds of it. | KLU: 96 s at tt with thd_db unchanged (-92.837 dB at tt). The step cap, the 4 ms of settling and the eight periods stay. |
-| T2 | The model bench takes about 2 minutes of CPU a corner, and ran two ngspice at once (CPU above its wall time). | `signoff sim signoff/docent_gain.toml model --corner tt`, extracted core, 2026-12-24: 133 s of CPU, 97 s of it in the thd deck | Its thd deck is the thd bench's 12 ms transient (T1); the core deck took 14 s, cdn6's 64 operating points 12 s, the gain of the transistors 8 s, the rest under 1 s each (each deck's time is on the bench's stderr). | The decks run one after another, with KLU except cdn6's: 124 s, every printed figure unchanged. |
+| T1 | The thd bench takes about 2 minutes of CPU a corner (over 10 CPU-minutes in all), the longest of the plain decks that print one figure. | `signoff sim signoff/docent_gain.toml thd --corner tt` and `--corner ss_hot`, extracted core, 2026-12-24: 117 s of CPU at each with the sparse solver | The 12 ms transient of the whole amplifier at a 1 us step cap is 12,008 time points (the cap sets the count; the error control adds 8), each a few Newton iterations on the extraction, about 8 to 10 ms a point; the operating point is a few seconds of it. | KLU and a 2 us step cap (about 1/500 of the period; docent.thd asks for 1/200 or finer): 43 s at tt and 38 s at ss_hot, thd_db -92.835 dB against -92.837 dB at tt and -91.735 dB against -91.741 dB at ss_hot. KLU alone gave 96 s and 86 s with thd_db within 0.001 dB. The 4 ms of settling and the eight periods stay. |
+| T2 | The model bench takes about 2 minutes of CPU a corner, and ran two ngspice at once (CPU above its wall time). | `signoff sim signoff/docent_gain.toml model --corner tt`, extracted core, 2026-12-24: 133 s of CPU, 97 s of it in the thd deck | Its thd deck is the thd bench's 12 ms transient (T1); the core deck took 14 s, cdn6's 64 operating points 12 s, the gain of the transistors 8 s, the rest under 1 s each (each deck's time is on the bench's stderr). | The decks run one after another, with KLU except cdn6's, and the thd deck takes T1's 2 us step cap: 60 s at tt (thd 37 s, core 9 s, cdn6 10 s, gain 3 s), gain_match_db 0.01366 dB as before, thd_circuit_db -92.835 dB against -92.837 dB, c3 0.0046645 against 0.0046633; KLU alone gave 124 s with every figure unchanged. |
