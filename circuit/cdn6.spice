@@ -15,6 +15,17 @@ xn7 m6 g m7 b sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xn8 m7 g s  b sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends cdn6_nu
 
+* diode unit of VG: W=1 L=39.8 as two L=19.9 devices in series, the level-1 unit's current
+* density at four times its current
+* two high, because diode stacks of four or eight on VG stalled Newton at nearly every step of
+* the power-up while VDD was below 0.35 V; the short stack conducts about 6 % more than the
+* level-1 unit at the same W/L, so the copy is 8 of 23 mirror units (not 8 of 24), and L = 19.9
+* centres I_T on the corners (+-1.3 %, cold high)
+.subckt cdn6_du d g s b
+xn1 d  g m1 b sky130_fd_pr__nfet_01v8 w=1 l=19.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn2 m1 g s  b sky130_fd_pr__nfet_01v8 w=1 l=19.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends cdn6_du
+
 * mirror unit of the reference: W=0.8 L=40 lvt as two L=20 devices in series
 * lvt keeps G at 0.78 V or more at ss, 1.7 V, -20 C; about 0.5 % on the 8:16 ratio
 .subckt cdn6_pu d g s b
@@ -36,7 +47,7 @@ xm4  G   D2  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.2 l=8 ad=0.348 as=0.348 pd=
 * at X = VCM it has VGS = 0 and VSB = 0.9 V, and leaks pA
 xms  G   VCM X   VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* 16 units into X (VCM/R_T, 0.85 uA), 8 into VG (0.42 uA)
+* 15 units into X (VCM/R_T, 0.85 uA), 8 into VG (0.45 uA)
 xr1  X  G VDD VDD cdn6_pu
 xr2  X  G VDD VDD cdn6_pu
 xr3  X  G VDD VDD cdn6_pu
@@ -52,7 +63,6 @@ xr12 X  G VDD VDD cdn6_pu
 xr13 X  G VDD VDD cdn6_pu
 xr14 X  G VDD VDD cdn6_pu
 xr15 X  G VDD VDD cdn6_pu
-xr16 X  G VDD VDD cdn6_pu
 xc1  VG G VDD VDD cdn6_pu
 xc2  VG G VDD VDD cdn6_pu
 xc3  VG G VDD VDD cdn6_pu
@@ -117,17 +127,10 @@ xrt51 r50 r51 VSS sky130_fd_pr__res_high_po w=1.41 l=85.635
 xrt52 r51 r52 VSS sky130_fd_pr__res_high_po w=1.41 l=85.635
 xrt53 r52 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=85.635
 
-* VG: eight diode-connected level-1 units take the copy, so I_T equals it
-* their drains at ~0.84 V sit near the array's 0.9 V, so channel-length modulation does not move
-* the ratio; eight, not fewer, keep C(VG)/gm near 5 us for power-up
-xg1 VG VG VSS VSS cdn6_nu
-xg2 VG VG VSS VSS cdn6_nu
-xg3 VG VG VSS VSS cdn6_nu
-xg4 VG VG VSS VSS cdn6_nu
-xg5 VG VG VSS VSS cdn6_nu
-xg6 VG VG VSS VSS cdn6_nu
-xg7 VG VG VSS VSS cdn6_nu
-xg8 VG VG VSS VSS cdn6_nu
+* VG: two diode units of W/L 1/40, together the W/L of the eight level-1 units, take the copy,
+* so I_T equals it; their drains at ~0.84 V sit near the array's 0.9 V
+xg1 VG VG VSS VSS cdn6_du
+xg2 VG VG VSS VSS cdn6_du
 
 * level 1: eight identical units, four for T5, two for T4, one for T3 and the feeder of level 2
 * identical units with one gate and one source share a current by symmetry in any region; a

@@ -2,6 +2,8 @@ proc cdn6 {} {
     set c cdn6
     set unit [series cdn6_nu]
     set unit_kind [series_kind cdn6_nu]
+    set diode [series cdn6_du]
+    set diode_kind [series_kind cdn6_du]
     set mirror [series cdn6_pu]
     set mirror_kind [series_kind cdn6_pu]
     cell cdn6 {
@@ -12,13 +14,23 @@ proc cdn6 {} {
         set left $::left
         set x [expr {$left + 1.5}]
 
-        # level 1 and the VG replica, mirror-symmetric about the middle, a dummy at each end
+        # level 1 mirror-symmetric about the VG diodes in the middle row, a dummy at each end
         set bottom 0
         open_band p $bottom $x [mos_width [dict get $unit l] [dict get $unit nf]]
         set inner [lrepeat [expr {[dict get $unit nf] - 1}] ""]
         set gates [lrepeat [dict get $unit nf] VG]
         dummy_row $unit_kind $unit $x [next_row 1]
-        foreach drain {VG L5 VG L4 VG L5 VG L3 Y VG L5 VG L4 VG L5 VG} {
+        foreach drain {L5 L4 L5 L3 VG Y L5 L4 L5} {
+            if {$drain eq "VG"} {
+                # both diode units in one call, sharing the source, centred under the units
+                set pair [dict replace $diode nf [expr {2 * [dict get $diode nf]}]]
+                set half [lrepeat [expr {[dict get $diode nf] - 1}] ""]
+                set width [row_width [list [list $diode_kind $pair]] 1]
+                set offset [expr {([mos_width [dict get $unit l] [dict get $unit nf]] - $width) / 2.0}]
+                mos_row $diode_kind $pair [expr {$x + $offset}] [next_row [dict get $diode w]] \
+                    [list VG {*}$half VSS {*}$half VG] [lrepeat [dict get $pair nf] VG] 1
+                continue
+            }
             mos_row $unit_kind $unit $x [next_row [dict get $unit w]] [list $drain {*}$inner VSS@ring] $gates
         }
         dummy_row $unit_kind $unit $x [next_row 1]
@@ -46,13 +58,13 @@ proc cdn6 {} {
         }
         band p VSS $left $bottom $::ring_right [expr {$::y + 0.3}]
 
-        # PMOS mirror: 16 units into X and 8 into VG, mirror-symmetric, a dummy at each end
+        # PMOS mirror: 15 units into X and 8 into VG, mirror-symmetric, a dummy at each end
         set bottom [expr {$::y + 3.0}]
         open_band n $bottom $x [mos_width [dict get $mirror l] [dict get $mirror nf]]
         set inner [lrepeat [expr {[dict get $mirror nf] - 1}] ""]
         set gates [lrepeat [dict get $mirror nf] G]
         dummy_row $mirror_kind $mirror $x [next_row [dict get $mirror w]]
-        foreach drain {X VG X X VG X X VG X X VG X X VG X X VG X X VG X X VG X} {
+        foreach drain {X VG X X VG X X VG X X VG X VG X X VG X X VG X X VG X} {
             mos_row $mirror_kind $mirror $x [next_row [dict get $mirror w]] [list $drain {*}$inner VDD@ring] $gates
         }
         dummy_row $mirror_kind $mirror $x [next_row [dict get $mirror w]]
