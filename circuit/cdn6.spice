@@ -15,19 +15,16 @@ xn7 m6 g m7 b sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xn8 m7 g s  b sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends cdn6_nu
 
-* diode unit of VG: W=1 L=39.8 as two L=19.9 devices in series, the level-1 unit's current
-* density at four times its current
-* two high, because diode stacks of four or eight on VG stalled Newton at nearly every step of
-* the power-up while VDD was below 0.35 V; the short stack conducts about 6 % more than the
-* level-1 unit at the same W/L, so the copy is 8 of 23 mirror units (not 8 of 24), and L = 19.9
-* centres I_T on the corners (+-1.3 %, cold high)
+* diode unit of VG: W=1 L=39.8 as two L=19.9 devices in series
+* two high, because diode-connected stacks of three or more at nA stall Newton at nearly every
+* step of the power-up while VDD is below 0.35 V; L = 19.9 centres I_T on the corners
 .subckt cdn6_du d g s b
 xn1 d  g m1 b sky130_fd_pr__nfet_01v8 w=1 l=19.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xn2 m1 g s  b sky130_fd_pr__nfet_01v8 w=1 l=19.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends cdn6_du
 
 * mirror unit of the reference: W=0.8 L=40 lvt as two L=20 devices in series
-* lvt keeps G at 0.78 V or more at ss, 1.7 V, -20 C; about 0.5 % on the 8:16 ratio
+* lvt keeps G at 0.78 V or more at ss, 1.7 V, -20 C; about 0.5 % on the 8:15 ratio
 .subckt cdn6_pu d g s b
 xp1 d  g m1 b sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 ad=0.232 as=0.232 pd=2.18 ps=2.18
 xp2 m1 g s  b sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 ad=0.232 as=0.232 pd=2.18 ps=2.18
@@ -36,7 +33,7 @@ xp2 m1 g s  b sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 ad=0.232 as=0.232 pd=2.18 p
 .subckt cdn6 VDD VSS VCM A B T0 T1 T2 T3 T4 T5 NB PB
 
 * reference amplifier holds X at VCM across R_T
-* the gates of the 24 mirror units (~4 pF at G) make the dominant pole; the tail stays near 40 nA
+* the gates of the 23 mirror units (~4 pF at G) make the dominant pole; the tail stays near 40 nA
 * so that the pole of X (R_T with its own poly capacitance) sits above crossover
 xmt  TL  NB  VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ tail from NB: W/L 1/32 against the 0.25 uA unit's 1/4; 39 nA simulated at tt
 xm1  G   VCM TL  VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ input at VCM; LVT keeps TL >= 0.42 V (tail VDS-VDsat >= 0.32 V at ss cold)
@@ -127,8 +124,9 @@ xrt51 r50 r51 VSS sky130_fd_pr__res_high_po w=1.41 l=85.635
 xrt52 r51 r52 VSS sky130_fd_pr__res_high_po w=1.41 l=85.635
 xrt53 r52 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=85.635
 
-* VG: two diode units of W/L 1/40, together the W/L of the eight level-1 units, take the copy,
-* so I_T equals it; their drains at ~0.84 V sit near the array's 0.9 V
+* VG: two diode units take the copy, so I_T follows it; the short stack conducts 5 to 7 % more
+* than a level-1 unit at equal W/L and VG (more when hot), so the copy is 8 of 23 mirror units
+* and I_T stays within 1.3 % of the eight-high diodes' at every corner
 xg1 VG VG VSS VSS cdn6_du
 xg2 VG VG VSS VSS cdn6_du
 
