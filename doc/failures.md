@@ -29,4 +29,4 @@ Each was seen in a simulation named beside it (ngspice 45, sky130A models, tt un
 | M2 | Under that fault the model's gain stayed at 30.08 dB although the fit gave Rf = 620.0 k. | model bench on a patched copy, tt | The model had no rf parameter (it used 32 runit), and ngspice only warns about an unknown .model parameter and drops it. | rf is a parameter of the model, and the model's decks fail on "unrecognized parameter": 29.81 dB, as the transistors give. |
 | E1a | Reading the trim curve as dc sweeps of two code nodes (all 64 trim codes at x32, then the gain codes at the trimmed word, each point started from the last) was slower than the sixteen operating points it replaced: after 5 min 19 s of wall time (3 min 40 s of CPU each) neither of two seeds had finished, where the old method took 2 min 17 s for both (about 208 s of CPU a seed, 16 dynamic gmin steppings in each log). | `signoff sim signoff/docent_gain.toml trim --corner tt --samples 2 -j 2`, extracted core, 2026-12-24 | Not analysed. A sweep point reached through a code change that flips several bits may fail the plain Newton step and fall back to gmin stepping, and 64 points are far more than the 16 that the search needs. | Not kept: the bench still solves each point from nothing. Next to try: an operating point started from the last solution for only the codes that the search asks for. |
 | E2a | cf_inv's local loop holds two integrators (X on a cf_ab copy's drain with 2 pF, and GP), patched with 43 pF through 74 k at GP. | loops bench, extracted core, tt, x32: pm_fip 50.6 deg at 431 kHz | X of cf_inv has no resistive path, so below Rz's zero the loop rolls off at 40 dB a decade. | Tried: X of cf_inv terminated to VB by a res_high_po, xcz2 and xrz2 removed, the 2 pF at X kept in cf_ab only. With 150 k (l=161), pm_fip 52.3 deg at 1.21 MHz. With 75 k (l=81), pm_fip 89.2 deg at 831 kHz and pm_min_deg 66.5 (cdn6's reference), tt, x32, input CM 0.9 V, extracted; norton SIGNOFF PASS, core_loop_gain 47.3 dB worst (ss_hot), 0.49 mm2. Not taken in: with it the stab bench (`signoff sim signoff/docent_gain.toml stab --corner tt`, x32) read the common-mode return ratio at VC as -5.5e4 - 9.5e4 j at 10 Hz (arg -119.8 deg), which the reader refuses, so pm_common_mode had no value; the cause was not looked for. The 75 k termination also adds about 13 nV/rtHz input-referred in quadrature (by hand, not simulated). The change is not in the design. |
-| G3 | The power-up transient stalled while VDD was below about 0.35 V: at ss_hot, code 5, on the extraction the first 1 us took 228 s and 27157 Newton iterations, and the whole 300 us run did not finish in 18 minutes. | startup bench, ss_hot, code 5, extracted core; the same deck on norton's schematic cut to its first 3 us | cdn6's eight diode-connected units on VG, each eight W=1 L=20 devices in series, whose inner nodes float at nA or less until the copy turns on. First 3 us on the schematic, transient iterations: 45388 as drawn; 102 with only the VG units two devices high; 20744 with only the level-1 units two high; 20549 with the inner nodes of the VG stacks tied; 9550 with VG held at VSS while VDD < 0.45 V; 5690 with abstol=1e-10 vntol=1e-5 on the tran; 51571 with VG on three units of three and 79641 on four units of four (each set at the level-1 W/L). Equal W/L does not make a short stack a copy of the eight-high unit: a two-high diode set fed 0.42 uA gives 4.6 % (ff_cold) to 6.9 % (ss_hot) less current through the level-1 units than an eight-high set. | VG takes the copy through two units of two W=1 L=19.9 devices; the mirror gives 8 of 23 units to VG (15 to X, one fewer than before), and L=19.9 centres the ratio. The level-1 units are unchanged. cdn6 bench, I_T against the eight-high diodes: +0.07 % tt, +1.18 % ss_cold, -1.22 % ss_hot, +1.31 % ff_cold, -1.16 % ff_hot; dnl_max_lsb 0.0226 at tt as before. The startup bench at ss_hot, code 5, on the extraction: settle_us 74.73, startup_live 1, 320 s of CPU. Not mended: on the extraction the first 1 us still takes about 100,000 of the run's 105,551 transient iterations (2668 accepted points, 211 s of analysis in a lone ngspice). The same run took 5,327 iterations (17 s) without the 200 coupling capacitors under 0.1 fF on the inner nodes of the serpentine resistors, 11,125 (29 s) without the two shorted dummies of cf_core and the mirror that carry the ring's junction (their junction areas alone change nothing), and 10,886 (35 s) with method=gear; settle_us stayed within 0.06 us in each. |
+| G3 | The power-up transient stalled while VDD was below about 0.35 V: at ss_hot, code 5, on the extraction the first 1 us took 228 s and 27157 Newton iterations, and the whole 300 us run did not finish in 18 minutes. | startup bench, ss_hot, code 5, extracted core; the same deck on norton's schematic cut to its first 3 us | cdn6's eight diode-connected units on VG, each eight W=1 L=20 devices in series, whose inner nodes float at nA or less until the copy turns on. First 3 us on the schematic, transient iterations: 45388 as drawn; 102 with only the VG units two devices high; 20744 with only the level-1 units two high; 20549 with the inner nodes of the VG stacks tied; 9550 with VG held at VSS while VDD < 0.45 V; 5690 with abstol=1e-10 vntol=1e-5 on the tran; 51571 with VG on three units of three and 79641 on four units of four (each set at the level-1 W/L). Equal W/L does not make a short stack a copy of the eight-high unit: a two-high diode set fed 0.42 uA gives 4.6 % (ff_cold) to 6.9 % (ss_hot) less current through the level-1 units than an eight-high set. | VG takes the copy through two units of two W=1 L=19.9 devices; the mirror gives 8 of 23 units to VG (15 to X, one fewer than before), and L=19.9 centres the ratio. The level-1 units are unchanged. cdn6 bench, I_T against the eight-high diodes: +0.07 % tt, +1.18 % ss_cold, -1.22 % ss_hot, +1.31 % ff_cold, -1.16 % ff_hot; dnl_max_lsb 0.0226 at tt as before. The startup bench at ss_hot, code 5, on the extraction: settle_us 74.73, startup_live 1, 320 s of CPU. Not mended: on the extraction the first 1 us still takes about 100,000 of the run's 105,551 transient iterations (2668 accepted points, 211 s of analysis in a lone ngspice). The same run took 5,327 iterations (17 s) without the 200 coupling capacitors under 0.1 fF on the inner nodes of the serpentine resistors, 11,125 (29 s) without the two shorted dummies (an nfet_01v8_lvt W=10 L=4 and a pfet_01v8_lvt W=4 L=8) to which Magic gives a tap ring's junction, 140 and 113 um2 (with normal junctions instead they run as drawn), and 10,886 (35 s) with method=gear; settle_us stayed within 0.06 us in each. |
