@@ -19,19 +19,19 @@ proc cdn6 {} {
         open_band p $bottom $x [mos_width [dict get $unit l] [dict get $unit nf]]
         set inner [lrepeat [expr {[dict get $unit nf] - 1}] ""]
         set gates [lrepeat [dict get $unit nf] VG]
+        set pair [dict replace $diode nf [expr {2 * [dict get $diode nf]}]]
+        set half [lrepeat [expr {[dict get $diode nf] - 1}] ""]
+        set offset [expr {([mos_width [dict get $unit l] [dict get $unit nf]] \
+            - [row_width [list [list $diode_kind $pair]] 1]) / 2.0}]
         dummy_row $unit_kind $unit $x [next_row 1]
         foreach drain {L5 L4 L5 L3 VG Y L5 L4 L5} {
             if {$drain eq "VG"} {
-                # both diode units in one call, sharing the source, centred under the units
-                set pair [dict replace $diode nf [expr {2 * [dict get $diode nf]}]]
-                set half [lrepeat [expr {[dict get $diode nf] - 1}] ""]
-                set width [row_width [list [list $diode_kind $pair]] 1]
-                set offset [expr {([mos_width [dict get $unit l] [dict get $unit nf]] - $width) / 2.0}]
+                # both diode units in one call sharing their source, centred under the units
                 mos_row $diode_kind $pair [expr {$x + $offset}] [next_row [dict get $diode w]] \
                     [list VG {*}$half VSS {*}$half VG] [lrepeat [dict get $pair nf] VG] 1
-                continue
+            } else {
+                mos_row $unit_kind $unit $x [next_row [dict get $unit w]] [list $drain {*}$inner VSS@ring] $gates
             }
-            mos_row $unit_kind $unit $x [next_row [dict get $unit w]] [list $drain {*}$inner VSS@ring] $gates
         }
         dummy_row $unit_kind $unit $x [next_row 1]
         band p VSS $left $bottom $::ring_right [expr {$::y + 0.3}]
