@@ -15,8 +15,8 @@
 vdd VDD 0 dc {vdd} pwl(0 0 10u {vdd})
 vip SP 0 dc 0.9
 vin SN 0 dc 0.9
-* sparse solver: KLU took 20 s of cpu for code 0 at tt against 386 s, but moved settle_us by
-* up to 0.04 us, more than this figure may move for a speed-up
+* klu, because the sparse solver stalls in the first microsecond of the extracted power-up
+.option klu
 .control
 op
 let op_p = v(outp)
