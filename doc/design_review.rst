@@ -197,10 +197,10 @@ mismatch seeds at tt.
    * - E1
      - make test took 90 minutes on 8 cores (trim 245 CPU-min, startup 125, iq 57)
      - high
-     - open: make test now prints each bench's summed run time and longest run
-       (docent.timetable); reading the trim codes as dc sweeps was slower than separate
-       operating points and was not kept (failures E1a); the stiff power-up is not mended
-     - the time table printed by make test in CI; signoff/pending e1_time
+     - mended under G1 to G5: one thread a run, one op a loops or stab run, the trim readings
+       cached, KLU where no .noise runs, cdn6's short diode units, the power-up on KLU
+     - .ci/run of e9bd5c3 on a clean clone: make test 848 s on 8 cores, 4292 s of CPU in all,
+       no run over 66 s of ngspice CPU; the time table printed by make test
    * - E2
      - cf_inv's local loop holds two integrators (X and GP), patched with 43 pF at GP: 42.5 deg at
        x32 at ss_low_rc
@@ -260,8 +260,8 @@ mismatch seeds at tt.
        operating-point times)
      - high
      - not built yet: one loaded deck per corner and code, each point started from the last
-     - not run; the fine section waits for the time budget (signoff/pending e1_time,
-       docent_gain:spec:gain_error_fine)
+     - not run; the time budget is now met with room (G1 to G5), the fine section is not built
+       (signoff/pending docent_gain:spec:gain_error_fine)
    * - F2
      - the bandwidth at x32, F = 5 can miss 20 kHz (17.5 to 24.5 kHz by a two-pole estimate)
      - high
@@ -284,6 +284,57 @@ mismatch seeds at tt.
      - not built yet: loops and stab at F = 5, gain_dec's bench on F codes 6 and 7, the fault
        rewritten
      - not run (signoff/pending docent_gain:spec:gain_error_fine)
+
+   * - G1
+     - command benches ran ngspice on two threads (trim: 240 s of CPU for 131 s of wall time a seed)
+     - high
+     - every command bench sets one thread itself; the model bench runs its decks one at a time
+       (failures G1)
+     - the time table of make test: CPU over wall time for every bench (.ci/run of e9bd5c3: 0.94 to 0.99 for every bench that runs ngspice; cal_flow 1.60, the
+       OpenROAD flow on several threads)
+   * - G2
+     - every operating point solved from nothing (2457 iterations), fifteen times a loops run
+     - high
+     - loops and stab solve one op and start every ac from it as nodesets (docent/warm.py); KLU
+       wherever no .noise runs (failures G2)
+     - loops 76.3 to 17.8 s and stab 18.6 to 10.3 s of CPU at tt, x32, margins equal to the
+       printed digit; in .ci/run of e9bd5c3, loops 111 s and stab 72 s of CPU for ten runs each
+   * - G3
+     - the power-up stalled while VDD was below 0.35 V (ss_hot, x32: over 18 minutes)
+     - high
+     - cdn6's VG diode units two devices high with the copy at 8 of 23 mirror units (failures
+       G3), redrawn; the startup bench on KLU, which clears what the extraction still stalled
+       (failures G3b)
+     - norton SIGNOFF PASS; startup at ss_hot, x32: 30 s of CPU, settle_us 74.75 against 74.73 on
+       the sparse solver; all ten startup runs 231 s of CPU; cdn6 bench I_T within 1.3 % of the
+       eight-high diodes at every corner, dnl 0.0226 LSB at tt as before
+   * - G4
+     - the trim bench read (T, G) = (32, 5) three times and the trimmed code twice
+     - medium
+     - one cache of readings per (T, G), the start-up logic's search unchanged; KLU (failures G4)
+     - trim at tt on seeds 1 and 2: every figure equal, 30 s of CPU a seed (63 and 56 before)
+   * - G5
+     - the time table gave wall time only
+     - medium
+     - each deck appends its ngspice CPU time to cpu.txt (bench/cpu.sh), each command bench its
+       own and its children's (docent.deck.record_cpu); docent.timetable prints wall, CPU and
+       CPU over wall per bench and per fault, and make test its whole wall and CPU time
+     - tests/test_timetable.py; make test in .ci/run of e9bd5c3: 848 s of wall time, 4292 s of
+       CPU
+   * - G6
+     - a resistor from cf_inv's X to VB leaves the output common mode open-loop unstable
+     - high
+     - that candidate is out (failures E2a); stab_post.py refuses a return ratio with a
+       right-half-plane pole or read above its dominant pole, as loops_post.py does
+     - tests/test_stab_post.py; the common-mode sweep starts at 10 mHz, pm_cm unchanged
+   * - G7
+     - stab and loops could not judge a schematic: their probes hung on floating nodes
+     - medium
+     - probes in their own files under the schematic's names, resolved to the view simulated
+       (failures G7)
+     - stab and loops at tt with --schematic: within 1.2 deg of the extraction except four
+       margins at 2.8 to 3.5 deg (no wiring capacitance in the schematic); signoff/pending
+       g7_schematic_margins
 
 Findings of later reviews
 -------------------------
@@ -330,4 +381,6 @@ Findings of later reviews
 
 Runs: `signoff run signoff/docent_gain.toml` (extracted core) and `signoff run
 signoff/norton.toml` in `.ci/run` on a clean clone of commit 9698697, 2026-12-24, both SIGNOFF
-PASS; `make crossings` for D5.
+PASS; `make crossings` for D5. G1 to G7: the runs named in each row, and `.ci/run` on a clean
+clone of e9bd5c3, 2026-12-24 (docent_gain SIGNOFF OPEN with gain_error_fine not built, every
+other row met; norton SIGNOFF PASS).

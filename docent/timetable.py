@@ -45,14 +45,15 @@ def cpu_seconds(folder):
 
 
 def bench_folders(root):
-    """(label, bench folder) for spec/BENCH under root, and under each planted fault's folder."""
+    """(label, bench folder) for spec/BENCH under root, and faults/NAME/run/spec/BENCH of each planted
+    fault that reran a row."""
     root = Path(root)
     spec = root / "spec"
     if not spec.is_dir():
         raise MeasureError(f"{root}: no spec folder, so no bench ran there")
     found = [(bench.name, bench) for bench in spec.iterdir() if bench.is_dir()]
-    for fault_spec in sorted((root / "faults").glob("*/spec")):
-        found += [(f"{bench.name} (fault {fault_spec.parent.name})", bench)
+    for fault_spec in sorted((root / "faults").glob("*/run/spec")):
+        found += [(f"{bench.name} (fault {fault_spec.parent.parent.name})", bench)
                   for bench in fault_spec.iterdir() if bench.is_dir()]
     return sorted(found)
 

@@ -39,7 +39,7 @@ def test_deck_runs_add_up_and_a_command_bench_stands_for_its_children(tmp_path):
 
 def test_fault_runs_get_their_own_rows(tmp_path):
     make_run(tmp_path, "ac", "tt_code_0", 0, 10)
-    make_run(tmp_path / "faults" / "gain_dec_code4", "ac", "tt_code_4", 0, 20, "ngspice 11\n")
+    make_run(tmp_path / "faults" / "gain_dec_code4" / "run", "ac", "tt_code_4", 0, 20, "ngspice 11\n")
     rows = {row[0]: row for row in timetable.table(tmp_path)}
     assert rows["ac (fault gain_dec_code4)"][1:4] == (1, 20, 11.0)
     assert rows["ac"][3] == 5.0

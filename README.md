@@ -36,8 +36,10 @@ doc/interfaces.md.
 
 ## Results
 
-Figures from `signoff run signoff/docent_gain.toml` and `signoff run signoff/norton.toml`, run
-by `.ci/run` on a clean clone of commit 9698697 (2026-12-24): both end SIGNOFF PASS. docent_gain
+Figures from `signoff run signoff/docent_gain.toml` and `signoff run signoff/norton.toml`, run by
+`.ci/run` (as `make test`) on a clean clone of commit e9bd5c3 with an empty HOME, 2026-12-24.
+norton ends SIGNOFF PASS. docent_gain ends SIGNOFF OPEN: 19 of its 20 rows are met, and the one
+open row is gain_error_fine, whose fine-step section is not built yet (signoff/pending). docent_gain
 simulates norton's extraction (Magic, capacitance only, from build/layout/norton.gds) inside the
 schematic netlists of rarray and gain_dec, which keep their junction areas and estimated wire
 loads. Worst over the five corners of the specification (tt; ss 1.7 V at -20 and 85 C, res and
@@ -51,19 +53,20 @@ extraction adds only capacitance, and the figure judged and given here is the ex
 |---|---|---|---|---|---|
 | gain error at 100 Hz, codes 0..5 | <= 0.25 dB | 0.036 dB | ff_hot, x32 | extracted core | met |
 | gain error at 100 Hz, tt | <= 0.25 dB | 0.018 dB | tt, x32 | extracted core | met |
+| gain error of the fine-step section | <= 0.25 dB | | | | not built (pending) |
 | -3 dB bandwidth at x32 | >= 20 kHz | 40.9 kHz | ss_hot | extracted core | met |
 | THD, 1 Vpp diff. out, 1 kHz, x32 | <= -60 dB | -88.9 dB | ss_cold | extracted core | met |
-| supply current, tt | <= 50 uA | 36.8 uA | tt | extracted core | met |
-| quiescent current / typical | 0.6 .. 1.8 | 1.00 .. 1.015 | | extracted core | met |
+| supply current, tt | <= 50 uA | 36.9 uA | tt | extracted core | met |
+| quiescent current / typical | 0.6 .. 1.8 | 0.9995 .. 1.015 | | extracted core | met |
 | input-referred noise, 1 kHz, x32 | <= 120 nV/rtHz | 102.1 nV/rtHz | ss_hot | extracted core | met |
-| offset before trim, x32 (50 seeds) | <= 240 mV | 82.4 mV | tt, seed 1 | extracted core | met |
-| trim span, smaller side (50 seeds) | >= 240 mV | 258.9 mV | tt, seed 34 | extracted core | met |
-| offset after the trim search (50 seeds) | <= 6 mV | 4.55 mV | tt, seed 7 | extracted core | met |
+| offset before trim, x32 (50 seeds) | <= 240 mV | 57.3 mV | tt, seed 17 | extracted core | met |
+| trim span, smaller side (50 seeds) | >= 240 mV | 259.0 mV | tt, seed 21 | extracted core | met |
+| offset after the trim search (50 seeds) | <= 6 mV | 4.33 mV | tt, seed 12 | extracted core | met |
 | phase margin, differential loop, x1 and x32 | >= 45 deg | 54.9 deg | ff_hot, x32 | extracted core | met |
-| phase margin, common-mode loop, x1 and x32 | >= 45 deg | 57.1 deg | ss_cold, x32 | extracted core | met |
+| phase margin, common-mode loop, x1 and x32 | >= 45 deg | 57.2 deg | ss_cold, x32 | extracted core | met |
 | phase margin, local loops, x1 and x32 | >= 45 deg | 48.1 deg | ff_cold, x32 | extracted core | met |
 | settling after power-on, x1 and x32 | <= 100 us | 74.7 us | ss_hot, x32 | extracted core | met |
-| core loop gain at 100 Hz, norton alone at x32 | >= 40 dB | 47.4 dB | ss_hot | extraction | met |
+| core loop gain at 100 Hz, norton alone at x32 | >= 40 dB | 47.4 dB | | extraction | met |
 | Verilog-A model against transistors, gain at x32 | <= 0.1 dB | 0.018 dB | ss_hot | model against extracted core | met |
 | start-up search logic: failed checks in cal_sim | 0 | 0 | | model and RTL | met |
 | start-up search logic: setup slack, routed | >= 0 ns | 77.2 ns | slow corner | routed block | met |
@@ -78,33 +81,25 @@ are caught: gain_dec_code4 (a wrong literal in the code-4 decoder) and rarray_rf
 640 k to 620 k) by gain_error_typical, cal_truncate (docent_cal keeps c where it must round) by
 cal_logic_bench, and out_ab_mb_substrate (out_ab's floating NMOS drawn in the substrate instead
 of its deep n-well island) by LVS. norton passes DRC (KLayout deck and Magic's rules)
-and LVS in netgen, 478 devices in 0.74 mm2 (doc/plots/layout.png, made by layout/plot.py). The
-verdicts are SIGNOFF PASS for both configurations. The stretch noise row, the row of the
-fine-step section (not built) and the open items of the design review stand in signoff/pending,
-which every run prints. In that CI run
-docent_gain's sign-off took 2896 s, norton's 92 s and `make test` 2999 s on 8 cores, above the
-30 minutes aimed at. `signoff run --release` on each configuration (same clone, 2026-12-24):
-norton ends SIGNOFF PASS; docent_gain ends SIGNOFF FAIL, 18 of 19 rows passed, because the iq
-bench at ss_hot (two power-up transients, signoff/pending startup_ss_hot_d10) had not finished
-within signoff's 30 minutes while other simulations shared the cores, so quiescent_ratio had no
-value there. iq and startup now run with 60-minute time-outs; --release was not run again. Two trials that added a capacitor to cf_inv (failures note X1) were signed
-off by no run and are not in the design.
+and LVS in netgen, in 0.72 mm2 (doc/plots/layout.png, made by layout/plot.py). The stretch noise
+row, the fine-step section (not built) and the open items of the design review stand in
+signoff/pending, which every run prints.
 
-Since that run the top cell has lost its two probe sources (the stability bench builds its own
-top with them), the common conditions sit in bench/conditions.spice, and `make test` prints each
-bench's time. On the extraction at tt the stab bench then read pm_differential 56.7 deg and
-pm_common_mode 59.9 deg at x32 (`signoff sim signoff/docent_gain.toml stab --corner tt`,
-2026-12-24). A `.ci/run` of that commit (5f27289) on a clean clone with an empty
-HOME, started at 14:21 UTC, had passed pytest (162 passed, 1 listed miss) and drawn the layout,
-and signoff had finished ac, iq, noise, stab, supply, thd, trim and loops, when this was written
-at 15:22 UTC. Its worst figures read from the finished runs' logs equal the table's (gain error 0.036 dB,
-pm_differential 54.9 deg at ff_hot, pm_common_mode 57.1 deg at ss_cold, local loops
-48.1 deg). It had not reached its verdict, so these commits are signed off by no finished run.
+### Time of the sign-off
 
-The datasheet (doc/datasheet.md) has the pins, the operating conditions, the start-up
-calibration, the curves and the device choices. The Verilog-A model is described in doc/model.md
-and its long records (a 64 s synthetic ECG and the 64-code trim curve at every corner) in
-doc/model_records.md; docent_cal in doc/docent_cal.md and its flow in doc/cal_flow.md.
+In that run `make test` took 848 s of wall time on 8 cores and 4292 s of CPU (4144 s user, 148 s
+system, every child process included), against 20 minutes and 150 CPU-minutes; docent_gain's
+`signoff run` took 754 s and norton's 87 s. The time table that `make test` prints after each
+configuration (docent.timetable, from the CPU time that each run writes to cpu.txt) gave, in CPU
+seconds: trim 1945 (50 seeds, 53 s the longest seed), cal_flow 396, model 320, ac 260, thd 228,
+iq 210 (55 s the longest, at ss_hot), startup 170 (26 s the longest), loops 111, stab 72,
+cal_sim 33, noise 28, psrr 28, supply 19, and norton's core 81; the benches' sum is 63.7
+CPU-minutes, and the planted faults' reruns add 133 s. Every bench that runs ngspice has CPU over
+wall time between 0.94 and 0.99; cal_flow has 1.60, because the OpenROAD flow uses several
+threads and runs no ngspice. Before these changes the same `.ci/run` took 85 and 90 minutes (commits 315e93a and
+52f4421); the changes are in doc/failures.md (G1 to G4, G3b, G7) and in the review table.
+The fault reruns were not in that run's table, whose reader looked for them in the wrong folder;
+the reader was mended and run again on that run's folders, which gave the 133 s above.
 
 ## Commands
 
@@ -120,8 +115,8 @@ doc/model_records.md; docent_cal in doc/docent_cal.md and its flow in doc/cal_fl
 - `make test`: pytest of the measurement and sizing package (docent/), the layout, then
   `signoff run` on signoff/docent_gain.toml and signoff/norton.toml: every bench at every corner of the specification and
   every mismatch sample. After each configuration it prints the time of each bench
-  (`python3 -m docent.timetable build/signoff/NAME`: runs, summed run time and longest run, from
-  the run folders' file times; run times overlap on shared cores and are not CPU time).
+  (`python3 -m docent.timetable build/signoff/NAME`: runs, wall and CPU time, CPU over wall and the
+  longest run, per bench and per planted fault), and at the end its own wall and CPU time.
   `.ci/run` installs what it needs and runs `make test`.
 
 The project needs `signoff`, the machine's tested sign-off command (`signoff help`), besides
@@ -142,6 +137,10 @@ built yet stands in signoff/pending, which every run prints.
   `signoff sim signoff/docent_gain.toml kick --at code=5 --at vicm=0.85`); crossings.toml the
   crossings for `make crossings`; model.py,
   cal_sim.py and cal_flow.py are the command benches of the model and of docent_cal.
+  stab_probes.spice and loops_probes.spice hold those benches' probes under the schematic's net
+  names, which docent/warm.py resolves to the view simulated; stab and loops solve one operating
+  point and start every AC analysis from it (docent/warm.py). Every deck ends by running
+  cpu.sh, which appends its ngspice's CPU time to cpu.txt in the run folder for the time table.
 - model/: the Verilog-A model (docent_gain.va) and the cards fitted at each corner (generated by
   `make model-cards`).
 - rtl/: docent_cal, the start-up offset search (SystemVerilog); flow/: its OpenROAD flow.

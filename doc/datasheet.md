@@ -87,22 +87,23 @@ Worst figures over the five corners of the specification (tt 1.8 V 27 C; ss 1.7 
 mismatch seeds at tt for the trim rows. "Extracted core" means norton's Magic extraction
 (capacitance only) inside the schematic netlists of rarray and gain_dec. The noise rows run on that netlist too, although the specification names schematic .noise: the extraction adds only
 capacitance, and the figure judged and given here is the extraction's. Run:
-`signoff run signoff/docent_gain.toml` in `.ci/run` on a clean clone of commit 9698697,
-2026-12-24 (SIGNOFF PASS), unless the row names another.
+`signoff run signoff/docent_gain.toml` in `.ci/run` on a clean clone of commit e9bd5c3,
+2026-12-24 (SIGNOFF OPEN: every row below met; the fine-step section's row is not built yet),
+unless the row names another.
 
 | Row | Limit | Worst | Where | From |
 |---|---|---|---|---|
 | Gain error at 100 Hz, codes 0..5 | <= 0.25 dB | 0.036 dB | ff_hot, x32 | extracted core |
 | -3 dB bandwidth at x32 | >= 20 kHz | 40.9 kHz | ss_hot | extracted core |
 | THD, 1 Vpp differential output, 1 kHz, x32 | <= -60 dB | -88.9 dB | ss_cold | extracted core |
-| Supply current, tt | <= 50 uA | 36.8 uA | tt | extracted core |
-| Quiescent current over typical | 0.6 to 1.8 | 1.00 to 1.015 | every corner | extracted core |
+| Supply current, tt | <= 50 uA | 36.9 uA | tt | extracted core |
+| Quiescent current over typical | 0.6 to 1.8 | 0.9995 to 1.015 | every corner | extracted core |
 | Input-referred noise, 1 kHz, x32 | <= 120 nV/rtHz | 102.1 nV/rtHz | ss_hot | extracted core |
-| Output offset at x32 before trim | <= 240 mV | 82.4 mV | tt, seed 1 | extracted core |
-| Trim span, smaller side | >= 240 mV | 258.9 mV | tt, seed 34 | extracted core |
-| Output offset at x32 after the trim search | <= 6 mV | 4.55 mV | tt, seed 7 | extracted core |
+| Output offset at x32 before trim | <= 240 mV | 57.3 mV | tt, seed 17 | extracted core |
+| Trim span, smaller side | >= 240 mV | 259.0 mV | tt, seed 21 | extracted core |
+| Output offset at x32 after the trim search | <= 6 mV | 4.33 mV | tt, seed 12 | extracted core |
 | Phase margin, differential loop | >= 45 deg | 54.9 deg | ff_hot, x32 | extracted core |
-| Phase margin, common-mode loop | >= 45 deg | 57.1 deg | ss_cold, x32 | extracted core |
+| Phase margin, common-mode loop | >= 45 deg | 57.2 deg | ss_cold, x32 | extracted core |
 | Phase margin, local loops | >= 45 deg | 48.1 deg | ff_cold, x32 | extracted core |
 | Settling after power-on | <= 100 us | 74.7 us | ss_hot, x32 | extracted core |
 | Core loop gain at 100 Hz, norton alone, x32 | >= 40 dB | 47.4 dB | ss_hot | extraction (`signoff run signoff/norton.toml`) |
@@ -146,10 +147,11 @@ of 261.7 to 262.3 mV over the five corners (doc/model_records.md).
 
 | Choice | Where | Why | What shows it |
 |---|---|---|---|
-| Floating NMOS in its own p-well over deep n-well, source tied to body | the floating pair of every class AB loop (cf_core in cf_ab and cf_inv, out_ab, bias) | The translinear loop equates two gate-source voltages. With the body at VSS the floating device sees body effect, and the standby current moves with process and signal; the reference circuit was built in a plain n-well process and its standby current came out 14 % above prediction for this reason | quiescent current within 1.00 to 1.015 of typical at every corner; LVS fails when one such device is drawn in the substrate (planted fault out_ab_mb_substrate) |
+| Floating NMOS in its own p-well over deep n-well, source tied to body | the floating pair of every class AB loop (cf_core in cf_ab and cf_inv, out_ab, bias) | The translinear loop equates two gate-source voltages. With the body at VSS the floating device sees body effect, and the standby current moves with process and signal; the reference circuit was built in a plain n-well process and its standby current came out 14 % above prediction for this reason | quiescent current within 0.9995 to 1.015 of typical at every corner; LVS fails when one such device is drawn in the substrate (planted fault out_ab_mb_substrate) |
 | LVT devices where three gate-source voltages stack | the cf_core error pair and its load, the floating PMOS and the ABP diodes, cdn6's reference amplifier and mirror units, cf_out's common-gate device | At 1.7 V, ss, -20 C three standard-threshold V_GS and a saturated tail do not fit between the rails | every row met at ss_cold and ss_hot, 1.7 V |
 | res_high_po for every resistor | R1, Rf, R_T, the CMFB sense, the damping resistors | The kit's xhigh_po loses its temperature coefficient in ngspice and can give false operating points | gain error at most 0.039 dB over corners and crossings, since gain and trim span are ratios of one unit |
-| MOS current division for the trim | cdn6 | Switches are part of the division, so their resistance gives no error, as in the reference circuit | trim span 258.9 mV or more over 50 seeds; DNL below 0.03 LSB at the crossings |
+| Two-high diode units on cdn6's VG, the level-1 units eight high | cdn6 | Diode-connected stacks of four or eight long devices left their inner nodes floating at nA while VDD rose, which stalled the power-up simulation; two devices in series do not, at the level-1 units' width, with the mirror's copy at 8 of 23 units to make up the short stack's extra current | I_T within 1.3 % of eight-high diodes at every corner; start-up at ss_hot, x32 in 30 s of CPU (doc/failures.md, G3 and G3b) |
+| MOS current division for the trim | cdn6 | Switches are part of the division, so their resistance gives no error, as in the reference circuit | trim span 259.0 mV or more over 50 seeds; DNL below 0.03 LSB at the crossings |
 
 ## Against the reference circuit
 
@@ -165,5 +167,5 @@ signals rather than a wireless baseband, so it trades bandwidth for supply curre
 | Gain error | 0.4 dB | 0.036 dB |
 | Bandwidth | more than 4.1 MHz, 15 pF | 40.9 kHz, 5 pF |
 | Input-referred noise | 16.5 nV/rtHz at 18 dB, 71 at 0 dB | 102.1 nV/rtHz at 30 dB (1 kHz) |
-| Offset trim | 6 bits, output offset below 4 mV | 6 bits, output offset at most 4.55 mV (x32, 50 seeds) |
+| Offset trim | 6 bits, output offset below 4 mV | 6 bits, output offset at most 4.33 mV (x32, 50 seeds) |
 | Area | 1.45 mm x 1.28 mm | 0.74 mm2 for the drawn core |
