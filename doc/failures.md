@@ -37,3 +37,4 @@ Each was seen in a simulation named beside it (ngspice 45, sky130A models, tt un
 | G4 | The trim bench simulated 16 operating points a seed, three of them repeats of (T, G) = (32, 5) and two of the trimmed code. | trim bench, tt, seeds 1 and 2: 63 and 56 s of CPU | Each figure read its own codes. | One cache of readings per (T, G) shared by offset_pre, the search, offset_post, span and the offsets at codes 0..4, and KLU for the operating points: 13 ops and 30 s a seed, every figure equal (offset_post at seed 1: 1.9212 against 1.9211 mV). The search itself is the start-up logic's, unchanged. |
 | G3b | After the diode units were shortened (G3) the extracted power-up still spent about 100,000 Newton iterations in its first microsecond at ss_hot (243 s of CPU for code 5). | startup bench, ss_hot, code 5, extracted core, sparse solver | Not a property of one device: removing any of several small groups of elements (the 58 shorted dummies, or the 200 coupling capacitors under 0.1 fF on the serpentine resistors' inner nodes) cured it, while scaling every capacitor by 1.001 did not. It behaves as pivot order and round-off in the sparse solver near VDD = 0. | The startup bench runs on KLU. Every corner and both codes: settle_us within 0.14 us of the sparse solver's (largest at ff_hot, x1: 50.813 against 50.956 us), startup_live 1 in all ten runs, 231 s of CPU for the ten against 694 s, 30 s at ss_hot, x32 (`signoff sim signoff/docent_gain.toml startup --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at code=0,5`, 2026-12-24). supply and iq were already on KLU. |
 | G7 | stab and loops could not run on norton's schematic: they probe the extraction's flat names, so under `--schematic` their capacitors and sources landed on new floating nodes (loops stopped on "timestep too small"). | `signoff sim ... stab --schematic` and `loops --schematic`, tt | The probes named nets as the extraction flattens them (xdut.xcore.xcm_cms). | The probes sit in bench/stab_probes.spice and bench/loops_probes.spice with the schematic's names (xdut.xcore.xcm.cms); docent/warm.py resolves each against the op's nodes, so the same file reaches either view, and a name found in neither fails the run. At tt the schematic's margins are within 1.2 deg of the extraction's except pm_fip and pm_fin (3.3 to 3.5 deg), pm_fap at x1 (2.8) and pm_cm (2.8): the schematic has no wiring capacitance for norton. Open (signoff/pending g7_schematic_margins). |
+| T3 | The trim bench is still the largest share of the sign-off: 1945 s of CPU for its 50 seeds (53 s the longest seed), about half of all the benches' CPU. | `.ci/run` of e9bd5c3, time table | Each seed solves 13 operating points of the whole amplifier on the extraction (trim_ops = 13 in all 50 runs), each by dynamic gmin stepping from nothing (about 2 to 3 s under KLU); a .nodeset from an op at other codes does not help. | Kept: the 50 seeds and the start-up logic's search are the specification's. Not tried: reading the codes as steps of one transient (about 2.3 s of CPU a read by the design review's estimate, no faster than an op under KLU). |
