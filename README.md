@@ -99,7 +99,11 @@ wall time between 0.94 and 0.99; cal_flow has 1.60, because the OpenROAD flow us
 threads and runs no ngspice. Before these changes the same `.ci/run` took 85 and 90 minutes (commits 315e93a and
 52f4421); the changes are in doc/failures.md (G1 to G4, G3b, G7) and in the review table.
 The fault reruns were not in that run's table, whose reader looked for them in the wrong folder;
-the reader was mended and run again on that run's folders, which gave the 133 s above.
+the reader was mended and run again on that run's folders, which gave the 133 s above. A second
+`.ci/run` on a clean clone of 0007811 (the mended reader; the commits after it change only
+documents), also with an empty HOME, printed the same row figures and verdicts, with `make test`
+at 794 s of wall time and 3990 s of CPU, the planted faults' reruns in the table (cal_sim 60 s, ac
+33 and 31 s) and every bench that runs ngspice at 0.93 to 1.00 CPU over wall.
 
 ## Commands
 
