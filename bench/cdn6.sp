@@ -92,8 +92,7 @@ vt5 t5 0 dc {t5v*vdd} pwl(0 0 10u {t5v*vdd})
 
 xdut vddb 0 vcm a b t0 t1 t2 t3 t4 t5 nb pb cdn6
 
-* the sparse solver stays: with KLU this small block ran slower and the power-up settling
-* time moved by 0.04 us at tt
+* the sparse solver stays: with KLU this small block ran slower (18 s against 15 s at tt)
 .control
 set num_threads=1
 * results live in the constant plot, so they outlive the plots of the runs below

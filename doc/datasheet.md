@@ -151,7 +151,7 @@ of 261.7 to 262.3 mV over the five corners (doc/model_records.md).
 | LVT devices where three gate-source voltages stack | the cf_core error pair and its load, the floating PMOS and the ABP diodes, cdn6's reference amplifier and mirror units, cf_out's common-gate device | At 1.7 V, ss, -20 C three standard-threshold V_GS and a saturated tail do not fit between the rails | every row met at ss_cold and ss_hot, 1.7 V |
 | res_high_po for every resistor | R1, Rf, R_T, the CMFB sense, the damping resistors | The kit's xhigh_po loses its temperature coefficient in ngspice and can give false operating points | gain error at most 0.039 dB over corners and crossings, since gain and trim span are ratios of one unit |
 | Two-high diode units on cdn6's VG, the level-1 units eight high | cdn6 | Diode-connected stacks of four or eight long devices left their inner nodes floating at nA while VDD rose, which stalled the power-up simulation; two devices in series do not, at the level-1 units' width, with the mirror's copy at 8 of 23 units to make up the short stack's extra current | I_T within 1.3 % of eight-high diodes at every corner; start-up at ss_hot, x32 in 30 s of CPU (doc/failures.md, G3 and G3b) |
-| MOS current division for the trim | cdn6 | Switches are part of the division, so their resistance gives no error, as in the reference circuit | trim span 259.0 mV or more over 50 seeds; DNL below 0.03 LSB at the crossings |
+| MOS current division for the trim | cdn6 | Switches are part of the division, so their resistance gives no error, as in the reference circuit | trim span 259.0 mV or more over 50 seeds; DNL below 0.03 LSB at the crossings (make crossings, 2026-12-23, before cdn6's diode units changed; 0.0226 LSB at tt after) |
 
 ## Against the reference circuit
 
@@ -168,4 +168,4 @@ signals rather than a wireless baseband, so it trades bandwidth for supply curre
 | Bandwidth | more than 4.1 MHz, 15 pF | 40.9 kHz, 5 pF |
 | Input-referred noise | 16.5 nV/rtHz at 18 dB, 71 at 0 dB | 102.1 nV/rtHz at 30 dB (1 kHz) |
 | Offset trim | 6 bits, output offset below 4 mV | 6 bits, output offset at most 4.33 mV (x32, 50 seeds) |
-| Area | 1.45 mm x 1.28 mm | 0.74 mm2 for the drawn core |
+| Area | 1.45 mm x 1.28 mm | 0.72 mm2 for the drawn core (norton.area_um2 717,211 um2, .ci/run of 0007811) |

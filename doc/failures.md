@@ -31,7 +31,7 @@ Each was seen in a simulation named beside it (ngspice 45, sky130A models, tt un
 | E2a | cf_inv's local loop holds two integrators (X on a cf_ab copy's drain with 2 pF, and GP), patched with 43 pF through 74 k at GP. | loops bench, extracted core, tt, x32: pm_fip 50.6 deg at 431 kHz | X of cf_inv has no resistive path, so below Rz's zero the loop rolls off at 40 dB a decade. | Tried: X of cf_inv terminated to VB by a res_high_po, xcz2 and xrz2 removed, the 2 pF at X kept in cf_ab only. With 150 k (l=161), pm_fip 52.3 deg at 1.21 MHz. With 75 k (l=81), pm_fip 89.2 deg at 831 kHz and pm_min_deg 66.5 (cdn6's reference), tt, x32, input CM 0.9 V, extracted; norton SIGNOFF PASS, core_loop_gain 47.3 dB worst (ss_hot), 0.49 mm2. Not taken in: with it the stab bench (`signoff sim signoff/docent_gain.toml stab --corner tt`, x32) read the common-mode return ratio at VC as -5.5e4 - 9.5e4 j at 10 Hz (arg -119.8 deg), which the reader refuses, so pm_common_mode had no value; the cause was not looked for. The 75 k termination also adds about 13 nV/rtHz input-referred in quadrature (by hand, not simulated). The change is not in the design. |
 | T1 | The thd bench takes about 2 minutes of CPU a corner (over 10 CPU-minutes in all), the longest of the plain decks that print one figure. | `signoff sim signoff/docent_gain.toml thd --corner tt` and `--corner ss_hot`, extracted core, 2026-12-24: 117 s of CPU at each with the sparse solver | The 12 ms transient of the whole amplifier at a 1 us step cap is 12,008 time points (the cap sets the count; the error control adds 8), each a few Newton iterations on the extraction, about 8 to 10 ms a point; the operating point is a few seconds of it. | KLU and a 2 us step cap (about 1/500 of the period; docent.thd asks for 1/200 or finer): 43 s at tt and 38 s at ss_hot, thd_db -92.835 dB against -92.837 dB at tt and -91.735 dB against -91.741 dB at ss_hot. KLU alone gave 96 s and 86 s with thd_db within 0.001 dB. The 4 ms of settling and the eight periods stay. |
 | T2 | The model bench takes about 2 minutes of CPU a corner, and ran two ngspice at once (CPU above its wall time). | `signoff sim signoff/docent_gain.toml model --corner tt`, extracted core, 2026-12-24: 133 s of CPU, 97 s of it in the thd deck | Its thd deck is the thd bench's 12 ms transient (T1); the core deck took 14 s, cdn6's 64 operating points 12 s, the gain of the transistors 8 s, the rest under 1 s each (each deck's time is on the bench's stderr). | The decks run one after another, with KLU except cdn6's, and the thd deck takes T1's 2 us step cap: 60 s at tt (thd 37 s, core 9 s, cdn6 10 s, gain 3 s), gain_match_db 0.01366 dB as before, thd_circuit_db -92.835 dB against -92.837 dB, c3 0.0046645 against 0.0046633; KLU alone gave 124 s with every figure unchanged. |
-| G3 | The power-up transient stalled while VDD was below about 0.35 V: at ss_hot, code 5, on the extraction the first 1 us took 228 s and 27157 Newton iterations, and the whole 300 us run did not finish in 18 minutes. | startup bench, ss_hot, code 5, extracted core; the same deck on norton's schematic cut to its first 3 us | cdn6's eight diode-connected units on VG, each eight W=1 L=20 devices in series, whose inner nodes float at nA or less until the copy turns on. First 3 us on the schematic, transient iterations: 45388 as drawn; 102 with only the VG units two devices high; 20744 with only the level-1 units two high; 20549 with the inner nodes of the VG stacks tied; 9550 with VG held at VSS while VDD < 0.45 V; 5690 with abstol=1e-10 vntol=1e-5 on the tran; 51571 with VG on three units of three and 79641 on four units of four (each set at the level-1 W/L). Equal W/L does not make a short stack a copy of the eight-high unit: a two-high diode set fed 0.42 uA gives 4.6 % (ff_cold) to 6.9 % (ss_hot) less current through the level-1 units than an eight-high set. | VG takes the copy through two units of two W=1 L=19.9 devices; the mirror gives 8 of 23 units to VG (15 to X, one fewer than before), and L=19.9 centres the ratio. The level-1 units are unchanged. cdn6 bench, I_T against the eight-high diodes: +0.07 % tt, +1.18 % ss_cold, -1.22 % ss_hot, +1.31 % ff_cold, -1.16 % ff_hot; dnl_max_lsb 0.0226 at tt as before. The startup bench at ss_hot, code 5, on the extraction: settle_us 74.73, startup_live 1, 320 s of CPU. Not mended: on the extraction the first 1 us still takes about 100,000 of the run's 105,551 transient iterations (2668 accepted points, 211 s of analysis in a lone ngspice). The same run took 5,327 iterations (17 s) without the 200 coupling capacitors under 0.1 fF on the inner nodes of the serpentine resistors, 11,125 (29 s) without the two shorted dummies (an nfet_01v8_lvt W=10 L=4 and a pfet_01v8_lvt W=4 L=8) to which Magic gives a tap ring's junction, 140 and 113 um2 (with normal junctions instead they run as drawn), and 10,886 (35 s) with method=gear; settle_us stayed within 0.06 us in each. |
+| G3 | The power-up transient stalled while VDD was below about 0.35 V: at ss_hot, code 5, on the extraction the first 1 us took 228 s and 27157 Newton iterations, and the whole 300 us run did not finish in 18 minutes. | startup bench, ss_hot, code 5, extracted core; the same deck on norton's schematic cut to its first 3 us | cdn6's eight diode-connected units on VG, each eight W=1 L=20 devices in series, whose inner nodes float at nA or less until the copy turns on. First 3 us on the schematic, transient iterations: 45388 as drawn; 102 with only the VG units two devices high; 20744 with only the level-1 units two high; 20549 with the inner nodes of the VG stacks tied; 9550 with VG held at VSS while VDD < 0.45 V; 5690 with abstol=1e-10 vntol=1e-5 on the tran; 51571 with VG on three units of three and 79641 on four units of four (each set at the level-1 W/L). Equal W/L does not make a short stack a copy of the eight-high unit: a two-high diode set fed 0.42 uA gives 4.6 % (ff_cold) to 6.9 % (ss_hot) less current through the level-1 units than an eight-high set. | VG takes the copy through two units of two W=1 L=19.9 devices; the mirror gives 8 of 23 units to VG (15 to X, one fewer than before), and L=19.9 centres the ratio. The level-1 units are unchanged. cdn6 bench (`signoff sim signoff/docent_gain.toml cdn6 --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`, 2026-12-24), I_T against the eight-high diodes: +0.07 % tt, +1.18 % ss_cold, -1.22 % ss_hot, +1.31 % ff_cold, -1.16 % ff_hot; dnl_max_lsb 0.0226 at tt as before. The startup bench at ss_hot, code 5, on the extraction: settle_us 74.73, startup_live 1, 320 s of CPU. Not mended: on the extraction the first 1 us still takes about 100,000 of the run's 105,551 transient iterations (2668 accepted points, 211 s of analysis in a lone ngspice). The same run took 5,327 iterations (17 s) without the 200 coupling capacitors under 0.1 fF on the inner nodes of the serpentine resistors, 11,125 (29 s) without the two shorted dummies (an nfet_01v8_lvt W=10 L=4 and a pfet_01v8_lvt W=4 L=8) to which Magic gives a tap ring's junction, 140 and 113 um2 (with normal junctions instead they run as drawn), and 10,886 (35 s) with method=gear; settle_us stayed within 0.06 us in each. |
 | G1 | The trim bench's libngspice ran two OpenMP threads (240 s of CPU for 131 s of wall time on one seed), and iq and model started ngspice without a thread setting. | trim bench, tt, one seed, extracted core (design review G1) | The configuration's `set num_threads=1` is written to a .spiceinit that reaches only the decks that signoff runs itself; a command bench starts in the project's root. The model bench also ran two decks at once. | Every command bench sends `set num_threads=1` before it loads a deck, and the model bench runs its decks one after another. CPU over wall time 0.77 to 1.00 for trim, iq, model and cal_sim (`signoff sim ... --corner tt`, 2026-12-24). |
 | G2 | Every operating point was solved from nothing by dynamic gmin stepping (2457 Newton iterations at tt on the extraction), fifteen times in each loops run and four times in each stab run. | loops bench, tt, x32: 76.3 s of CPU; stab bench, tt, x32: 18.6 s | ngspice starts each analysis's op from the devices' initial voltages. | loops and stab solve one op, write it with wrnodev and load a copy of the deck with it as .nodeset lines (docent/warm.py), so every ac starts 7 iterations from its answer, under KLU: loops 17.8 s, stab 10.3 s, every margin equal to the printed digit at tt (x1, x32), ss_cold and ff_hot (x32). Tried first, and kept alongside: KLU alone halves each ac sweep. |
 | G4 | The trim bench simulated 16 operating points a seed, three of them repeats of (T, G) = (32, 5) and two of the trimmed code. | trim bench, tt, seeds 1 and 2: 63 and 56 s of CPU | Each figure read its own codes. | One cache of readings per (T, G) shared by offset_pre, the search, offset_post, span and the offsets at codes 0..4, and KLU for the operating points: 13 ops and 30 s a seed, every figure equal (offset_post at seed 1: 1.9212 against 1.9211 mV). The search itself is the start-up logic's, unchanged. |
