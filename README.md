@@ -103,7 +103,9 @@ the reader was mended and run again on that run's folders, which gave the 133 s 
 `.ci/run` on a clean clone of 0007811 (the mended reader; the commits after it change only
 documents), also with an empty HOME, printed the same row figures and verdicts, with `make test`
 at 794 s of wall time and 3990 s of CPU, the planted faults' reruns in the table (cal_sim 60 s, ac
-33 and 31 s) and every bench that runs ngspice at 0.93 to 1.00 CPU over wall.
+33 and 31 s) and every bench that runs ngspice at 0.93 to 1.00 CPU over wall. A third, on a clean clone of
+204c1ea (comments and documents changed since), printed the same row figures and verdicts, with
+`make test` at 827 s of wall time and 4258 s of CPU.
 
 ## Commands
 
