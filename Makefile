@@ -12,7 +12,7 @@ SIM     := signoff sim $(CONFIG)
 BENCHES := ac thd supply iq noise psrr stab startup trim incm rarray gain_dec cdn6
 PYTHON  ?= python3
 
-.PHONY: all sim test pytest signoff layout flow crossings plots model-cards ecg trimcurve clean
+.PHONY: all sim test pytest signoff layout flow crossings thd-seeds plots model-cards ecg trimcurve clean
 all: sim
 
 sim:
@@ -45,6 +45,13 @@ CROSSINGS := ss_cold_high_vdd,ff_hot_low_vdd,ss_low_rc,ff_high_rc,tt_low_vdd,tt_
 crossings:
 	signoff sim bench/crossings.toml ac stab loops startup cdn6 rarray gain_dec --corner $(CROSSINGS) \
 	  --out build/crossings
+
+# thd at tt on fixed mismatch seeds (signoff's samples 1 to 5), for the datasheet (outside CI);
+# the thd_x32 row itself runs without mismatch, where the differential output has no even order
+THD_SEEDS := 5
+thd-seeds: layout
+	$(SIM) thd --corner tt --samples $(THD_SEEDS) --out build/thd-seeds
+	$(PYTHON) bench/thd_seeds.py build/thd-seeds/spec/thd $(THD_SEEDS)
 
 # the fitted model at every corner, then the long records on it (outside CI)
 MODEL_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
