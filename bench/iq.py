@@ -7,7 +7,8 @@ of each is bench/supply.sp itself under the corner's header and under the typica
 two decks are the same circuit and models (the corner is tt, 1.8 V, 27 C), one simulation serves
 both.
 Prints idd_corner_ua, idd_tt_ua, iq_ratio and typical_runs (0 where one simulation served both);
-exits non-zero if either simulation fails.
+exits non-zero if either simulation fails, or if either power-up did not end at its live
+operating point (supply_live = 0 in the supply deck, which then prints no idd_ua).
 """
 import os
 import subprocess
@@ -39,6 +40,8 @@ def supply_current(folder, name, text):
     for line in (done.stdout + done.stderr).splitlines():
         if line.lstrip().lower().startswith(("error", "fatal")):
             raise MeasureError(f"ngspice on {path}: {line.strip()}")
+    if read_measures(done.stdout, ["supply_live"])["supply_live"] != 1:
+        raise MeasureError(f"the power-up of {path} did not end at its live operating point (supply_live = 0)")
     return read_measures(done.stdout, ["idd_ua"])["idd_ua"]
 
 

@@ -7,7 +7,8 @@
 *   ramp  VCM, the inputs, IBIAS and the gain and trim pins rise with VDD, as at power-on; settling
 *         is timed from the end of the VDD ramp (10 us)
 *   late  the same, but the inputs stay at 0 V until 150 us and reach the common mode at 160 us
-*         (a preamplifier that comes up after the amplifier); settling is timed from 160 us
+*         (a preamplifier that comes up after the amplifier); settling is timed from 160 us, and
+*         is 0 where all is settled by then
 * A loop that starts into a dead state settles too (a class AB follower resting at zero current
 * leaves outputs and supply current flat at wrong levels), so the finals (means over 280 to 300 us)
 * are held against the live operating point at the same codes, the op that the ac bench starts
