@@ -40,6 +40,9 @@ def supply_current(folder, name, text):
     for line in (done.stdout + done.stderr).splitlines():
         if line.lstrip().lower().startswith(("error", "fatal")):
             raise MeasureError(f"ngspice on {path}: {line.strip()}")
+    # a failed op falls back to a transient op, which may rest in a dead state and so is no live reference
+    if "transient op" in (done.stdout + done.stderr).lower():
+        raise MeasureError(f"the operating point of {path} fell back to a transient op")
     if read_measures(done.stdout, ["supply_live"])["supply_live"] != 1:
         raise MeasureError(f"the power-up of {path} did not end at its live operating point (supply_live = 0)")
     return read_measures(done.stdout, ["idd_ua"])["idd_ua"]
