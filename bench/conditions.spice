@@ -4,7 +4,8 @@
 * IBIAS takes 1 uA from a current source that hangs from the VDD source, so the bias current is
 * part of the supply current. Inputs: the bench drives SP and SN; 200 ohm per side reach INP and
 * INN. Each output carries 5 pF. Gain code G = {code}, trim code T = {tcode} (32: mid-scale);
-* logic inputs at 0 or {vdd}.
+* logic inputs at 0 or {vdd}. Every source here is dc, so the op and every other bench see fixed
+* levels; bench/powerup.spice ramps them with VDD by alter, in the power-up benches only.
 .param code=5 tcode=32
 vcm VCM 0 dc 0.9
 ibias VDD IBIAS dc 1u
