@@ -38,5 +38,5 @@ Each was seen in a simulation named beside it (ngspice 45, sky130A models, tt un
 | G3b | After the diode units were shortened (G3) the extracted power-up still spent about 100,000 Newton iterations in its first microsecond at ss_hot (243 s of CPU for code 5). | startup bench, ss_hot, code 5, extracted core, sparse solver | Not a property of one device: removing any of several small groups of elements (the 58 shorted dummies, or the 200 coupling capacitors under 0.1 fF on the serpentine resistors' inner nodes) cured it, while scaling every capacitor by 1.001 did not. It behaves as pivot order and round-off in the sparse solver near VDD = 0. | The startup bench runs on KLU. Every corner and both codes: settle_us within 0.14 us of the sparse solver's (largest at ff_hot, x1: 50.813 against 50.956 us), startup_live 1 in all ten runs, 231 s of CPU for the ten against 694 s, 30 s at ss_hot, x32 (`signoff sim signoff/docent_gain.toml startup --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at code=0,5`, 2026-12-24). supply and iq were already on KLU. |
 | G7 | stab and loops could not run on norton's schematic: they probe the extraction's flat names, so under `--schematic` their capacitors and sources landed on new floating nodes (loops stopped on "timestep too small"). | `signoff sim ... stab --schematic` and `loops --schematic`, tt | The probes named nets as the extraction flattens them (xdut.xcore.xcm_cms). | The probes sit in bench/stab_probes.spice and bench/loops_probes.spice with the schematic's names (xdut.xcore.xcm.cms); docent/warm.py resolves each against the op's nodes, so the same file reaches either view, and a name found in neither fails the run. At tt the schematic's margins are within 1.2 deg of the extraction's except pm_fip and pm_fin (3.3 to 3.5 deg), pm_fap at x1 (2.8) and pm_cm (2.8): the schematic has no wiring capacitance for norton. Open (signoff/pending g7_schematic_margins). |
 | T3 | The trim bench is still the largest share of the sign-off: 1945 s of CPU for its 50 seeds (53 s the longest seed), about half of all the benches' CPU. | `.ci/run` of e9bd5c3, time table | Each seed solves 13 operating points of the whole amplifier on the extraction (trim_ops = 13 in all 50 runs), each by dynamic gmin stepping from nothing (about 2 to 3 s under KLU); a .nodeset from an op at other codes does not help. | Kept: the 50 seeds and the start-up logic's search are the specification's. Not tried: reading the codes as steps of one transient (about 2.3 s of CPU a read by the design review's estimate, no faster than an op under KLU). |
-| E4 | supply and iq powered up with VDD alone (VCM, the inputs, IBIAS and the logic pins at full level from t = 0) and read the supply current without comparing the final state with the live operating point, so a dead or latched start would have passed as quiescent current. | design review E4; supply bench, every corner | Only the startup bench ramped the surroundings and held its finals against the op, in its own control lines. | One power-up include (bench/powerup.spice) for startup, supply and iq: the surroundings rise with VDD, a second case holds the inputs at 0 V until 150 us, and each case's finals are held against the live op; supply prints no idd_ua from a state that is not live, and iq also refuses a transient-op fallback. idd_ua unchanged to the printed digit at tt (36.851 uA), ss_hot (36.832) and ff_cold (37.146); supply_live 1 (`signoff sim signoff/docent_gain.toml supply --corner tt`, and ss_hot, ff_cold, 2026-12-24). The late case settles at every code and corner run (at most 7.6 us after the inputs reach the common mode, ff_cold, x32) and draws up to 126 uA while the inputs sit at 0 V. |
+| E4 | supply and iq powered up with VDD alone (VCM, the inputs, IBIAS and the logic pins at full level from t = 0) and read the supply current without comparing the final state with the live operating point, so a dead or latched start would have passed as quiescent current. | design review E4; supply bench, every corner | Only the startup bench ramped the surroundings and held its finals against the op, in its own control lines. | One power-up include (bench/powerup.spice) for startup, supply and iq: the surroundings rise with VDD, a second case holds the inputs at 0 V until 150 us, and each case's finals are held against the live op; supply prints no idd_ua from a state that is not live, and iq also refuses a transient-op fallback. idd_ua unchanged to the printed digit at tt (36.851 uA), ss_hot (36.832) and ff_cold (37.146); supply_live 1 (`signoff sim signoff/docent_gain.toml supply --corner tt`, and ss_hot, ff_cold, 2026-12-24). The late case settles at every code and corner run (at most 7.6 us after the inputs reach the common mode, ff_cold, x32) and draws up to 126 uA while the inputs sit at 0 V. Not kept: a 1 us step cap on the late case (late_settle_us within 0.012 us, no clear saving of CPU on the shared machine: 18.1 and 26.4 s against 21.8 and 25.2 s at tt and ss_hot, x32). |
 | E7 | thd_x32 runs without mismatch, where the differential output has no even order. | design review E7 | The row has no samples, so signoff gives the thd bench the typical models with MC_MM_SWITCH=0. | `make thd-seeds` runs the thd bench on signoff's mismatch samples 1 to 5 at tt (the kit's tt_mm models, one seed each) and prints thd_db per seed and the worst: -96.05, -92.01, -90.78, -93.90 and -98.69 dB, worst -90.78 dB, against -92.84 dB without mismatch (`signoff sim signoff/docent_gain.toml thd --corner tt --samples 5`, extracted core, 2026-12-24). |
