@@ -220,8 +220,16 @@ mismatch seeds at tt.
      - supply and iq ramp VDD alone and never hold their final state against the live operating
        point
      - medium
-     - open, not started
-     - signoff/pending e4_powerup
+     - one power-up include (bench/powerup.spice) serves startup, supply and iq: VCM, the inputs,
+       IBIAS and the logic pins rise with VDD, and a late case holds the inputs at 0 V until
+       150 us. Every case's finals are held against the live op. supply prints no idd_ua from a
+       state that is not live, iq refuses it and a transient-op fallback, and startup fails its
+       row (290 us) when either case ends away from the live op
+     - startup, supply and iq at tt, ss_hot and ff_cold, codes 0 and 5, extracted core (`signoff
+       sim`, 2026-12-25): settle_us 48.6 to 74.7 us, unchanged; the late case live everywhere,
+       settled at most 7.6 us after the inputs reach the common mode; idd_ua 36.85, 36.83 and
+       37.15 uA, unchanged; iq_ratio 0.9995 to 1.008; tests/test_powerup.py on a stand-in
+       amplifier (a dead start fails both rows)
    * - E5
      - the delivered top held 0 V sources vbrkp and vbrkn between norton and the pins
      - medium
@@ -241,10 +249,11 @@ mismatch seeds at tt.
    * - E7
      - THD is measured where even harmonics cancel exactly (no mismatch)
      - medium
-     - open: no make target with seeds yet. thd_x32 has no samples, so `signoff sim --samples 5`
-       would run it without mismatch (the deck sets MC_MM_SWITCH=0); a target must switch
-       mismatch on for each seed
-     - signoff/pending e7_thd_seeds
+     - `make thd-seeds` runs the thd bench on signoff's mismatch samples 1 to 5 at tt (tt_mm
+       models, one seed each) and prints thd_db per seed and the worst; bench/thd_seeds.py fails
+       on a missing sample, a sample without mismatch or a repeated seed
+     - `make thd-seeds` (tt, extracted core, 2026-12-25): -96.05, -92.01, -90.78, -93.90 and
+       -98.69 dB for seeds 1 to 5, worst -90.78 dB (seed 3), -92.84 dB without mismatch
    * - E8
      - cf_core's I_ab comment against its op; the configuration said no row judges the loops
        bench; README and datasheet call the noise figure extracted only
