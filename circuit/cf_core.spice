@@ -7,7 +7,9 @@
 * (5.5/20 = 0.28 mV of offset each).
 xmx ea X tail VSS sky130_fd_pr__nfet_01v8_lvt w=100 l=4 nf=1 ad=29 as=29 pd=200.58 ps=200.58
 xmv GP VB tail VSS sky130_fd_pr__nfet_01v8_lvt w=100 l=4 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-xmt tail NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 4 uA, common mode: one draw serves
+* The tail's flicker reaches GP through the pair's imbalance; at W=1 L=4 it was 1.4 % of the
+* output noise, so the units are W=4 L=16 (3.9 uA from ten). Common mode: one draw serves.
+xmt tail NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=16 nf=1 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * load mirror
 * 100 k of source degeneration (0.2 V at 2 uA) leaves the resistors' 4kT/R above the devices'
@@ -23,15 +25,21 @@ xml2 GP ea sl2 VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40
 xmbl1 ea NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmbl2 GP NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* floating class AB pair, 0.58 uA in MB and 0.19 uA in MA from two 0.39 uA sinks (op at tt)
-* The source and sink are at L=16 because their current noise reaches X divided by gm(MX).
-* At that length the PMOS from PB carries less than the NMOS from NB, hence W=20 against W=4.
-xmab1 GP PB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=16 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmab2 GP PB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=16 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* floating class AB pair, 0.59 uA in MB and 0.17 uA in MA from two 0.38 uA sinks (op at tt)
+* The current noise of the I_ab source and sink reaches X divided by gm(MX). Undegenerated
+* (W=4 L=16 sinks) they made 18 % of the output noise at x32. 200 k of res_high_po in each
+* source (75 mV) cuts that, resistors included, about five times in power; W is raised to keep
+* the currents.
+xmab1 GP PB sab1 VDD sky130_fd_pr__pfet_01v8 w=28 l=4 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
+xrab1 sab1 VDD VSS sky130_fd_pr__res_high_po w=0.35 l=215
+xmab2 GP PB sab2 VDD sky130_fd_pr__pfet_01v8 w=28 l=4 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
+xrab2 sab2 VDD VSS sky130_fd_pr__res_high_po w=0.35 l=215
 xmb GP ABN GN GN sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ body at source (deep n-well): no body effect on I_sb
 xma GN ABP GP GP sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmbs1 GN NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmbs2 GN NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmbs1 GN NB sbs1 VSS sky130_fd_pr__nfet_01v8 w=24 l=16 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xrbs1 sbs1 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=215
+xmbs2 GN NB sbs2 VSS sky130_fd_pr__nfet_01v8 w=24 l=16 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xrbs2 sbs2 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=215
 * The floating pair (1/gm about 140 k) drives the gates on GN with a pole that only the NMOS
 * half of the loop sees. 8 pF carries GP to GN above it, and keeps the loop's margin while
 * MN0 carries the common-mode current of the input range (2.5 uA at x32).

@@ -16,8 +16,8 @@ xmc VC CMS sc VSS sky130_fd_pr__nfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58
 xmr rr VCM sr VSS sky130_fd_pr__nfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xrdc sc ct VSS sky130_fd_pr__res_high_po w=1.41 l=579
 xrdr sr ct VSS sky130_fd_pr__res_high_po w=1.41 l=579
-* tail: cf_out's six sink devices, so rr tracks VC over the corners and cc starts near its final
-* charge at power-on
+* tail: six units as cf_out's sinks were before their source resistors (ct sits near 0.14 V, with
+* no room for 75 mV more), so rr tracks VC and cc starts near its final charge at power-on
 xmt ct NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=16 nf=1 m=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * load: a mirror at DC, a diode above the corner of rb and cc

@@ -3,14 +3,18 @@
 .subckt out_ab VDD VSS HZ OUT ABN ABP NB PB
 
 * floating class ab pair carries HZ to HZN, the gate of the nmos output
-* source and sink at L=16: their current noise reaches the input as a current at VG, times R1
-* (at W=1 L=4 each sink put 21 nV/rtHz at the input); W=20 against W=4 balances them at L=16
-xmab1 HZ PB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=16 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmab2 HZ PB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=16 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* source and sink: their current noise reaches the input as a current at VG, times R1 (at W=1
+* L=4 each sink put 21 nV/rtHz at the input); 200 k in each source, as in cf_core
+xmab1 HZ PB sab1 VDD sky130_fd_pr__pfet_01v8 w=28 l=4 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
+xrab1 sab1 VDD VSS sky130_fd_pr__res_high_po w=0.35 l=215
+xmab2 HZ PB sab2 VDD sky130_fd_pr__pfet_01v8 w=28 l=4 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
+xrab2 sab2 VDD VSS sky130_fd_pr__res_high_po w=0.35 l=215
 xmb HZ ABN HZN HZN sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xma HZN ABP HZ HZ sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmbs1 HZN NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmbs2 HZN NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmbs1 HZN NB sbs1 VSS sky130_fd_pr__nfet_01v8 w=24 l=16 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xrbs1 sbs1 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=215
+xmbs2 HZN NB sbs2 VSS sky130_fd_pr__nfet_01v8 w=24 l=16 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xrbs2 sbs2 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=215
 
 * outputs eight times the bias stacks' W=8 L=8 diodes: 1.3 uA at rest (tt op)
 * 0.5 uA at the thd row's 0.25 V peak, under half the standby, so the stage stays class ab
