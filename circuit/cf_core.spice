@@ -8,8 +8,8 @@
 xmx ea X tail VSS sky130_fd_pr__nfet_01v8_lvt w=100 l=4 nf=1 ad=29 as=29 pd=200.58 ps=200.58
 xmv GP VB tail VSS sky130_fd_pr__nfet_01v8_lvt w=100 l=4 nf=1 ad=29 as=29 pd=200.58 ps=200.58
 * The tail's flicker reaches GP through the pair's imbalance; at W=1 L=4 it was 1.4 % of the
-* output noise, so the units are W=4 L=16 (3.9 uA from ten). Common mode: one draw serves.
-xmt tail NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=16 nf=1 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* output noise, so the units are W=4 L=16 (4.2 uA from eleven). Common mode: one draw serves.
+xmt tail NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=16 nf=1 m=11 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * load mirror
 * 100 k of source degeneration (0.2 V at 2 uA) leaves the resistors' 4kT/R above the devices'
