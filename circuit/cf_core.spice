@@ -25,21 +25,23 @@ xml2 GP ea sl2 VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40
 xmbl1 ea NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmbl2 GP NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* floating class AB pair, 0.59 uA in MB and 0.17 uA in MA from two 0.38 uA sinks (op at tt)
-* The current noise of the I_ab source and sink reaches X divided by gm(MX). Undegenerated
-* (W=4 L=16 sinks) they made 18 % of the output noise at x32. 200 k of res_high_po in each
-* source (75 mV) cuts that, resistors included, about five times in power; W is raised to keep
-* the currents.
-xmab1 GP PB sab1 VDD sky130_fd_pr__pfet_01v8 w=28 l=4 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
-xrab1 sab1 VDD VSS sky130_fd_pr__res_high_po w=0.35 l=215
-xmab2 GP PB sab2 VDD sky130_fd_pr__pfet_01v8 w=28 l=4 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
-xrab2 sab2 VDD VSS sky130_fd_pr__res_high_po w=0.35 l=215
+* floating class AB pair, 0.62 uA in MB and 0.17 uA in MA from two 0.39 uA sinks (op at tt)
+* The current noise of the I_ab source and sink reaches X divided by gm(MX). As single W=4 L=16
+* devices, cf_ab's four sinks made 16 % of the output noise at x32. Each sink is now three
+* W=12 L=16 devices in series on NB, whose lower two sit in triode and degenerate the top one:
+* five times less noise in power. Poly degeneration did as well at tt, but I_ab then rose with
+* temperature (+19 % at ff_hot), moved the push-pull standby and cost up to 2.5 deg of this
+* loop's margin.
+xmab1 GP PB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=16 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmab2 GP PB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=16 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmb GP ABN GN GN sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ body at source (deep n-well): no body effect on I_sb
 xma GN ABP GP GP sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmbs1 GN NB sbs1 VSS sky130_fd_pr__nfet_01v8 w=24 l=16 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xrbs1 sbs1 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=215
-xmbs2 GN NB sbs2 VSS sky130_fd_pr__nfet_01v8 w=24 l=16 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xrbs2 sbs2 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=215
+xmbs1 GN NB sbs1 VSS sky130_fd_pr__nfet_01v8 w=12 l=16 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmbt1 sbs1 NB sbu1 VSS sky130_fd_pr__nfet_01v8 w=12 l=16 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmbu1 sbu1 NB VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=16 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmbs2 GN NB sbs2 VSS sky130_fd_pr__nfet_01v8 w=12 l=16 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmbt2 sbs2 NB sbu2 VSS sky130_fd_pr__nfet_01v8 w=12 l=16 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmbu2 sbu2 NB VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=16 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * The floating pair (1/gm about 140 k) drives the gates on GN with a pole that only the NMOS
 * half of the loop sees. 8 pF carries GP to GN above it, and keeps the loop's margin while
 * MN0 carries the common-mode current of the input range (2.5 uA at x32).

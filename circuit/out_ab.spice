@@ -4,7 +4,9 @@
 
 * floating class ab pair carries HZ to HZN, the gate of the nmos output
 * source and sink: their current noise reaches the input as a current at VG, times R1 (at W=1
-* L=4 each sink put 21 nV/rtHz at the input); 200 k in each source, as in cf_core
+* L=4 each sink put 21 nV/rtHz at the input). 200 k in each source (75 mV) cuts it six times;
+* I_ab then rises with temperature, which holds the output standby at 1.32 to 1.35 uA from
+* ss_cold to ff_hot.
 xmab1 HZ PB sab1 VDD sky130_fd_pr__pfet_01v8 w=28 l=4 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
 xrab1 sab1 VDD VSS sky130_fd_pr__res_high_po w=0.35 l=215
 xmab2 HZ PB sab2 VDD sky130_fd_pr__pfet_01v8 w=28 l=4 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
