@@ -4,13 +4,12 @@
 
 * floating class ab pair carries HZ to HZN, the gate of the nmos output
 * source and sink: their current noise reaches the input as a current at VG, times R1 (at W=1
-* L=4 each sink put 21 nV/rtHz at the input). 200 k in each source (75 mV) cuts it six times;
-* I_ab then rises with temperature, which holds the output standby at 1.32 to 1.35 uA from
-* ss_cold to ff_hot.
-xmab1 HZ PB sab1 VDD sky130_fd_pr__pfet_01v8 w=28 l=4 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
-xrab1 sab1 VDD VSS sky130_fd_pr__res_high_po w=0.35 l=215
-xmab2 HZ PB sab2 VDD sky130_fd_pr__pfet_01v8 w=28 l=4 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
-xrab2 sab2 VDD VSS sky130_fd_pr__res_high_po w=0.35 l=215
+* L=4 each sink put 21 nV/rtHz at the input). The sinks at HZN have 200 k in each source
+* (75 mV), which cuts their noise nine times. The sources stay plain: degenerated, they raised
+* HZ's resistance and the differential loop's DC gain by 12 dB, and at ss_cold its dominant
+* pole fell to 16 Hz, below the stab bench's sweep.
+xmab1 HZ PB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=16 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmab2 HZ PB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=16 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmb HZ ABN HZN HZN sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xma HZN ABP HZ HZ sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmbs1 HZN NB sbs1 VSS sky130_fd_pr__nfet_01v8 w=24 l=16 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
