@@ -7,7 +7,8 @@
 * L=4 each sink put 21 nV/rtHz at the input). The sinks at HZN have 200 k in each source
 * (75 mV), which cuts their noise nine times. The sources stay plain: degenerated, they raised
 * HZ's resistance and the differential loop's DC gain by 12 dB, and at ss_cold its dominant
-* pole fell to 16 Hz, below the stab bench's sweep.
+* pole fell to 16 Hz, too near the stab bench's 10 Hz start for the sign of its DC gain to
+* be read.
 xmab1 HZ PB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=16 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmab2 HZ PB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=16 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmb HZ ABN HZN HZN sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
