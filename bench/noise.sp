@@ -3,7 +3,8 @@
 * reference, at 1 kHz: inoise in nV/rtHz. The 200 ohm per side are part of the fixture and count.
 * The sparse solver stays (KLU breaks .noise). For the design review (R11) the per-device output
 * noise at 1 kHz goes to noise_contrib.txt, and bench/noise_post.py prints the five largest,
-* referred to the input.
+* referred to the input. On norton's extraction it names each finger and resistor segment after
+* its schematic device, matched through the net names that the extraction keeps.
 .include fixture.spice
 .param code=5
 vdd VDD 0 dc {vdd}
