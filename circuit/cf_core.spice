@@ -7,9 +7,7 @@
 * (5.5/20 = 0.28 mV of offset each).
 xmx ea X tail VSS sky130_fd_pr__nfet_01v8_lvt w=100 l=4 nf=1 ad=29 as=29 pd=200.58 ps=200.58
 xmv GP VB tail VSS sky130_fd_pr__nfet_01v8_lvt w=100 l=4 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-* The tail's flicker reaches GP through the pair's imbalance; at W=1 L=4 it was 1.4 % of the
-* output noise, so the units are W=4 L=16 (4.2 uA from eleven). Common mode: one draw serves.
-xmt tail NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=16 nf=1 m=11 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmt tail NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 m=17 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 4.2 uA, common mode: one draw serves
 
 * load mirror
 * 100 k of source degeneration (0.2 V at 2 uA) leaves the resistors' 4kT/R above the devices'
@@ -25,23 +23,24 @@ xml2 GP ea sl2 VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40
 xmbl1 ea NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmbl2 GP NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* floating class AB pair, 0.62 uA in MB and 0.17 uA in MA from two 0.39 uA sinks (op at tt)
+* floating class AB pair, 0.60 uA in MB and 0.18 uA in MA from two 0.39 uA sinks (op at tt)
 * The current noise of the I_ab source and sink reaches X divided by gm(MX). As single W=4 L=16
 * devices, cf_ab's four sinks made 16 % of the output noise at x32. Each sink is now three
-* W=12 L=16 devices in series on NB, whose lower two sit in triode and degenerate the top one:
-* five times less noise in power. Poly degeneration did as well at tt, but I_ab then rose with
+* W=9 L=12 devices in series on NB, whose lower two sit in triode and degenerate the top one:
+* four times less noise in power. Poly degeneration did as well at tt, but I_ab then rose with
 * temperature (+19 % at ff_hot), moved the push-pull standby and cost up to 2.5 deg of this
-* loop's margin.
+* loop's margin. Every gate on NB is charged by IBIAS alone at power-on: six times the old gate
+* area there made the start-up at ss_hot 108 us, and the twice kept here 87 us.
 xmab1 GP PB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=16 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmab2 GP PB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=16 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmb GP ABN GN GN sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ body at source (deep n-well): no body effect on I_sb
 xma GN ABP GP GP sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmbs1 GN NB sbs1 VSS sky130_fd_pr__nfet_01v8 w=12 l=16 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmbt1 sbs1 NB sbu1 VSS sky130_fd_pr__nfet_01v8 w=12 l=16 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmbu1 sbu1 NB VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=16 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmbs2 GN NB sbs2 VSS sky130_fd_pr__nfet_01v8 w=12 l=16 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmbt2 sbs2 NB sbu2 VSS sky130_fd_pr__nfet_01v8 w=12 l=16 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmbu2 sbu2 NB VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=16 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmbs1 GN NB sbs1 VSS sky130_fd_pr__nfet_01v8 w=9 l=12 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xmbt1 sbs1 NB sbt1 VSS sky130_fd_pr__nfet_01v8 w=9 l=12 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xmbu1 sbt1 NB VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=12 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xmbs2 GN NB sbs2 VSS sky130_fd_pr__nfet_01v8 w=9 l=12 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xmbt2 sbs2 NB sbt2 VSS sky130_fd_pr__nfet_01v8 w=9 l=12 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xmbu2 sbt2 NB VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=12 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
 * The floating pair (1/gm about 140 k) drives the gates on GN with a pole that only the NMOS
 * half of the loop sees. 8 pF carries GP to GN above it, and keeps the loop's margin while
 * MN0 carries the common-mode current of the input range (2.5 uA at x32).

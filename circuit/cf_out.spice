@@ -5,19 +5,19 @@
 * I_s is the input range of this class A follower: at 1.15 uA the common mode that the
 * crossing path had not yet cancelled at power-up drove D to VDD and latched the outputs at x1.
 * Their current noise counts at the input times R1. 200 k in each source (75 mV) cuts it
-* about nine times in power, resistors included, against plain W=4 L=16 units; W=24 keeps
-* 0.39 uA each.
-xms1 D NB ss1 VSS sky130_fd_pr__nfet_01v8 w=24 l=16 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* about five times in power, resistors included, against plain W=4 L=16 units; W=12 L=8 keeps
+* 0.38 uA each with little gate area on NB.
+xms1 D NB ss1 VSS sky130_fd_pr__nfet_01v8 w=12 l=8 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xrs1 ss1 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=215
-xms2 D NB ss2 VSS sky130_fd_pr__nfet_01v8 w=24 l=16 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xms2 D NB ss2 VSS sky130_fd_pr__nfet_01v8 w=12 l=8 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xrs2 ss2 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=215
-xms3 D NB ss3 VSS sky130_fd_pr__nfet_01v8 w=24 l=16 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xms3 D NB ss3 VSS sky130_fd_pr__nfet_01v8 w=12 l=8 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xrs3 ss3 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=215
-xms4 D NB ss4 VSS sky130_fd_pr__nfet_01v8 w=24 l=16 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xms4 D NB ss4 VSS sky130_fd_pr__nfet_01v8 w=12 l=8 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xrs4 ss4 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=215
-xms5 D NB ss5 VSS sky130_fd_pr__nfet_01v8 w=24 l=16 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xms5 D NB ss5 VSS sky130_fd_pr__nfet_01v8 w=12 l=8 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xrs5 ss5 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=215
-xms6 D NB ss6 VSS sky130_fd_pr__nfet_01v8 w=24 l=16 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xms6 D NB ss6 VSS sky130_fd_pr__nfet_01v8 w=12 l=8 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xrs6 ss6 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=215
 * common gate
 * LVT and wide, in weak inversion, so that its gate (D + V_GS) leaves the regulator's load

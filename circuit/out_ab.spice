@@ -5,7 +5,7 @@
 * floating class ab pair carries HZ to HZN, the gate of the nmos output
 * source and sink: their current noise reaches the input as a current at VG, times R1 (at W=1
 * L=4 each sink put 21 nV/rtHz at the input). The sinks at HZN have 200 k in each source
-* (75 mV), which cuts their noise nine times. The sources stay plain: degenerated, they raised
+* (75 mV), which cuts their noise five times. The sources stay plain: degenerated, they raised
 * HZ's resistance and the differential loop's DC gain by 12 dB, and at ss_cold its dominant
 * pole fell to 16 Hz, too near the stab bench's 10 Hz start for the sign of its DC gain to
 * be read.
@@ -13,9 +13,9 @@ xmab1 HZ PB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=16 nf=1 ad=5.8 as=5.8 pd=40.5
 xmab2 HZ PB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=16 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmb HZ ABN HZN HZN sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xma HZN ABP HZ HZ sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmbs1 HZN NB sbs1 VSS sky130_fd_pr__nfet_01v8 w=24 l=16 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xmbs1 HZN NB sbs1 VSS sky130_fd_pr__nfet_01v8 w=12 l=8 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xrbs1 sbs1 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=215
-xmbs2 HZN NB sbs2 VSS sky130_fd_pr__nfet_01v8 w=24 l=16 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xmbs2 HZN NB sbs2 VSS sky130_fd_pr__nfet_01v8 w=12 l=8 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xrbs2 sbs2 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=215
 
 * outputs eight times the bias stacks' W=8 L=8 diodes: 1.3 uA at rest (tt op)
