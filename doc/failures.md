@@ -38,3 +38,9 @@ Each was seen in a simulation named beside it (ngspice 45, sky130A models, tt un
 | G3b | After the diode units were shortened (G3) the extracted power-up still spent about 100,000 Newton iterations in its first microsecond at ss_hot (243 s of CPU for code 5). | startup bench, ss_hot, code 5, extracted core, sparse solver | Not a property of one device: removing any of several small groups of elements (the 58 shorted dummies, or the 200 coupling capacitors under 0.1 fF on the serpentine resistors' inner nodes) cured it, while scaling every capacitor by 1.001 did not. It behaves as pivot order and round-off in the sparse solver near VDD = 0. | The startup bench runs on KLU. Every corner and both codes: settle_us within 0.14 us of the sparse solver's (largest at ff_hot, x1: 50.813 against 50.956 us), startup_live 1 in all ten runs, 231 s of CPU for the ten against 694 s, 30 s at ss_hot, x32 (`signoff sim signoff/docent_gain.toml startup --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at code=0,5`, 2026-12-24). supply and iq were already on KLU. |
 | G7 | stab and loops could not run on norton's schematic: they probe the extraction's flat names, so under `--schematic` their capacitors and sources landed on new floating nodes (loops stopped on "timestep too small"). | `signoff sim ... stab --schematic` and `loops --schematic`, tt | The probes named nets as the extraction flattens them (xdut.xcore.xcm_cms). | The probes sit in bench/stab_probes.spice and bench/loops_probes.spice with the schematic's names (xdut.xcore.xcm.cms); docent/warm.py resolves each against the op's nodes, so the same file reaches either view, and a name found in neither fails the run. At tt the schematic's margins are within 1.2 deg of the extraction's except pm_fip and pm_fin (3.3 to 3.5 deg), pm_fap at x1 (2.8) and pm_cm (2.8): the schematic has no wiring capacitance for norton. Open (signoff/pending g7_schematic_margins). |
 | T3 | The trim bench is still the largest share of the sign-off: 1945 s of CPU for its 50 seeds (53 s the longest seed), about half of all the benches' CPU. | `.ci/run` of e9bd5c3, time table | Each seed solves 13 operating points of the whole amplifier on the extraction (trim_ops = 13 in all 50 runs), each by dynamic gmin stepping from nothing (about 2 to 3 s under KLU); a .nodeset from an op at other codes does not help. | Kept: the 50 seeds and the start-up logic's search are the specification's. Not tried: reading the codes as steps of one transient (about 2.3 s of CPU a read by the design review's estimate, no faster than an op under KLU). |
+| E6a | The stretch row noise_x32_typical was missed: 87.7 nV/rtHz at tt against 60. | `signoff sim signoff/docent_gain.toml noise --corner tt --schematic`, 2026-12-24 | Shares of the output noise: cf_ab's error pairs 29 %, the I_ab sinks at GN 16 %, cf_out's D sinks 13 %, its output-leg sources 12 % (91 % flicker), R1 9 %. | Attempt 1 (adf2db5): 200 k of res_high_po in the sources of the I_ab sources and sinks (cf_core, out_ab), of cf_out's D sinks and output-leg sources, widths raised to keep the currents, and the error pair's tail at W=4 L=16: 67.4 nV/rtHz at tt, 79.6 at ff_hot. Kept in part (E6b to E6d). |
+| E6b | Attempt 2 (05a366c, eleven W=4 L=16 tail units to hold the pair's gm at ff_cold) reached 65.4 nV/rtHz at tt but took 2.2 deg from the local loops at ff_hot (pm_fip at x1 49.5 against 51.7) and 2.5 deg at ss_hot. | `signoff sim signoff/docent_gain.toml loops --corner ss_hot,ff_hot --schematic`, 2026-12-25 | A poly-degenerated sink is PTAT against the plain NB diode: I_ab rose 19 % at ff_hot, which moved the floating pair's split and the push-pull standby. | Attempt 3 (96361c9): each I_ab sink of cf_core is three devices in series on NB (the lower two in triode), its sources plain again; the largest loss against the schematic before E6 is then 0.9 deg (ff_cold, x32). |
+| E6c | The stab bench could not read the differential loop at ss_cold: arg T was -32.7 deg at its first point, 10 Hz. | `signoff sim signoff/docent_gain.toml stab --corner ss_cold --schematic` at 96361c9, 2026-12-25 | The degenerated I_ab sources of out_ab raised HZ's resistance: the loop's DC gain rose 12 dB and its dominant pole fell to 16 Hz. | out_ab's sources plain again (50d852e): the pole is at 40 Hz and pm_dm 67.4 deg there; noise +0.2 nV/rtHz. |
+| E6d | Start-up at ss_hot took 108.3 us against 100 (69.8 before E6). | startup bench at e879d99 with its probe renamed to the schematic's xdut.xcore.xtrim.x, `--schematic --at code=5`, 2026-12-25 | IBIAS alone charges NB at power-on, and the gate area on NB had grown from 2,360 to 14,100 um2 (tail units at L=16, W=24 L=16 sinks, stacks of W=12 L=16): NB reached 0.62 V at 40 us instead of 12 us. | acdedb4: tail back to W=1 L=4 (17 units, 4.2 uA), cf_out's and out_ab's sinks W=12 L=8, cf_core's stacks W=9 L=12, 4,970 um2 on NB: 87.0 us at ss_hot; noise 68.9 nV/rtHz at tt. |
+| E6e | After three attempts the stretch is still missed: 68.9 nV/rtHz at tt against 60. | `signoff sim signoff/docent_gain.toml noise --corner tt --schematic` at acdedb4, 2026-12-25 | cf_ab's error pairs alone (mostly channel thermal noise at gm 52 uS, four devices at 21 to 23 nV/rtHz) and R1 make 54 nV/rtHz. A tail 35 % larger, or the pair at twice its W, reached 58 nV/rtHz but took 5 to 6 deg from cf_ab's local loop at x1, because the higher gm moves the crossover toward the pole of GP through Rz. | Not kept: the pair's gm can only grow together with the damping network (Rz, Cz) of cf_core. Stands in signoff/pending. |
+| E6f | On norton's extraction the noise bench named its largest contributors by number (xdut.xcore.x501), so the listing of every CI run said nothing. | noise bench, tt, extracted core | The extraction numbers devices; it keeps only the net names. | 717c8ab: bench/noise_post.py names each extracted finger, stack and resistor segment after the schematic device with the same kind, gate, body and nets (docent/noise.py). On the extraction drawn before E6 every non-dummy device found its schematic name, and the sum stayed 87.70 nV/rtHz. |
