@@ -108,8 +108,7 @@ def flatten(cells, top):
     leaves = []
 
     def walk(cell, path, nets):
-        ports, devices = cells[cell]
-        for instance, nodes, model in devices:
+        for instance, nodes, model in cells[cell][1]:
             mapped = [nets.get(node, "_".join(path + [node])) for node in nodes]
             if model in cells:
                 inner = dict(zip(cells[model][0], mapped))
