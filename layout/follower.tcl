@@ -52,6 +52,7 @@ proc follower {name} {
         set tail_columns {}
         for {set i 0} {$i <= [dict get $tail nf]} {incr i} {lappend tail_columns [expr {$i % 2 ? "VSS" : "tail"}]}
         set sinks [fingers $core {xmbl1 xmbl2}]
+        set stacks [fingers $core {xmbs1 xmbt1 xmbu1 xmbs2 xmbt2 xmbu2}]
         set pushpull [dict merge [fingers $core xmn0 2] {nf 1}]
         set halves {}
         foreach k [copy_order $count] {
@@ -59,12 +60,13 @@ proc follower {name} {
         }
         set bottom 0
         open_band p $bottom $x [expr {max([row_width $segment 1], [row_width $halves 1], \
-            [mos_width [dict get $tail l] [dict get $tail nf]])}]
+            [mos_width [dict get $tail l] [dict get $tail nf]], [mos_width [dict get $stacks l] 6])}]
         row $x [next_row [dict get $pair w]] $segment 1
         mos_row [kind $core xmt] $tail $x [next_row [dict get $tail w]] $tail_columns [lrepeat [dict get $tail nf] NB]
         mos_row [kind $core xmbl1] $sinks $x [next_row [dict get $sinks w]] {ea VSS GP@jog} {NB NB}
-        mos_row [kind $core xmbs1] [fingers $core {xmbs1 xmbs2}] $x [next_row [size $core xmbs1 w]] \
-            {GN VSS GN} {NB NB}
+        # the I_ab sinks, two stacks of three back to back on one diffusion
+        mos_row [kind $core xmbs1] $stacks $x [next_row [dict get $stacks w]] \
+            {GN "" "" VSS "" "" GN} [lrepeat 6 NB]
         row $x [next_row [dict get $pushpull w]] $halves 1
         band p VSS $left $bottom $::ring_right [expr {$::y + 0.3}]
 
