@@ -108,6 +108,25 @@ proc resistor_length {subckt names} {
     return $l
 }
 
+# pairs of units that share a drain, each unit's source a net of its own
+proc source_pairs {subckt names gate} {
+    set segments {}
+    foreach {a b} $names {
+        lassign [dict get [part $subckt $a] nodes] drain - first
+        lassign [dict get [part $subckt $b] nodes] - - second
+        lappend segments [list [kind $subckt $a] [fingers $subckt [list $a $b]] \
+            [list $first $drain $second] [list $gate $gate]]
+    }
+    return $segments
+}
+
+# each resistor's two nets, in the order of the names
+proc resistor_ends {subckt names} {
+    set ends {}
+    foreach name $names {lappend ends [lrange [dict get [part $subckt $name] nodes] 0 1]}
+    return $ends
+}
+
 # a MIM split into n x n equal units no wider than the generator's 30 um
 proc mim_units {subckt name} {
     set w [size $subckt $name w]

@@ -569,6 +569,42 @@ proc head_drop {net x low drop} {
     feed $net $x $y
 }
 
+# source resistors in one array beside the bands, each an even chain of bars, so that both
+# free heads are at the bottom: the first is fed to its source net, and the last runs down
+# to the ring when it is VSS, or else to one feed of its net below the others.  The array
+# is sunk until its highest feed lies at under, so that every feed passes below the bands.
+proc source_resistors {x under w l count ends} {
+    set shared {}
+    foreach pair $ends {
+        set last [lindex $pair 1]
+        if {$last ne "VSS" && [lsearch $shared $last] < 0} {lappend shared $last}
+    }
+    set drops [expr {[llength $ends] + [llength $shared]}]
+    set bottom [expr {$under - 2.28 - 0.55 * $drops}]
+    set left $::left
+    set ::left $x
+    lassign [resistor_array [expr {$x + 1.5}] $bottom $w [format %.3f [expr {$l / double($count)}]] \
+        [lrepeat [llength $ends] $count] $drops] bars high low top found
+    set ::left $left
+    if {$low - 1.6 > $under + 1e-6} {error "source resistors: highest feed at [expr {$low - 1.6}], not $under"}
+
+    set drop 1
+    foreach chain $found pair $ends {
+        lassign $chain first_x last_x side
+        if {$side ne "bottom"} {error "source resistors need an even number of bars"}
+        head_drop [lindex $pair 0] $first_x $low $drop
+        incr drop
+        if {[lindex $pair 1] eq "VSS"} {vwire m1 $last_x $low $bottom 0.5}
+    }
+    foreach net $shared {
+        foreach chain $found pair $ends {
+            if {[lindex $pair 1] eq $net} {head_drop $net [lindex $chain 1] $low $drop}
+        }
+        incr drop
+    }
+    return $top
+}
+
 # MIM arrays
 #
 # One generator call draws nx by ny units with the plates of each column joined.  The
