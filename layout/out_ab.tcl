@@ -1,20 +1,21 @@
 proc out_ab {} {
     set c out_ab
     cell out_ab {
-        set edge [spines 0.5 0.75 {VSS VDD PB NB ABN ABP HZ HZN OUT oz}]
+        set edge [spines 0.5 0.75 {VSS VDD PB NB ABN ABP HZ HZN OUT oz sbs1 sbs2}]
         set ::left [expr {$edge + 1.0}]
         set left $::left
         set x [expr {$left + 1.5}]
 
         # output NMOS in eight fingers and the I_ab sinks
         set output [fingers $c xmno 8]
-        set sinks [fingers $c {xmbs1 xmbs2}]
+        set sinks [source_pairs $c {xmbs1 xmbs2} NB]
         set bottom 0
-        open_band p $bottom $x [expr {max([mos_width [size $c xmno l] 8], [mos_width [dict get $sinks l] 2])}]
+        open_band p $bottom $x [expr {max([mos_width [size $c xmno l] 8], [row_width $sinks])}]
         mos_row [kind $c xmno] $output $x [next_row [dict get $output w]] \
             {OUT VSS OUT VSS OUT VSS OUT VSS OUT} [lrepeat 8 HZN]
-        mos_row [kind $c xmbs1] $sinks $x [next_row [dict get $sinks w]] {HZN VSS HZN} {NB NB}
+        row $x [next_row [size $c xmbs1 w]] $sinks
         band p VSS $left $bottom $::ring_right [expr {$::y + 0.3}]
+        set east $::ring_right
 
         # MB in its own p-well over deep n-well and MA in its own n-well, bodies at their sources
         isolated_nmos [kind $c xmb] [fingers $c xmb] $x {HZ HZN@ring} {ABN} HZN [mos_width [size $c xmb l]]
@@ -29,6 +30,7 @@ proc out_ab {} {
             {OUT VDD OUT VDD OUT VDD OUT VDD OUT} [lrepeat 8 HZ]
         mos_row [kind $c xmab1] $sources $x [next_row [dict get $sources w]] {HZ VDD HZ} {PB PB}
         band n VDD $left $bottom $::ring_right [expr {$::y + 0.3}]
+        set east [expr {max($east, $::ring_right)}]
 
         # Cc as n x n MIM units over the rows
         lassign [mim_units $c xcc] unit_w unit_l count
@@ -40,6 +42,10 @@ proc out_ab {} {
         feed OUT [lindex $bars 1] $low
         via m1 m2 [lindex $bars 1] $high
         feed oz [lindex $bars 1] $high
+
+        # the sinks' source resistors beside the bands, four bars each
+        source_resistors [expr {$east + 3.0}] -0.8 [size $c xrbs1 w] [resistor_length $c {xrbs1 xrbs2}] 4 \
+            [resistor_ends $c {xrbs1 xrbs2}]
 
         finish out_ab
     }
