@@ -140,6 +140,7 @@ proc mim_units {subckt name} {
 proc finish {subckt} {
     set ::span($subckt) [draw_spines $::ports($subckt)]
     set ::m4_taken($subckt) $::m4_used
+    set ::m4_area($subckt) $::m4_areas
     foreach net [array names ::reach] {
         set ::net_at($subckt,$net) [list $::spine($net) [lindex $::reach($net) 0]]
     }

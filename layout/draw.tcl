@@ -214,6 +214,7 @@ proc spines {x pitch nets} {
     array unset ::spine
     array unset ::reach
     set ::m4_used {}
+    set ::m4_areas {}
     foreach net $nets {
         set ::spine($net) $x
         set x [expr {$x + $pitch}]
@@ -649,6 +650,7 @@ proc mim_array {x y w l nx ny top_nets bottom_net {above 1.5} {below 1.5}} {
         }
     }
     if {[llength $top_nets] == 1} {strap $top_nets $east $top_strap}
+    lappend ::m4_areas [list $bottom_strap [expr {max($top_strap, $level - 1.5)}]]
     set east -1e9
     dict for {middle bottom} $strips {
         vwire m4 [expr {$dx + $middle}] [expr {$y + $bottom}] $bottom_strap 0.5

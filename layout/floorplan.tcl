@@ -69,6 +69,26 @@ proc instance {name x y flip gap} {
     }
 }
 
+# the feeds of a block placed beyond this one cross it on m4, so they keep clear of its
+# capacitors, whose plates and straps are on m4
+proc keep_clear {name gap} {
+    lassign $::placed($name) block x y flip
+    foreach area $::m4_area($block) {
+        lassign $area low high
+        lappend ::taken($gap) [list [expr {$y + ($low + $high) / 2.0}] [expr {($high - $low) / 2.0 + 1.0}]]
+    }
+}
+
+# blocks side by side with space between them
+proc floor_width {names space} {
+    set width [expr {-$space}]
+    foreach name $names {
+        lassign [size_of [kind norton $name]] left bottom right top
+        set width [expr {$width + $right - $left + $space}]
+    }
+    return $width
+}
+
 proc nets_of {names} {
     set found {}
     foreach name $names {
@@ -79,42 +99,62 @@ proc nets_of {names} {
     return $found
 }
 
-# the blocks in a mirror-symmetric floorplan, P side left and N side right, with cmfb,
-# bias and cdn6 on the axis; each P-side block is flipped so that its spines face the
-# axis, as the N side's do
+# the blocks in a mirror-symmetric floorplan, P side left and N side right, with cdn6 on
+# the axis and bias beside cmfb above it; each P-side block is flipped so that its spines
+# face the axis, as the N side's do
 proc norton {} {
-    set axis {xtrim xbias xcm}
-    set pside {xoap xcop xfip xfap}
-    set nside {xoan xcon xfin xfan}
+    set floors {xtrim {xbias xcm}}
+    set axis [concat {*}$floors]
+    set pfloors {{xcop xoap} xfip xfap}
+    set nfloors {{xcon xoan} xfin xfan}
+    set pside [concat {*}$pfloors]
+    set nside [concat {*}$nfloors]
     cell norton {
         set space 10.0
         set left_nets [nets_of [concat $pside $axis]]
         set right_nets [nets_of $nside]
         set axis_half 0
-        foreach name $axis {
-            lassign [size_of [kind norton $name]] left bottom right top
-            set axis_half [expr {max($axis_half, ($right - $left) / 2.0)}]
+        foreach floor $floors {
+            set width [floor_width $floor $space]
+            set axis_half [expr {max($axis_half, $width / 2.0)}]
         }
         set left_gap [expr {[llength $left_nets] * 0.75 + 4.0}]
         set right_gap [expr {[llength $right_nets] * 0.75 + 4.0}]
         gap_spines left [expr {-$axis_half - $left_gap + 2.0}] $left_nets
         gap_spines right [expr {$axis_half + 2.0}] $right_nets
 
-        # the axis, from the bottom: cdn6, bias, cmfb, channels to the left gap
+        # the axis, from the bottom: cdn6, then bias and cmfb side by side, channels to the
+        # left gap; cmfb's feeds pass over bias, which has no m4
         set y 0
-        foreach name $axis {
-            lassign [size_of [kind norton $name]] left bottom right top
-            instance $name [expr {-($left + $right) / 2.0}] [expr {$y - $bottom}] 0 left
-            set y [expr {$y + $top - $bottom + $space}]
+        foreach floor $floors {
+            set x [expr {-[floor_width $floor $space] / 2.0}]
+            set height 0
+            foreach name $floor {
+                lassign [size_of [kind norton $name]] left bottom right top
+                instance $name [expr {$x - $left}] [expr {$y - $bottom}] 0 left
+                set x [expr {$x + $right - $left + $space}]
+                set height [expr {max($height, $top - $bottom)}]
+            }
+            set y [expr {$y + $height + $space}]
         }
 
-        # the two sides, from the bottom: out_ab, cf_out, cf_inv, cf_ab
+        # the two sides, from the bottom: cf_out with out_ab beyond it, cf_inv, cf_ab
         set y 0
-        foreach p $pside n $nside {
-            lassign [size_of [kind norton $p]] left bottom right top
-            instance $p [expr {-$axis_half - $left_gap + $left}] [expr {$y - $bottom}] 1 left
-            instance $n [expr {$axis_half + $right_gap - $left}] [expr {$y - $bottom}] 0 right
-            set y [expr {$y + $top - $bottom + $space}]
+        foreach pfloor $pfloors nfloor $nfloors {
+            set pedge [expr {-$axis_half - $left_gap}]
+            set nedge [expr {$axis_half + $right_gap}]
+            set height 0
+            foreach p $pfloor n $nfloor {
+                lassign [size_of [kind norton $p]] left bottom right top
+                instance $p [expr {$pedge + $left}] [expr {$y - $bottom}] 1 left
+                instance $n [expr {$nedge - $left}] [expr {$y - $bottom}] 0 right
+                keep_clear $p left
+                keep_clear $n right
+                set pedge [expr {$pedge - ($right - $left) - $space}]
+                set nedge [expr {$nedge + ($right - $left) + $space}]
+                set height [expr {max($height, $top - $bottom)}]
+            }
+            set y [expr {$y + $height + $space}]
         }
 
         # bridges over the axis
