@@ -44,3 +44,5 @@ Each was seen in a simulation named beside it (ngspice 45, sky130A models, tt un
 | E6d | Start-up at ss_hot took 108.3 us against 100 (69.8 before E6). | startup bench at e879d99 with its probe renamed to the schematic's xdut.xcore.xtrim.x, `--schematic --at code=5`, 2026-12-25 | IBIAS alone charges NB at power-on, and the gate area on NB had grown from 2,360 to 14,100 um2 (tail units at L=16, W=24 L=16 sinks, stacks of W=12 L=16): NB reached 0.62 V at 40 us instead of 12 us. | acdedb4: tail back to W=1 L=4 (17 units, 4.2 uA), cf_out's and out_ab's sinks W=12 L=8, cf_core's stacks W=9 L=12, 4,970 um2 on NB: 87.0 us at ss_hot; noise 68.9 nV/rtHz at tt. |
 | E6e | After three attempts the stretch is still missed: 68.9 nV/rtHz at tt against 60. | `signoff sim signoff/docent_gain.toml noise --corner tt --schematic` at acdedb4, 2026-12-25 | cf_ab's error pairs alone (mostly channel thermal noise at gm 52 uS, four devices at 21 to 23 nV/rtHz) and R1 make 54 nV/rtHz. A tail 35 % larger with the pair at twice its W reached 58 nV/rtHz, but the larger tail alone took 5 deg from cf_ab's local loop at x1 (pm_fap 49.3 against 54.4 at tt) and with the wider pair 6 deg, because the higher gm moves the crossover toward the pole of GP through Rz. | Not kept: the pair's gm can only grow together with the damping network (Rz, Cz) of cf_core. Stands in signoff/pending. |
 | E6f | On norton's extraction the noise bench named its largest contributors by number (xdut.xcore.x501), so the listing of every CI run said nothing. | noise bench, tt, extracted core | The extraction numbers devices; it keeps only the net names. | 717c8ab: bench/noise_post.py names each extracted finger, stack and resistor segment after the schematic device with the same kind, gate, body and nets (docent/noise.py). On the extraction drawn before E6 (tt) every device but the 90 dummies found its schematic name; the named contributors sum to 87.66 nV/rtHz against the bench's 87.70, the rest being the fixture's 200 ohm, which are no kit devices. |
+| E6g | norton's LVS failed after the E6 circuits: the layout held 132 nfet_01v8 and 42 res_high_po against 164 and 74 in the schematic. | `signoff extract signoff/norton.toml norton`, 2026-12-25 | The layout scripts still drew cf_core's I_ab sinks as single devices, and none of the source resistors of cf_out and out_ab. | cf_core's sinks are two stacks of three on one diffusion, the degenerated sinks and sources are drawn in pairs that share a drain, and their resistors (four bars each) sit in one array beside each block's bands, fed below them. The floorplan was packed at the same time (bias beside cmfb, out_ab beyond cf_out): SIGNOFF PASS, 0.633 mm2 against 0.717 before. |
+| E6h | The planted fault out_ab_mb_substrate failed to apply ("1 out of 1 hunk FAILED"), so the run failed at faults. | `signoff run signoff/norton.toml`, 2026-12-25 | The patch's context was out_ab's old sink row. | The patch was made again on the new rows. It still fails LVS, as it must. |
