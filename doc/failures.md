@@ -40,3 +40,11 @@ Each was seen in a simulation named beside it (ngspice 45, sky130A models, tt un
 | T3 | The trim bench is still the largest share of the sign-off: 1945 s of CPU for its 50 seeds (53 s the longest seed), about half of all the benches' CPU. | `.ci/run` of e9bd5c3, time table | Each seed solves 13 operating points of the whole amplifier on the extraction (trim_ops = 13 in all 50 runs), each by dynamic gmin stepping from nothing (about 2 to 3 s under KLU); a .nodeset from an op at other codes does not help. | Kept: the 50 seeds and the start-up logic's search are the specification's. Not tried: reading the codes as steps of one transient (about 2.3 s of CPU a read by the design review's estimate, no faster than an op under KLU). |
 | E4 | supply and iq powered up with VDD alone (VCM, the inputs, IBIAS and the logic pins at full level from t = 0) and read the supply current without comparing the final state with the live operating point, so a dead or latched start would have passed as quiescent current. | design review E4; supply bench, every corner | Only the startup bench ramped the surroundings and held its finals against the op, in its own control lines. | One power-up include (bench/powerup.spice) for startup, supply and iq: the surroundings rise with VDD, a second case holds the inputs at 0 V until 150 us, and each case's finals are held against the live op; supply prints no idd_ua from a state that is not live, and iq also refuses a transient-op fallback. idd_ua unchanged to the printed digit at tt (36.851 uA), ss_hot (36.832) and ff_cold (37.146); supply_live 1 (`signoff sim signoff/docent_gain.toml supply --corner tt`, and ss_hot, ff_cold, 2026-12-24). The late case settles at every code and corner run (at most 7.6 us after the inputs reach the common mode, ff_cold, x32) and draws up to 126 uA while the inputs sit at 0 V. Not kept: a 1 us step cap on the late case (late_settle_us within 0.012 us, no clear saving of CPU on the shared machine: 18.1 and 26.4 s against 21.8 and 25.2 s at tt and ss_hot, x32). |
 | E7 | thd_x32 runs without mismatch, where the differential output has no even order. | design review E7 | The row has no samples, so signoff gives the thd bench the typical models with MC_MM_SWITCH=0. | `make thd-seeds` runs the thd bench on signoff's mismatch samples 1 to 5 at tt (the kit's tt_mm models, one seed each) and prints thd_db per seed and the worst: -96.05, -92.01, -90.78, -93.90 and -98.69 dB, worst -90.78 dB, against -92.84 dB without mismatch (`signoff sim signoff/docent_gain.toml thd --corner tt --samples 5`, extracted core, 2026-12-24). |
+| E6a | The stretch row noise_x32_typical was missed: 87.7 nV/rtHz at tt against 60. | `signoff sim signoff/docent_gain.toml noise --corner tt --schematic`, 2026-12-24 | Shares of the output noise: cf_ab's error pairs 29 %, the I_ab sinks at GN 16 %, cf_out's D sinks 13 %, its output-leg sources 12 % (91 % flicker), R1 9 %. | Attempt 1 (adf2db5): 200 k of res_high_po in the sources of the I_ab sources and sinks (cf_core, out_ab), of cf_out's D sinks and output-leg sources, widths raised to keep the currents, and the error pair's tail at W=4 L=16: 67.4 nV/rtHz at tt, 79.6 at ff_hot. Kept in part (E6b to E6d). |
+| E6b | Attempt 2 (05a366c, eleven W=4 L=16 tail units to hold the pair's gm at ff_cold) reached 65.4 nV/rtHz at tt but took 2.2 deg from the local loops at ff_hot (pm_fip at x1 49.5 against 51.7) and 2.5 deg at ss_hot. | `signoff sim signoff/docent_gain.toml loops --corner ss_hot,ff_hot --schematic`, 2026-12-25 | A poly-degenerated sink is PTAT against the plain NB diode: I_ab rose 19 % at ff_hot, which moved the floating pair's split and the push-pull standby. | Attempt 3 (96361c9): each I_ab sink of cf_core is three devices in series on NB (the lower two in triode), its sources plain again; the largest loss against the schematic before E6 is then 0.9 deg (ff_cold, x32). |
+| E6c | The stab bench could not read the differential loop at ss_cold: arg T was -32.7 deg at its first point, 10 Hz. | `signoff sim signoff/docent_gain.toml stab --corner ss_cold --schematic` at 96361c9, 2026-12-25 | The degenerated I_ab sources of out_ab raised HZ's resistance: the loop's DC gain rose 12 dB and its dominant pole fell to 16 Hz. | out_ab's sources plain again (50d852e): the pole is at 40 Hz and pm_dm 67.4 deg there; noise +0.2 nV/rtHz. |
+| E6d | Start-up at ss_hot took 108.3 us against 100 (69.8 before E6). | startup bench at e879d99 with its probe renamed to the schematic's xdut.xcore.xtrim.x, `--schematic --at code=5`, 2026-12-25 | IBIAS alone charges NB at power-on, and the gate area on NB had grown from 2,360 to 14,100 um2 (tail units at L=16, W=24 L=16 sinks, stacks of W=12 L=16): NB reached 0.62 V at 40 us instead of 12 us. | acdedb4: tail back to W=1 L=4 (17 units, 4.2 uA), cf_out's and out_ab's sinks W=12 L=8, cf_core's stacks W=9 L=12, 4,970 um2 on NB: 87.0 us at ss_hot; noise 68.9 nV/rtHz at tt. |
+| E6e | After three attempts the stretch is still missed: 68.9 nV/rtHz at tt against 60. | `signoff sim signoff/docent_gain.toml noise --corner tt --schematic` at acdedb4, 2026-12-25 | cf_ab's error pairs alone (mostly channel thermal noise at gm 52 uS, four devices at 21 to 23 nV/rtHz) and R1 make 54 nV/rtHz. A tail 35 % larger with the pair at twice its W reached 58 nV/rtHz, but the larger tail alone took 5 deg from cf_ab's local loop at x1 (pm_fap 49.3 against 54.4 at tt) and with the wider pair 6 deg, because the higher gm moves the crossover toward the pole of GP through Rz. | Not kept: the pair's gm can only grow together with the damping network (Rz, Cz) of cf_core. Stands in signoff/pending. |
+| E6f | On norton's extraction the noise bench named its largest contributors by number (xdut.xcore.x501), so the listing of every CI run said nothing. | noise bench, tt, extracted core | The extraction numbers devices; it keeps only the net names. | 717c8ab: bench/noise_post.py names each extracted finger, stack and resistor segment after the schematic device with the same kind, gate, body and nets (docent/noise.py). On the extraction drawn before E6 (tt) every device but the 90 dummies found its schematic name; the named contributors sum to 87.66 nV/rtHz against the bench's 87.70, the rest being the fixture's 200 ohm, which are no kit devices. |
+| E6g | norton's LVS failed after the E6 circuits: the layout held 132 nfet_01v8 and 42 res_high_po against 164 and 74 in the schematic. | `signoff extract signoff/norton.toml norton`, 2026-12-25 | The layout scripts still drew cf_core's I_ab sinks as single devices, and none of the source resistors of cf_out and out_ab. | cf_core's sinks are two stacks of three on one diffusion, the degenerated sinks and sources are drawn in pairs that share a drain, and their resistors (four bars each) sit in one array beside each block's bands, fed below them. The floorplan was packed at the same time (bias beside cmfb, out_ab beyond cf_out): SIGNOFF PASS, 0.633 mm2 against 0.717 before. |
+| E6h | The planted fault out_ab_mb_substrate failed to apply ("1 out of 1 hunk FAILED"), so the run failed at faults. | `signoff run signoff/norton.toml`, 2026-12-25 | The patch's context was out_ab's old sink row. | The patch was made again on the new rows. It still fails LVS, as it must. |
