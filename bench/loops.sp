@@ -1,14 +1,14 @@
 * loops: phase margins of the local loops inside the whole amplifier (row pm_local_loops)
 .include fixture.spice
-.param code=5 vicm=0.9
+.param code=5
 vdd VDD 0 dc {vdd}
 
-* input common mode (vicm) against VCM = 0.9 V
-* At x32, 0.85 and 0.95 V (--at vicm=0.85,0.95) put about 2.5 uA of common mode into each
-* virtual ground, the most that the input range allows. The cores' dynamics move with their
-* legs' DC current, so those cases are run as well.
-vip SP 0 dc {vicm}
-vin SN 0 dc {vicm}
+* input common modes, read inside the bench
+* At x32, 0.85 and 0.95 V put about 2.5 uA of common mode into each virtual ground, the most
+* that the input range allows, and the cores' dynamics move with their legs' DC current, so every
+* loop is read at 0.85, 0.90 and 0.95 V (cases 085, 090 and 095 below).
+vip SP 0 dc 0.9
+vin SN 0 dc 0.9
 
 * Blackman's formula at a port of each loop: T = Z_killed/Z - 1, where the loop is killed by
 * holding its controlling nodes with 1 F (DC unchanged). The ports and holds are inner nets of
@@ -22,42 +22,60 @@ vin SN 0 dc {vicm}
 set wr_vecnames
 set wr_singlescale
 
-* one cold operating point
+* one operating point a case
 * Every ac solves its own operating point, from nothing unless the circuit holds nodesets, so the
-* analyses run on a copy of this deck that holds this op as a nodeset of every node, and the
-* probes (docent/warm.py). The probes carry no DC, so the op is the same with and without them.
-op
-let d_cop_mv = 1000*(v(xdut.xcore.dp) - v(vcm))
-let d_con_mv = 1000*(v(xdut.xcore.dn) - v(vcm))
-print d_cop_mv d_con_mv
-wrnodev loops_op.txt
-shell python3 $ROOT/docent/warm.py loops_op.txt loops_warm.sp $ROOT/bench/loops_probes.spice
-source loops_warm.sp
-destroy all
+* analyses of a case run on a copy of this deck that holds the case's op as a nodeset of every
+* node, and the probes (docent/warm.py). The probes carry no DC, so the op is the same with and
+* without them. Only the first op is solved cold; each later case starts from the last case's
+* nodesets, 50 mV of input common mode away.
+foreach case 085 090 095
+  let vicm = $case / 100
+  alter vip dc = $&vicm
+  alter vin dc = $&vicm
+  op
+  let d_cop_{$case}_mv = 1000*(v(xdut.xcore.dp) - v(vcm))
+  let d_con_{$case}_mv = 1000*(v(xdut.xcore.dn) - v(vcm))
+  print d_cop_{$case}_mv d_con_{$case}_mv
+  wrnodev loops_op.txt
+  shell python3 $ROOT/docent/warm.py loops_op.txt loops_warm.sp $ROOT/bench/loops_probes.spice
+  source loops_warm.sp
+  alter vip dc = $&vicm
+  alter vin dc = $&vicm
+  destroy all
 
-foreach loop fap fan fip fin
-  alter i$loop acmag = 1
-  ac dec 20 10 1g
-  wrdata loops_{$loop}_alive.txt v(p$loop)
-  alter c{$loop}p c = 1
-  alter c{$loop}n c = 1
-  ac dec 20 10 1g
-  wrdata loops_{$loop}_killed.txt v(p$loop)
-  alter c{$loop}p c = 1e-18
-  alter c{$loop}n c = 1e-18
-  alter i$loop acmag = 0
-  destroy all
-end
-foreach loop cop con ref
-  alter i$loop acmag = 1
-  ac dec 20 10 1g
-  wrdata loops_{$loop}_alive.txt v(p$loop)
-  alter c$loop c = 1
-  ac dec 20 10 1g
-  wrdata loops_{$loop}_killed.txt v(p$loop)
-  alter c$loop c = 1e-18
-  alter i$loop acmag = 0
-  destroy all
+  * D held for the follower cores
+  * With 2.5 uA of input common mode, the circuit with XP or XN held and D free is unstable near
+  * 2 kHz through cf_out, out_ab's input and PB, so Blackman's formula would see right-half-plane
+  * poles. D is cf_out's low-impedance input, outside every follower loop, and holding it moves
+  * their margins at 0.90 V by under 0.1 deg.
+  alter ccop c = 1
+  alter ccon c = 1
+  foreach loop fap fan fip fin
+    alter i$loop acmag = 1
+    ac dec 20 10 1g
+    wrdata loops_{$loop}_{$case}_alive.txt v(p$loop)
+    alter c{$loop}p c = 1
+    alter c{$loop}n c = 1
+    ac dec 20 10 1g
+    wrdata loops_{$loop}_{$case}_killed.txt v(p$loop)
+    alter c{$loop}p c = 1e-18
+    alter c{$loop}n c = 1e-18
+    alter i$loop acmag = 0
+    destroy all
+  end
+  alter ccop c = 1e-18
+  alter ccon c = 1e-18
+  foreach loop cop con ref
+    alter i$loop acmag = 1
+    ac dec 20 10 1g
+    wrdata loops_{$loop}_{$case}_alive.txt v(p$loop)
+    alter c$loop c = 1
+    ac dec 20 10 1g
+    wrdata loops_{$loop}_{$case}_killed.txt v(p$loop)
+    alter c$loop c = 1e-18
+    alter i$loop acmag = 0
+    destroy all
+  end
 end
 
 * cpu time for the time table

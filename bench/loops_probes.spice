@@ -33,6 +33,7 @@ cfinn xdut.xcore.xfin.gn 0 1e-18
 * cf_out regulators: port cg, held D
 * The regulating pair is the only device that D drives into cg, so holding D kills that loop
 * alone, and with the outputs held the signal current through the cascode returns nowhere.
+* ccop and ccon also hold D while the follower cores are read.
 icop 0 xdut.xcore.xcop.cg dc 0 ac 0
 ecop pcop 0 xdut.xcore.xcop.cg 0 1
 ccop xdut.xcore.dp 0 1e-18

@@ -157,6 +157,55 @@ def guarded_phase_margin(f, t, dc_within_deg=30.0):
     return pm, fu
 
 
+def unity_crossings(f, t):
+    """Every place where |T| passes through 1, in either direction: [(pm_deg, f_hz)], lowest first.
+
+    Each is interpolated as phase_margin interpolates the first, and pm_deg = 180 + arg T with
+    arg T unwrapped from the lowest frequency. A loop that crosses unity more than once (a
+    resonance that lifts |T| back above 1, say) is only as safe as its worst crossing.
+    Raises MeasureError on NaN or infinity, or if |T| never passes through 1 in the band.
+    """
+    f = np.asarray(f, dtype=float)
+    t = np.asarray(t, dtype=complex)
+    if f.ndim != 1 or f.shape != t.shape or f.size < 2:
+        raise MeasureError(f"f and T must be 1-D of equal length (got {f.shape}, {t.shape})")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(t))) or np.any(t == 0):
+        raise MeasureError("f or T holds NaN, infinity or a zero")
+    above = np.abs(t) >= 1.0
+    phase = np.degrees(np.unwrap(np.angle(t)))
+    log_f, log_m = np.log10(f), np.log10(np.abs(t))
+    found = []
+    for k in np.nonzero(above[:-1] != above[1:])[0]:
+        frac = log_m[k] / (log_m[k] - log_m[k + 1])
+        found.append((180.0 + phase[k] + frac * (phase[k + 1] - phase[k]),
+                      10.0 ** (log_f[k] + frac * (log_f[k + 1] - log_f[k]))))
+    if not found:
+        raise MeasureError(f"|T| never passes through 1 between {f[0]:g} and {f[-1]:g} Hz")
+    return found
+
+
+def gain_margin(f, t):
+    """Gain margin of a return ratio: (gm_db, f_hz) where arg T first reaches -180 deg above the
+    highest unity crossing, gm_db = -20 log10 |T| there.
+
+    arg T is unwrapped from the lowest frequency; the frequency is interpolated in log f and
+    |T| in log |T|. Where arg T does not reach -180 deg in the band above that crossing, the
+    margin is -20 log10 |T| at the top of the band, a lower bound, with that frequency.
+    """
+    f = np.asarray(f, dtype=float)
+    t = np.asarray(t, dtype=complex)
+    top = unity_crossings(f, t)[-1][1]
+    phase = np.degrees(np.unwrap(np.angle(t)))
+    log_f, log_m = np.log10(f), np.log10(np.abs(t))
+    for k in range(f.size - 1):
+        if f[k + 1] <= top or not phase[k] > -180.0 >= phase[k + 1]:
+            continue
+        frac = (phase[k] + 180.0) / (phase[k] - phase[k + 1])
+        return (-20.0 * (log_m[k] + frac * (log_m[k + 1] - log_m[k])),
+                10.0 ** (log_f[k] + frac * (log_f[k + 1] - log_f[k])))
+    return -20.0 * log_m[-1], f[-1]
+
+
 def magnitude_at(f, t, at_hz):
     """20 log10 |T| at the frequency at_hz, interpolated linearly in log|T| against log f.
 

@@ -108,8 +108,24 @@ def probe_lines(lines, nodes):
     return out
 
 
+def probe_held_nodes(lines):
+    """Lower-case names of the nets that the probes' own sources hold (undotted, not ground)."""
+    held = set()
+    for line in lines:
+        words = line.split()
+        if len(words) < 3 or words[0][0].lower() not in "ev":
+            continue
+        held.update(net.lower() for net in words[1:3] if "." not in net and net != "0")
+    return held
+
+
 def warm_deck(deck_lines, op_lines, probes=()):
-    """The deck without its .control block and its .end, then the probes, nodesets and .end."""
+    """The deck without its .control block and its .end, then the probes, nodesets and .end.
+
+    An operating point solved in an earlier warm copy holds the nodes of the probes' own
+    sources (the copies p<loop>). Their nodesets are left out, because under KLU a nodeset on a
+    node that only a source holds aborts the run.
+    """
     kept, inside = [], False
     for line in deck_lines:
         word = line.split(None, 1)[0].lower() if line.strip() else ""
@@ -122,7 +138,10 @@ def warm_deck(deck_lines, op_lines, probes=()):
     if inside:
         raise WarmError("the deck's .control block has no .endc")
     extra = probe_lines(probes, op_nodes(op_lines)) if probes else []
-    return kept + extra + nodesets(op_lines) + [".end"]
+    held = probe_held_nodes(probes)
+    kept_sets = [line for line in nodesets(op_lines)
+                 if line.split("v(", 1)[1].split(")", 1)[0].strip().lower() not in held]
+    return kept + extra + kept_sets + [".end"]
 
 
 def main(op_file, warm_name, probe_file=None):

@@ -107,15 +107,19 @@ def test_ngspice_deck(tmp_path):
 
 
 def write_loop_files(folder, gains=None, skip=None):
-    """The files of bench/loops.sp for every loop, from the known loop times a gain."""
+    """The files of bench/loops.sp for every loop and input common mode, from the known loop times
+    a gain."""
     f = np.logspace(1, 9, 161)
     z, z_killed = port_impedances(f)
     for loop in ("fap", "fan", "fip", "fin", "cop", "con", "ref"):
-        if loop == skip:
-            continue
-        gain = (gains or {}).get(loop, 1.0)
-        write_wrdata(folder / f"loops_{loop}_alive.txt", f, z_killed / (1 + gain * exact_t(f)))
-        write_wrdata(folder / f"loops_{loop}_killed.txt", f, z_killed)
+        for case in ("085", "090", "095"):
+            if (loop, case) == skip:
+                continue
+            gain = (gains or {}).get((loop, case), 1.0)
+            stem = folder / f"loops_{loop}_{case}"
+            write_wrdata(stem.with_name(stem.name + "_alive.txt"), f,
+                         z_killed / (1 + gain * exact_t(f)))
+            write_wrdata(stem.with_name(stem.name + "_killed.txt"), f, z_killed)
 
 
 def run_post(folder):
@@ -132,9 +136,9 @@ def printed(text):
     return values
 
 
-@pytest.mark.parametrize("worse", ["fin", "ref"])
+@pytest.mark.parametrize("worse", [("fin", "085"), ("ref", "095")])
 def test_post_prints_each_loop_and_the_least(tmp_path, worse):
-    # one loop has 4 times the gain, so less margin: it must set the least, wherever it stands
+    # one loop at one common mode has 4 times the gain, so less margin: it must set the least
     write_loop_files(tmp_path, gains={worse: 4.0})
     run = run_post(tmp_path)
     assert run.returncode == 0, run.stderr
@@ -142,24 +146,28 @@ def test_post_prints_each_loop_and_the_least(tmp_path, worse):
     f = np.logspace(1, 9, 161)
     pm_exact, fu_exact = phase_margin(f, exact_t(f))
     pm_high, _ = phase_margin(f, 4.0 * exact_t(f))
+    loop, case = worse
     assert pm_high < pm_exact - 5
-    assert values["pm_fap_deg"] == pytest.approx(pm_exact, abs=0.01)
-    assert values["fu_cop_khz"] == pytest.approx(fu_exact / 1e3, rel=1e-3)
-    assert values[f"pm_{worse}_deg"] == pytest.approx(pm_high, abs=0.01)
+    assert values["pm_fap_090_deg"] == pytest.approx(pm_exact, abs=0.01)
+    assert values["pm_fap_090_1_deg"] == pytest.approx(pm_exact, abs=0.01)
+    assert values["fu_cop_085_khz"] == pytest.approx(fu_exact / 1e3, rel=1e-3)
+    assert values[f"pm_{loop}_{case}_deg"] == pytest.approx(pm_high, abs=0.01)
+    assert values[f"pm_{loop}_deg"] == pytest.approx(pm_high, abs=0.01)
     assert values["pm_min_deg"] == pytest.approx(pm_high, abs=0.01)
-    assert values["t100_con_db"] == pytest.approx(60.0 - 10 * math.log10(1.01), abs=0.01)
+    assert values[f"gm_{loop}_{case}_db"] < values["gm_fap_090_db"]
+    assert values["t100_con_090_db"] == pytest.approx(60.0 - 10 * math.log10(1.01), abs=0.01)
 
 
 def test_post_fails_on_a_missing_file(tmp_path):
-    write_loop_files(tmp_path, skip="ref")
+    write_loop_files(tmp_path, skip=("ref", "085"))
     run = run_post(tmp_path)
     assert run.returncode != 0
-    assert "ref:" in run.stderr
+    assert "ref at 085:" in run.stderr
     assert "pm_min_deg" not in run.stdout
 
 
 def test_post_fails_on_a_loop_below_0_db(tmp_path):
-    write_loop_files(tmp_path, gains={"cop": 1e-5})
+    write_loop_files(tmp_path, gains={("cop", "090"): 1e-5})
     run = run_post(tmp_path)
     assert run.returncode != 0
     assert "below 0 dB" in run.stderr
@@ -173,7 +181,7 @@ def test_post_refuses_a_phase_turned_past_180(tmp_path):
     w = 2 * math.pi * 2e3
     t = exact_t(f) * w**2 / (s**2 - 0.2 * w * s + w**2) * (1 + s / w) ** 2 / (1 + s / (20 * w)) ** 2
     _, z_killed = port_impedances(f)
-    write_wrdata(tmp_path / "loops_fip_alive.txt", f, z_killed / (1 + t))
+    write_wrdata(tmp_path / "loops_fip_090_alive.txt", f, z_killed / (1 + t))
     run = run_post(tmp_path)
     assert run.returncode != 0
     assert "right-half-plane" in run.stderr

@@ -221,3 +221,60 @@ def test_magnitude_at_refuses_outside_the_band_and_nan():
     t[0] = np.nan
     with pytest.raises(MeasureError):
         loop.magnitude_at(f, t, 100.0)
+
+
+def resonant(f):
+    """A one-pole loop with a lightly damped resonance at 1 MHz that lifts |T| back above 1."""
+    s = 2j * math.pi * np.asarray(f, dtype=float)
+    w0 = 2 * math.pi * 1e6
+    return 2e4 / (1 + s / (2 * math.pi * 10.0)) * w0 ** 2 / (s ** 2 + 0.04 * w0 * s + w0 ** 2)
+
+
+def test_every_unity_crossing_of_a_loop_that_crosses_twice():
+    f = np.logspace(0, 8, 8 * 200 + 1)
+    t = resonant(f)
+    crossings = loop.unity_crossings(f, t)
+    assert len(crossings) == 3                       # down, up into the peak, down out of it
+    (pm1, f1), (pm2, f2), (pm3, f3) = crossings
+    assert f1 == pytest.approx(2.08e5, rel=0.02)      # 2e4 * 10 Hz / f times 1.04 of the resonance
+    assert f1 < f2 < 1e6 < f3
+    for pm, fu in crossings:
+        wrapped = 180.0 + math.degrees(np.angle(resonant(fu)))
+        assert (pm - wrapped + 180.0) % 360.0 - 180.0 == pytest.approx(0.0, abs=0.5)
+    assert pm3 < 0 < pm1                             # past -180 deg on the way out of the peak
+    assert phase_margin(f, t)[1] == pytest.approx(f1, rel=1e-9)   # the first only
+    assert min(crossings)[0] == pytest.approx(pm3)
+
+
+def test_unity_crossings_refuses_a_loop_that_never_crosses():
+    f = np.logspace(1, 4, 31)
+    with pytest.raises(MeasureError, match="never passes through 1"):
+        loop.unity_crossings(f, 500.0 / (1 + 1j * f / 1e3))
+
+
+def three_pole(f):
+    s = 2j * math.pi * np.asarray(f, dtype=float)
+    return 1e4 / ((1 + s / (2 * math.pi * 1e3)) * (1 + s / (2 * math.pi * 3e6))
+                  * (1 + s / (2 * math.pi * 3e7)))
+
+
+def test_gain_margin_of_a_three_pole_loop():
+    # arg T = -180 deg where the three pole angles add to 180 deg, found by bisection
+    lo, hi = 1e6, 1e8
+    for _ in range(200):
+        mid = math.sqrt(lo * hi)
+        angle = sum(math.degrees(math.atan(mid / p)) for p in (1e3, 3e6, 3e7))
+        lo, hi = (mid, hi) if angle < 180.0 else (lo, mid)
+    gm_exact = -20 * math.log10(abs(three_pole(lo)))
+    f = np.logspace(1, 9, 161)
+    gm, f180 = loop.gain_margin(f, three_pole(f))
+    assert 9.0 < gm_exact < 12.0
+    assert gm == pytest.approx(gm_exact, abs=0.05)
+    assert f180 == pytest.approx(lo, rel=0.01)
+
+
+def test_gain_margin_of_a_phase_that_never_reaches_180_is_its_bound_at_the_top():
+    f = np.logspace(0, 6, 121)
+    gm, top = loop.gain_margin(f, 1e3 / (1 + 1j * f / 10.0))
+    assert top == f[-1]
+    assert gm == pytest.approx(40.0, abs=0.01)        # |T| = 1e-2 at 1 MHz

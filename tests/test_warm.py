@@ -61,3 +61,11 @@ def test_a_probe_on_a_net_of_neither_view_is_refused():
         warm_deck(["* t", ".end"], EXTRACTED, ["chold xdut.xcore.xcm.cmx 0 1e-18"])
     with pytest.raises(WarmError, match="not a probe element"):
         warm_deck(["* t", ".end"], EXTRACTED, ["xsub xdut.vgp 0 box"])
+
+
+def test_an_op_from_a_warm_copy_sets_no_node_that_a_probe_source_holds():
+    op = EXTRACTED + [".ic v(pfap) = 0.9"]
+    lines = warm_deck(["* t", ".end"], op, PROBES)
+    assert ".nodeset v(pfap) = 0.9" not in lines
+    assert ".nodeset v(outp) = 0.9" in lines
+    assert ".nodeset v(xdut.vgp) = 0.9" in lines
