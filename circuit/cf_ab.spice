@@ -15,4 +15,13 @@ xmp2 Z2 GP smp2 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=8 nf=1 ad=2.32 as=2.32 pd=
 xrmp2 smp2 VDD VSS sky130_fd_pr__res_high_po w=1.41 l=215
 xmn2 Z2 GN smn2 VSS sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xrmn2 smn2 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=215
+
+* loop damping
+* X is the virtual ground, resistive through R1 and Rf, so GP is the loop's integrator. Rz Cz
+* turns GP resistive above about 300 kHz for x1, where the loop crosses near 0.5 MHz. A larger Cz
+* slows the loop at x32 (crossing near 57 kHz), whose virtual ground the differential loop needs
+* fast. The 2 pF at X puts X's own pole below the crossing at x1.
+xrz GP gz VSS sky130_fd_pr__res_high_po w=0.35 l=70
+xcz gz VDD sky130_fd_pr__cap_mim_m3_1 w=64 l=64
+xcx X VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 .ends cf_ab

@@ -45,13 +45,4 @@ xmp0 X GP smp0 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=8 nf=1 ad=2.32 as=2.32 pd=1
 xrmp0 smp0 VDD VSS sky130_fd_pr__res_high_po w=1.41 l=215
 xmn0 X GN smn0 VSS sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xrmn0 smn0 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=215
-
-* loop damping
-* The loop has two high-impedance nodes, GP and X. Rz Cz turns GP resistive above about
-* 280 kHz, and its lead is bounded by Cz over GP's own capacitance (about 2.5 pF). A larger Cz
-* here slows cf_ab, whose virtual ground the differential loop needs fast at x32, so cf_inv adds
-* its own network at GP.
-xrz GP gz VSS sky130_fd_pr__res_high_po w=0.35 l=70
-xcz gz VDD sky130_fd_pr__cap_mim_m3_1 w=64 l=64
-xcx X VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32   $ 2 pF: cf_inv's X hangs on a copy's high impedance
 .ends cf_core

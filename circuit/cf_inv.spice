@@ -11,9 +11,16 @@ xrmp1 smp1 VDD VSS sky130_fd_pr__res_high_po w=1.41 l=215
 xmn1 Z GN smn1 VSS sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xrmn1 smn1 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=215
 
-* second damping network at GP
-* X is a pure capacitance here, so this loop has two integrators below the zero of cf_core's
-* Rz Cz. 43 pF more at GP through about 74 k moves the zero well below the crossover (about 0.5 MHz).
-xrz2 GP gz2 VSS sky130_fd_pr__res_high_po w=0.35 l=80
-xcz2 gz2 VDD sky130_fd_pr__cap_mim_m3_1 w=147 l=147
+* loop damping, open at DC
+* X has no DC path but the push-pull's drains, so the crossing path hands D exactly the copy's
+* current and the output common mode keeps its cancellation; a resistor from X to VB stole
+* 1.5 % of it and put a right-half-plane pole in the common-mode loop. 46 k and 12 pF make X
+* resistive above about 290 kHz, so from there to past the crossing (0.4 to 2 MHz) the loop holds
+* one integrator, GP, whose phase 4 pF through 65 k lifts further near the crossing. A larger
+* resistor at X crosses too high once 2.5 uA of input common mode doubles the push-pull's gm; a
+* smaller one leaves too little lead at 0.9 V.
+xrz GP gz VSS sky130_fd_pr__res_high_po w=0.35 l=70
+xcz gz VDD sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+xrt X gx VSS sky130_fd_pr__res_high_po w=0.35 l=50
+xct gx VSS sky130_fd_pr__cap_mim_m3_1 w=77 l=77
 .ends cf_inv

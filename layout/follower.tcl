@@ -21,10 +21,24 @@ proc follower {name} {
     set drain(0) X
     foreach k $copies {set drain($k) [lindex [dict get [part $name xmp$k] nodes] 0]}
 
+    # damping: resistors and capacitors of the wrapper or the core, each drawn if present
+    set resistors {}
+    foreach part {xrz xrt} {
+        if {[dict exists $::circuit($name) $part]} {lappend resistors $part}
+    }
+    set capacitors {}
+    foreach part {xcx xcgg xcz xct} {
+        foreach subckt [list $name $core] {
+            if {[dict exists $::circuit($subckt) $part]} {
+                lappend capacitors $subckt $part
+                break
+            }
+        }
+    }
+
     cell $name {
-        set nets {VSS VDD NB PB ABN ABP VB X GP GN ea tail sl1 sl2 gz smp0 smn0}
-        set damping [dict exists $::circuit($name) xrz2]
-        if {$damping} {lappend nets gz2}
+        set nets {VSS VDD NB PB ABN ABP VB X GP GN ea tail sl1 sl2 smp0 smn0}
+        foreach part $resistors {lappend nets [lindex [dict get [part $name $part] nodes] 1]}
         foreach k $copies {lappend nets $drain($k) smp$k smn$k}
         set edge [spines 0.5 0.75 $nets]
         set ::left [expr {$edge + 1.0}]
@@ -96,14 +110,13 @@ proc follower {name} {
         row $x [next_row [dict get $pushpull w]] $halves 1
         band n VDD $left $bottom $::ring_right [expr {$::y + 0.3}]
 
-        # capacitors side by side over the rows: X to VSS, GP to GN, the zeros' gz and gz2
-        # to VDD; the straps of each array pass above and below those on its left
+        # capacitors side by side over the rows; the straps of each array pass above and
+        # below those on its left
         set arrays {}
         set low 0
         set high 0
-        set capacitors [list $core xcx X VSS $core xcgg GP GN $core xcz gz VDD]
-        if {$damping} {lappend capacitors $name xcz2 gz2 VDD}
-        foreach {subckt capacitor top bottom} $capacitors {
+        foreach {subckt capacitor} $capacitors {
+            lassign [dict get [part $subckt $capacitor] nodes] top bottom
             lassign [mim_units $subckt $capacitor] unit_w unit_l units
             set extent [mim_extent $unit_w $unit_l $units $units]
             lappend arrays [list $unit_w $unit_l $units $extent $top $bottom]
@@ -161,29 +174,21 @@ proc follower {name} {
         }
         if {$vdd_top} {feed VDD $vdd_top $high}
 
-        # Rz in two bars beside the array, raised so that its feeds cross the array between
-        # its heads, where it has no m2
+        # each damping resistor in two bars beside the array, raised so that its feeds
+        # cross the array between its heads, where it has no m2, and beside the one before
         set main_top $top
-        set ::left [expr {$::ring_right + 1.0}]
-        lassign [resistor_array [expr {$::left + 1.5}] [expr {$low + 1.5}] [size $core xrz w] \
-            [expr {[size $core xrz l] / 2.0}] {2}] bars high low top found
-        set ::left $left
-        lassign [lindex $found 0] first_x last_x
-        head_feed GP $first_x [expr {$low - 0.6}]
-        head_feed gz $last_x [expr {$low + 0.6}]
-        set ::y [expr {max($main_top, $top)}]
-
-        # the second Rz likewise, beside the first and raised again
-        if {$damping} {
+        foreach part $resistors {
+            lassign [dict get [part $name $part] nodes] first_net last_net
             set ::left [expr {$::ring_right + 1.0}]
-            lassign [resistor_array [expr {$::left + 1.5}] [expr {$low + 1.5}] [size $name xrz2 w] \
-                [expr {[size $name xrz2 l] / 2.0}] {2}] bars high low top found
+            lassign [resistor_array [expr {$::left + 1.5}] [expr {$low + 1.5}] [size $name $part w] \
+                [expr {[size $name $part l] / 2.0}] {2}] bars high low top found
             set ::left $left
             lassign [lindex $found 0] first_x last_x
-            head_feed GP $first_x [expr {$low - 0.6}]
-            head_feed gz2 $last_x [expr {$low + 0.6}]
-            set ::y [expr {max($::y, $top)}]
+            head_feed $first_net $first_x [expr {$low - 0.6}]
+            head_feed $last_net $last_x [expr {$low + 0.6}]
+            set main_top [expr {max($main_top, $top)}]
         }
+        set ::y $main_top
 
         finish $name
     }
