@@ -52,9 +52,9 @@ proc cmfb {} {
         mim_array [expr {$x + [lindex $sense 1] - [lindex $sense 0] + 3.0}] $centre $cc_w $cc_l $cc_count $cc_count \
             lg VC [expr {$high - [lindex $load 3] + 4.5}] [expr {[lindex $load 2] - $low + 4.5}]
 
-        # degeneration, one chain of two bars each
+        # degeneration, one chain of eight bars each
         set l [resistor_length $c {xrdc xrdr}]
-        lassign [resistor_array $x [expr {$::y + 3.0}] [size $c xrdc w] [expr {$l / 2.0}] {2 2}] \
+        lassign [resistor_array $x [expr {$::y + 3.0}] [size $c xrdc w] [expr {$l / 8.0}] {8 8}] \
             bars high low top ends
         lassign $ends chain_c chain_r
         head_feed sc [lindex $chain_c 0] [expr {$low - 0.6}]
