@@ -6,7 +6,7 @@ vdd VDD 0 dc {vdd}
 * input common modes, read inside the bench
 * At x32, 0.85 and 0.95 V put about 2.5 uA of common mode into each virtual ground, the most
 * that the input range allows, and the cores' dynamics move with their legs' DC current, so every
-* loop is read at 0.85, 0.90 and 0.95 V (cases 085, 090 and 095 below).
+* loop is read at 0.95, 0.90 and 0.85 V (cases 095, 090 and 085 below).
 vip SP 0 dc 0.9
 vin SN 0 dc 0.9
 
@@ -27,8 +27,9 @@ set wr_singlescale
 * analyses of a case run on a copy of this deck that holds the case's op as a nodeset of every
 * node, and the probes (docent/warm.py). The probes carry no DC, so the op is the same with and
 * without them. Only the first op is solved cold; each later case starts from the last case's
-* nodesets, 50 mV of input common mode away.
-foreach case 085 090 095
+* nodesets, 50 mV of input common mode away. In this order neither later op needs gmin stepping
+* at tt; 0.95 V started from 0.90 V did.
+foreach case 095 090 085
   let vicm = $case / 100
   alter vip dc = $&vicm
   alter vin dc = $&vicm
