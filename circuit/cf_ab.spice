@@ -17,11 +17,13 @@ xmn2 Z2 GN smn2 VSS sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.5
 xrmn2 smn2 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=215
 
 * loop damping
-* X is the virtual ground, resistive through R1 and Rf, so GP is the loop's integrator. Rz Cz
-* turns GP resistive above about 300 kHz for x1, where the loop crosses near 0.5 MHz. A larger Cz
-* slows the loop at x32 (crossing near 57 kHz), whose virtual ground the differential loop needs
-* fast. The 2 pF at X puts X's own pole below the crossing at x1.
+* X is the virtual ground, on R1 and Rf (about 320 k at x1, 20 k at x32), so at x1 the loop gain
+* is sixteen times that at x32. 150 k and 8 pF from X, open at DC, make X resistive above about
+* 130 kHz and cut the loop gain at x1 alone, so the loop holds one integrator, GP, near its
+* crossing at both codes. Rz Cz at GP stays small because it slows the loop at x32, whose virtual
+* ground the differential loop needs fast.
 xrz GP gz VSS sky130_fd_pr__res_high_po w=0.35 l=70
-xcz gz VDD sky130_fd_pr__cap_mim_m3_1 w=64 l=64
-xcx X VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xcz gz VDD sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+xrt X gx VSS sky130_fd_pr__res_high_po w=0.35 l=161
+xct gx VSS sky130_fd_pr__cap_mim_m3_1 w=63 l=63
 .ends cf_ab
