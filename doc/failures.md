@@ -40,7 +40,7 @@ Each was seen in a simulation named beside it (ngspice 45, sky130A models, tt un
 | T3 | The trim bench is still the largest share of the sign-off: 1945 s of CPU for its 50 seeds (53 s the longest seed), about half of all the benches' CPU. | `.ci/run` of e9bd5c3, time table | Each seed solves 13 operating points of the whole amplifier on the extraction (trim_ops = 13 in all 50 runs), each by dynamic gmin stepping from nothing (about 2 to 3 s under KLU); a .nodeset from an op at other codes does not help. | Kept: the 50 seeds and the start-up logic's search are the specification's. Not tried: reading the codes as steps of one transient (about 2.3 s of CPU a read by the design review's estimate, no faster than an op under KLU). |
 | E2b | The termination of failures note E2a (75 k from cf_inv's X to VB, the GP network and cf_inv's 2 pF at X removed), retried with the present stability bench (common-mode sweep from 10 mHz with a 1 MF hold, right-half-plane guard): the common-mode return ratio at VC is negative at DC, -2.03e5 at x1 and -1.99e5 at x32 at 0.01 Hz, so no margin is read. The local loops read pm_fip 90.8 deg (x1) and 93.5 deg (x32). | `signoff sim signoff/docent_gain.toml stab loops --corner tt --schematic`, 2026-12-25 | A DC path at X takes a share of the crossing current, so D no longer gets exactly I_P - I_N, and with the CMFB held the output common mode has a right-half-plane pole (design review G6). | Not kept: X of cf_inv keeps no DC path (E2d). |
 | E2c | Other structures for cf_inv's loop, at x32 on norton's schematic. Miller compensation from X to GP through 75 k with 2 to 8 pF: -49 to -87 deg near 1.4 to 2.9 MHz. 75 k and 12 pF from X, open at DC, without the GP network: 5 deg at 2 MHz. 75 k and 8 pF from X with 4 pF through 65 k at GP: 66 to 73 deg at input CM 0.90 V, but 40.6 (ss_cold) and 44.7 deg (tt) at 0.85 V and 41.5 to 47.5 deg at 0.95 V. | loops bench, schematic, tt, ss_cold and ff_hot, 2026-12-25 | Miller needs the push-pull's gm above the error pair's, and here it is about a third of it. Without a zero at GP, GP alone integrates and the loop crosses on the floating pair's pole. With 2.5 uA of input common mode the crossing path's push-pull carries about three times its idle current, its gm doubles and the crossing moves to 2 to 2.7 MHz. | Not kept. A smaller resistor at X with a larger capacitor keeps that crossing lower (E2d). |
-| E2d | cf_inv's local loop held two integrators, X on a copy's drain and GP, patched with 43 pF through 74 k at GP in each cf_inv, 8 pF GP-GN and 8 pF Cz in every core (design review E2). | loops bench, extracted core, ss_low_rc, x32: 42.5 deg (failures note X1) | X has no resistive path, so below the zero at GP the loop fell at 40 dB a decade. | X of cf_inv is damped to VSS by 46 k and 12 pF, open at DC, and GP by cf_inv's own 65 k and 4 pF; the 43 pF network is gone and cf_ab keeps its 65 k, 8 pF and 2 pF, now in cf_ab itself. The loop holds one integrator (GP) from about 290 kHz to past the crossing and X alone at DC. Extracted core, 2026-12-25, loops bench with input CM 0.85, 0.90 and 0.95 V: pm_fip 60.3 deg or more at the five corners and 54.1 deg or more at the six crossings (ss_low_rc, x1); stab pm_dm 55.3 deg and pm_cm 57.2 deg or more at the corners, 53.9 and 49.6 deg at ss_low_rc. MIM of the local damping 42,024 um2 against 79,574 (53 %, half was aimed at). Startup settle_us 21.1 to 38.1 us at tt, ss_hot and the ff corners, 56.8 us at ss_cold, x1 (66.8 us there before the change, same bench and day); noise 87.7 nV/rtHz at tt as before. norton is 0.426 mm2 (SIGNOFF PASS), with cmfb's degeneration redrawn in chains of eight bars, since cmfb's 342 um height had set norton's. |
-| E2e | cf_ab's local loop at x1 has 47.7 (ff_cold, input CM 0.85 V) to 54.4 deg at the five corners and 48.7 deg at ss_low_rc, under the 55 deg aimed at (the locked limit is 45). | loops bench, extracted core, code 0, 2026-12-25 | X's pole (the resistor arrays on 2 pF and wiring) and GP's lie below the crossing near 0.5 MHz; Rz Cz's zero at 300 kHz and GP's last pole near 1 MHz leave about -125 deg there. A larger Cz slows the loop at x32, whose virtual ground the differential loop needs fast. | Tried on norton's schematic at tt: Cz 12.8 pF gave 62.8 deg at x1 but took pm_dm at x32 from 57.2 to 52.3 deg; 180 k with 20 pF at X gave 58.2 deg, with 18 pF more MIM in each cf_ab. Not mended. |
+| E2d | cf_inv's local loop held two integrators, X on a copy's drain and GP, patched with 43 pF through 74 k at GP in each cf_inv, 8 pF GP-GN and 8 pF Cz in every core (design review E2). | loops bench, extracted core, ss_low_rc, x32: 42.5 deg (failures note X1) | X has no resistive path, so below the zero at GP the loop fell at 40 dB a decade. | X of cf_inv is damped to VSS by 46 k and 12 pF, open at DC, and GP by cf_inv's own 65 k and 4 pF; the 43 pF network is gone. The loop holds one integrator (GP) from about 290 kHz to past the crossing, and X alone at DC. cf_ab is damped the same way (E2e). Extracted core, 2026-12-25, loops bench with input CM 0.95, 0.90 and 0.85 V (`signoff sim signoff/docent_gain.toml loops stab ac startup --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` and `signoff sim bench/crossings.toml loops stab startup` at the six crossings): pm_fip 60.3 deg or more at the corners and 54.0 deg at ss_low_rc, x1; stab pm_dm 62.2 and pm_cm 57.3 deg or more at the corners, 61.2 and 49.7 deg at ss_low_rc (49.5 there before the change). MIM of the local damping 43,772 um2 against 79,574 (55 %, half was aimed at). Startup settle_us 25.8 to 36.8 us at tt, ss_hot and the ff corners, 56.9 us at ss_cold, x1 (66.8 us there before the change, same bench and day), and 53.3 us at ff_high_rc. At tt, noise 87.7 nV/rtHz as before, THD -92.9 dB, PSRR 69.4 dB. norton is 0.438 mm2 (SIGNOFF PASS), with cmfb's degeneration redrawn in chains of eight bars, since cmfb's 342 um height had set norton's. |
+| E2e | cf_ab's local loop at x1 had 47.7 (ff_cold, input CM 0.85 V) to 54.4 deg at the five corners and 48.7 deg at ss_low_rc, under the 55 deg aimed at (the locked limit is 45). | loops bench, extracted core, code 0, 2026-12-25 (cf_ab as before, with cf_inv of E2d) | At x1 the virtual ground sits on about 320 k (20 k at x32), so the loop gain is sixteen times that at x32: X's pole and GP's both lay below the crossing near 0.5 MHz. A larger Cz slows the loop at x32, whose virtual ground the differential loop needs fast: Cz 12.8 pF gave 62.8 deg at x1 but took pm_dm at x32 from 57.2 to 52.3 deg (schematic, tt). | X of cf_ab damped to VSS by 150 k and 8 pF, open at DC, in place of its 2 pF, and Cz 4 pF: the shunt cuts the loop gain at x1 alone. Extracted core, same runs as E2d: pm_fap 56.7 deg or more at the corners (ff_cold, x1) and 56.7 deg at the crossings; pm_dm rose to 62.2 deg or more, bandwidth at x32 46.5 kHz or more (40.4 before, ss_hot). |
 | E3a | At input CM 0.85 V the loops bench could not read cf_inv's loop at four corners (failures note L13). | loops bench, ff_hot, x32, schematic, 2026-12-25: arg T rises to 253.8 deg at 1 MHz | With XP held and D free the circuit is unstable near 2 kHz through cf_out, out_ab's input and PB, a mode outside cf_inv's loop. | The bench holds D, cf_out's low-impedance input, with 1 F while it reads the follower cores: the margins at 0.90 V moved by 0.03 deg (tt and ff_hot, x32, schematic), and every corner and crossing now reads at 0.85 V. |
 | E3b | With the common modes inside the loops bench, every ac of the second case aborted ("KLU mode cannot create a new element"). | loops bench, tt, schematic, 2026-12-25 | The second case's op was solved in the warm copy, so its nodesets named the probes' copies (pfap and the rest), nodes that only a source holds. | docent/warm.py leaves out the nodesets of nodes that a probe's own source holds. |
