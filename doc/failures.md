@@ -48,3 +48,9 @@ Each was seen in a simulation named beside it (ngspice 45, sky130A models, tt un
 | E6f | On norton's extraction the noise bench named its largest contributors by number (xdut.xcore.x501), so the listing of every CI run said nothing. | noise bench, tt, extracted core | The extraction numbers devices; it keeps only the net names. | 717c8ab: bench/noise_post.py names each extracted finger, stack and resistor segment after the schematic device with the same kind, gate, body and nets (docent/noise.py). On the extraction drawn before E6 (tt) every device but the 90 dummies found its schematic name; the named contributors sum to 87.66 nV/rtHz against the bench's 87.70, the rest being the fixture's 200 ohm, which are no kit devices. |
 | E6g | norton's LVS failed after the E6 circuits: the layout held 132 nfet_01v8 and 42 res_high_po against 164 and 74 in the schematic. | `signoff extract signoff/norton.toml norton`, 2026-12-25 | The layout scripts still drew cf_core's I_ab sinks as single devices, and none of the source resistors of cf_out and out_ab. | cf_core's sinks are two stacks of three on one diffusion, the degenerated sinks and sources are drawn in pairs that share a drain, and their resistors (four bars each) sit in one array beside each block's bands, fed below them. The floorplan was packed at the same time (bias beside cmfb, out_ab beyond cf_out): SIGNOFF PASS, 0.633 mm2 against 0.717 before. |
 | E6h | The planted fault out_ab_mb_substrate failed to apply ("1 out of 1 hunk FAILED"), so the run failed at faults. | `signoff run signoff/norton.toml`, 2026-12-25 | The patch's context was out_ab's old sink row. | The patch was made again on the new rows. It still fails LVS, as it must. |
+| E2b | The termination of failures note E2a (75 k from cf_inv's X to VB, the GP network and cf_inv's 2 pF at X removed), retried with the present stability bench (common-mode sweep from 10 mHz with a 1 MF hold, right-half-plane guard): the common-mode return ratio at VC is negative at DC, -2.03e5 at x1 and -1.99e5 at x32 at 0.01 Hz, so no margin is read. The local loops read pm_fip 90.8 deg (x1) and 93.5 deg (x32). | `signoff sim signoff/docent_gain.toml stab loops --corner tt --schematic`, 2026-12-25 | A DC path at X takes a share of the crossing current, so D no longer gets exactly I_P - I_N, and with the CMFB held the output common mode has a right-half-plane pole (design review G6). | Not kept: X of cf_inv keeps no DC path (E2d). |
+| E2c | Other structures for cf_inv's loop, at x32 on norton's schematic. Miller compensation from X to GP through 75 k with 2 to 8 pF: -49 to -87 deg near 1.4 to 2.9 MHz. 75 k and 12 pF from X, open at DC, without the GP network: 5 deg at 2 MHz. 75 k and 8 pF from X with 4 pF through 65 k at GP: 66 to 73 deg at input CM 0.90 V, but 40.6 (ss_cold) and 44.7 deg (tt) at 0.85 V and 41.5 to 47.5 deg at 0.95 V. | loops bench, schematic, tt, ss_cold and ff_hot, 2026-12-25 | Miller needs the push-pull's gm above the error pair's, and here it is about a third of it. Without a zero at GP, GP alone integrates and the loop crosses on the floating pair's pole. With 2.5 uA of input common mode the crossing path's push-pull carries about three times its idle current, its gm doubles and the crossing moves to 2 to 2.7 MHz. | Not kept. A smaller resistor at X with a larger capacitor keeps that crossing lower (E2d). |
+| E2d | cf_inv's local loop held two integrators, X on a copy's drain and GP, patched with 43 pF through 74 k at GP in each cf_inv, 8 pF GP-GN and 8 pF Cz in every core (design review E2). | loops bench, extracted core, ss_low_rc, x32: 42.5 deg (failures note X1) | X has no resistive path, so below the zero at GP the loop fell at 40 dB a decade. | X of cf_inv is damped to VSS by 46 k and 12 pF, open at DC, and GP by cf_inv's own 65 k and 4 pF; the 43 pF network is gone. The loop holds one integrator (GP) from about 290 kHz to past the crossing, and X alone at DC. cf_ab is damped the same way (E2e). Extracted core, 2026-12-25, loops bench with input CM 0.95, 0.90 and 0.85 V (`signoff sim signoff/docent_gain.toml loops stab ac startup --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` and `signoff sim bench/crossings.toml loops stab startup` at the six crossings): pm_fip 60.3 deg or more at the corners and 54.0 deg at ss_low_rc, x1; stab pm_dm 62.2 and pm_cm 57.3 deg or more at the corners, 61.2 and 49.7 deg at ss_low_rc (49.5 there before the change). MIM of the local damping 43,772 um2 against 79,574 (55 %, half was aimed at). Startup settle_us 25.8 to 36.8 us at tt, ss_hot and the ff corners, 56.9 us at ss_cold, x1 (66.8 us there before the change, same bench and day), and 53.3 us at ff_high_rc. At tt, noise 87.7 nV/rtHz as before, THD -92.9 dB, PSRR 69.4 dB. norton is 0.438 mm2 (SIGNOFF PASS), with cmfb's degeneration redrawn in chains of eight bars, since cmfb's 342 um height had set norton's. |
+| E2e | cf_ab's local loop at x1 had 47.7 (ff_cold, input CM 0.85 V) to 54.4 deg at the five corners and 48.7 deg at ss_low_rc, under the 55 deg aimed at (the locked limit is 45). | loops bench, extracted core, code 0, 2026-12-25 (cf_ab as before, with cf_inv of E2d) | At x1 the virtual ground sits on about 320 k (20 k at x32), so the loop gain is sixteen times that at x32: X's pole and GP's both lay below the crossing near 0.5 MHz. A larger Cz slows the loop at x32, whose virtual ground the differential loop needs fast: Cz 12.8 pF gave 62.8 deg at x1 but took pm_dm at x32 from 57.2 to 52.3 deg (schematic, tt). | X of cf_ab damped to VSS by 150 k and 8 pF, open at DC, in place of its 2 pF, and Cz 4 pF: the shunt cuts the loop gain at x1 alone. Extracted core, same runs as E2d: pm_fap 56.7 deg or more at the corners (ff_cold, x1) and 56.7 deg at the crossings; pm_dm rose to 62.2 deg or more, bandwidth at x32 46.5 kHz or more (40.4 before, ss_hot). |
+| E3a | At input CM 0.85 V the loops bench could not read cf_inv's loop at four corners (failures note L13). | loops bench, ff_hot, x32, schematic, 2026-12-25: arg T rises to 253.8 deg at 1 MHz | With XP held and D free the circuit is unstable near 2 kHz through cf_out, out_ab's input and PB, a mode outside cf_inv's loop. | The bench holds D, cf_out's low-impedance input, with 1 F while it reads the follower cores: the margins at 0.90 V moved by 0.03 deg (tt and ff_hot, x32, schematic), and every corner and crossing now reads at 0.85 V. |
+| E3b | With the common modes inside the loops bench, every ac of the second case aborted ("KLU mode cannot create a new element"). | loops bench, tt, schematic, 2026-12-25 | The second case's op was solved in the warm copy, so its nodesets named the probes' copies (pfap and the rest), nodes that only a source holds. | docent/warm.py leaves out the nodesets of nodes that a probe's own source holds. |
