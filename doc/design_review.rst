@@ -65,10 +65,8 @@ mismatch seeds at tt.
      - input CM away from VCM drives a gain-scaled CM current
      - medium
      - every leg carries +-2.5 uA of CM current
-     - incm bench; loops bench at vicm 0.85 and 0.95 V, x32 (extracted core, 2026-12-23): 0.95 V
-       reads at every corner, 53.2 deg or more; 0.85 V reads only at ss_cold, 49.6 deg, and the
-       kick bench shows the other four settle (failures note L13, listed in signoff/pending as
-       loops_cm_case)
+     - incm bench; the loops bench reads input CM 0.85, 0.90 and 0.95 V in every run (design
+       review E3): every corner and crossing reads at all three (2026-12-25)
    * - R10
      - current-offset budget out of reach
      - high
@@ -124,14 +122,12 @@ mismatch seeds at tt.
      - medium
      - designed for the crossings
      - `make crossings` (bench/crossings.toml: ss 1.98 V -20 C high passives, ff 1.7 V 85 C low,
-       ss with low passives, ff with high, tt at 1.7 and 1.98 V; extracted core, 2026-12-23, 936 s):
-       gain error <= 0.039 dB, bandwidth >= 34.7 kHz, pm_differential >= 53.8 deg, CM margin
-       >= 49.4 deg (ss low passives), settle_us <= 82.6 us, output CM within 0.15 mV, gain_dec
-       decodes every code, cdn6 span 262 mV of Rf. Missed: the local-loop margin at ss with low
-       passives, 42.5 deg in cf_inv (x32; 43.4 deg at x1), against 45 (listed as crossings_d5;
-       five attempts in failures note X1: the best, 8 pF more from GP to GN, gave 47.3 deg but
-       slowed the tt power-up transient past signoff's limit in CI, and was reverted; 4 pF
-       slowed it too)
+       ss with low passives, ff with high, tt at 1.7 and 1.98 V; extracted core, 2026-12-25,
+       185 s): gain error <= 0.039 dB, bandwidth >= 32.9 kHz, pm_differential >= 62.0 deg, CM
+       margin >= 52.9 deg (ss low passives), local loops >= 54.2 deg (ss low passives, x1),
+       settle_us <= 73.0 us (ff high passives), gain_dec decodes every code, cdn6 span 259 to
+       266 mV of Rf. Every row holds. The local loops had missed at ss low passives (42.5 deg,
+       failures note X1) until the damping of design review E2
    * - D6
      - the noise reader left out every resistor
      - medium
@@ -205,17 +201,31 @@ mismatch seeds at tt.
      - cf_inv's local loop holds two integrators (X and GP), patched with 43 pF at GP: 42.5 deg at
        x32 at ss_low_rc
      - high
-     - open: a 75 k termination of cf_inv's X to VB in place of the second damping network gave
-       89.2 deg at tt, x32 and norton 0.49 mm2, but with it the stab bench read the common-mode
-       return ratio at -119.8 deg at 10 Hz (tt, x32), so it was not taken into the design
-       (failures E2a)
-     - loops bench; signoff/pending e2_one_integrator, crossings_d5
+     - X of cf_inv is damped to VSS by 46 k and 12 pF, open at DC, and GP by cf_inv's own 65 k
+       and 4 pF, in place of the 43 pF network; cf_ab's X by 150 k and 8 pF in place of its
+       2 pF, with Cz 4 pF. Each loop holds one integrator from below its crossing on. The 75 k
+       termination was retried and refused again, because a DC path at X takes a share of the
+       crossing current (failures E2b to E2e). norton is redrawn for it and for E6 (part 8):
+       the layout scripts draw each follower's damping from its circuit, and cmfb's
+       degeneration runs in chains of eight bars. Missed aims: the damping's MIM area is 55 %
+       of what it was (half was aimed at), and settle_us stays above 50 us at ss_hot and tt
+     - `signoff run signoff/docent_gain.toml` on 64581c8 (2026-12-25): pm_local_loops 55.6 deg
+       (ff_cold, x1), pm_differential 62.6 deg, pm_common_mode 54.6 deg, bandwidth at x32
+       46.3 kHz or more, settle_us 67.8 us (ss_hot, x32); `make crossings` (same day): local
+       loops 54.2 deg or more (ss_low_rc, x1), every row held; `signoff run
+       signoff/norton.toml`: SIGNOFF PASS, 0.398 mm2; signoff/pending e2_aims
    * - E3
      - the loops bench runs input CM 0.9 V only, reads the first unity crossing and no gain
        margin; stab_post.py lacks the right-half-plane guard
      - medium
-     - open, not started
-     - signoff/pending e3_loop_readers, loops_cm_case
+     - the loops bench runs input CM 0.95, 0.90 and 0.85 V itself (one op per case, nodesets
+       from the last), prints every unity crossing and the gain margin of each loop and case,
+       and pm_min_deg is the least of all; while it reads the follower cores it holds D with
+       1 F, which moved the 0.90 V margins by 0.03 deg and removes the mode through cf_out and
+       out_ab that hid cf_inv's loop at 0.85 V (failures E3a, L13); stab_post.py has the guard
+     - tests/test_loop.py (three crossings, gain margin of three poles) and
+       tests/test_blackman.py; every corner and crossing reads at all three common modes (the
+       runs under E2), gain margin 10.4 dB or more
    * - E4
      - supply and iq ramp VDD alone and never hold their final state against the live operating
        point
@@ -226,7 +236,7 @@ mismatch seeds at tt.
        state that is not live, iq refuses it and a transient-op fallback, and startup fails its
        row (290 us) when either case ends away from the live op
      - startup, supply and iq at tt, ss_hot and ff_cold, codes 0 and 5, extracted core (`signoff
-       sim`, 2026-12-25): settle_us 48.6 to 74.7 us, unchanged; the late case live everywhere,
+       sim`, 2026-12-25, on the circuits before E2 and E6): settle_us 48.6 to 74.7 us, unchanged; the late case live everywhere,
        settled at most 7.6 us after the inputs reach the common mode; idd_ua 36.85, 36.83 and
        37.15 uA, unchanged; iq_ratio 0.9995 to 1.008; tests/test_powerup.py on a stand-in
        amplifier (a dead start fails both rows)
@@ -241,11 +251,15 @@ mismatch seeds at tt.
      - noise stretch 87.7 nV/rtHz at tt against 60; the listing names devices by number on the
        extraction
      - low (stretch)
-     - open, no attempt made. The schematic listing at tt (`signoff sim signoff/docent_gain.toml
-       noise --corner tt --schematic`, 87.7 nV/rtHz, named devices) splits the share given to
-       cf_out: its D sinks take 13 % of the output noise power and its CM-controlled sources
-       (xmpt, 91 % flicker) 12 %; the cf_ab error pairs 29 %, the I_ab sinks 16 %, R1 9 %
-     - noise bench; signoff/pending noise_x32_typical_stretch
+     - three attempts (failures E6a to E6e): cf_core's I_ab sinks as stacks of three, 200 k in
+       the sources of cf_out's D sinks and output-leg sources and of out_ab's HZN sinks, a tail
+       of 17 units. The stretch is still missed, because the cf_ab error pairs and R1 already
+       make about 54 nV/rtHz and more pair current costs cf_ab's local loop up to 6 deg. The
+       noise bench names each extracted device after the schematic instance with the same kind,
+       gate, body and nets (docent/noise.py)
+     - `signoff run signoff/docent_gain.toml` on 64581c8: noise_x32 80.3 nV/rtHz worst (ff_hot),
+       68.8 nV/rtHz at tt, supply 37.7 uA; tests/test_noise.py; signoff/pending
+       noise_x32_typical_stretch
    * - E7
      - THD is measured where even harmonics cancel exactly (no mismatch)
      - medium
@@ -363,12 +377,12 @@ Findings of later reviews
      - most of it is device-level (MIM bottom plates, gate straps); every row now runs on the
        extraction and holds, with the local-loop margin down from 51.3 to 48.1 deg
    * - cf_inv's second damping capacitor is 43 pF (147 um square a side)
-     - kept: damping cf_core harder cut pm_differential to 35 deg
+     - removed: X of each follower is damped by a series R and C, open at DC (design review E2)
    * - At x32, input CM 0.85 V, cf_inv's return ratio cannot be read (poles near 2 kHz with the outputs and XP held):
        first seen at ff_hot; a rerun (2026-12-23) found it at tt, ss_hot, ff_cold and ff_hot, so the
        earlier 'one case' was stale
-     - open; the circuit is stable there (kick bench at the four corners: a 50 nA kick into XP dies
-       out), failures note L13, listed as loops_cm_case
+     - closed: the mode ran through cf_out and out_ab, outside cf_inv's loop; the loops bench
+       holds D while it reads the follower cores and reads every case (failures note E3a)
 
    * - A floating NMOS drawn outside its deep n-well (a layout slip)
      - planted as out_ab_mb_substrate, caught by LVS in norton's fault check
