@@ -37,7 +37,7 @@ doc/interfaces.md.
 ## Results
 
 Figures from `signoff run signoff/docent_gain.toml` and `signoff run signoff/norton.toml`, run by
-`.ci/run` (as `make test`) on a clean clone of commit e9bd5c3 with an empty HOME, 2026-12-24.
+`.ci/run` (as `make test`) on a clean clone of commit ed3ca99 with an empty HOME, 2026-12-25.
 norton ends SIGNOFF PASS. docent_gain ends SIGNOFF OPEN: 19 of its 20 rows are met, and the one
 open row is gain_error_fine, whose fine-step section is not built yet (signoff/pending). docent_gain
 simulates norton's extraction (Magic, capacitance only, from build/layout/norton.gds) inside the
@@ -52,28 +52,28 @@ extraction adds only capacitance, and the figure judged and given here is the ex
 | Row | Limit | Worst | Where | From | Status |
 |---|---|---|---|---|---|
 | gain error at 100 Hz, codes 0..5 | <= 0.25 dB | 0.036 dB | ff_hot, x32 | extracted core | met |
-| gain error at 100 Hz, tt | <= 0.25 dB | 0.018 dB | tt, x32 | extracted core | met |
+| gain error at 100 Hz, tt | <= 0.25 dB | 0.012 dB | tt, x32 | extracted core | met |
 | gain error of the fine-step section | <= 0.25 dB | | | | not built (pending) |
-| -3 dB bandwidth at x32 | >= 20 kHz | 40.9 kHz | ss_hot | extracted core | met |
-| THD, 1 Vpp diff. out, 1 kHz, x32 | <= -60 dB | -88.9 dB | ss_cold | extracted core | met |
-| supply current, tt | <= 50 uA | 36.9 uA | tt | extracted core | met |
-| quiescent current / typical | 0.6 .. 1.8 | 0.9995 .. 1.015 | | extracted core | met |
-| input-referred noise, 1 kHz, x32 | <= 120 nV/rtHz | 102.1 nV/rtHz | ss_hot | extracted core | met |
-| offset before trim, x32 (50 seeds) | <= 240 mV | 57.3 mV | tt, seed 17 | extracted core | met |
-| trim span, smaller side (50 seeds) | >= 240 mV | 259.0 mV | tt, seed 21 | extracted core | met |
-| offset after the trim search (50 seeds) | <= 6 mV | 4.33 mV | tt, seed 12 | extracted core | met |
-| phase margin, differential loop, x1 and x32 | >= 45 deg | 54.9 deg | ff_hot, x32 | extracted core | met |
-| phase margin, common-mode loop, x1 and x32 | >= 45 deg | 57.2 deg | ss_cold, x32 | extracted core | met |
-| phase margin, local loops, x1 and x32 | >= 45 deg | 48.1 deg | ff_cold, x32 | extracted core | met |
-| settling after power-on, x1 and x32 | <= 100 us | 74.7 us | ss_hot, x32 | extracted core | met |
-| core loop gain at 100 Hz, norton alone at x32 | >= 40 dB | 47.4 dB | | extraction | met |
-| Verilog-A model against transistors, gain at x32 | <= 0.1 dB | 0.018 dB | ss_hot | model against extracted core | met |
+| -3 dB bandwidth at x32 | >= 20 kHz | 46.3 kHz | ss_hot | extracted core | met |
+| THD, 1 Vpp diff. out, 1 kHz, x32 | <= -60 dB | -91.0 dB | ff_hot | extracted core | met |
+| supply current, tt | <= 50 uA | 37.7 uA | tt | extracted core | met |
+| quiescent current / typical | 0.6 .. 1.8 | 0.995 .. 1.027 | | extracted core | met |
+| input-referred noise, 1 kHz, x32 | <= 120 nV/rtHz | 80.3 nV/rtHz | ff_hot | extracted core | met |
+| offset before trim, x32 (50 seeds) | <= 240 mV | 56.5 mV | tt, seed 40 | extracted core | met |
+| trim span, smaller side (50 seeds) | >= 240 mV | 257.9 mV | tt, seed 44 | extracted core | met |
+| offset after the trim search (50 seeds) | <= 6 mV | 4.40 mV | tt, seed 20 | extracted core | met |
+| phase margin, differential loop, x1 and x32 | >= 45 deg | 62.6 deg | ff_hot, x32 | extracted core | met |
+| phase margin, common-mode loop, x1 and x32 | >= 45 deg | 54.6 deg | ff_hot, x32 | extracted core | met |
+| phase margin, local loops, x1 and x32, input CM 0.85 to 0.95 V | >= 45 deg | 55.6 deg | ff_cold, x1 | extracted core | met |
+| settling after power-on, x1 and x32 | <= 100 us | 67.8 us | ss_hot, x32 | extracted core | met |
+| core loop gain at 100 Hz, norton alone at x32 | >= 40 dB | 48.4 dB | ss_hot | extraction | met |
+| Verilog-A model against transistors, gain at x32 | <= 0.1 dB | 0.012 dB | ss_hot | model against extracted core | met |
 | start-up search logic: failed checks in cal_sim | 0 | 0 | | model and RTL | met |
 | start-up search logic: setup slack, routed | >= 0 ns | 77.2 ns | slow corner | routed block | met |
 | start-up search logic: hold slack, routed | >= 0 ns | 0.099 ns | fast corner | routed block | met |
 | start-up search logic: routing DRC | 0 | 0 | | routed block | met |
-| PSRR at 1 kHz, x32 (stretch) | >= 60 dB | 66.9 dB | ss_cold | extracted core | met |
-| noise at 1 kHz, x32, tt (stretch) | <= 60 nV/rtHz | 87.7 nV/rtHz | tt | extracted core | missed (pending) |
+| PSRR at 1 kHz, x32 (stretch) | >= 60 dB | 67.8 dB | ss_cold | extracted core | met |
+| noise at 1 kHz, x32, tt (stretch) | <= 60 nV/rtHz | 68.8 nV/rtHz | tt | extracted core | missed (pending) |
 
 The output common mode sits within 0.2 mV of VCM at every corner (ac bench). Four planted faults
 are caught: gain_dec_code4 (a wrong literal in the code-4 decoder) and rarray_rf_unit_skipped
@@ -81,31 +81,33 @@ are caught: gain_dec_code4 (a wrong literal in the code-4 decoder) and rarray_rf
 640 k to 620 k) by gain_error_typical, cal_truncate (docent_cal keeps c where it must round) by
 cal_logic_bench, and out_ab_mb_substrate (out_ab's floating NMOS drawn in the substrate instead
 of its deep n-well island) by LVS. norton passes DRC (KLayout deck and Magic's rules)
-and LVS in netgen, in 0.72 mm2 (doc/plots/layout.png, made by layout/plot.py). The stretch noise
-row, the fine-step section (not built) and the open items of the design review stand in
-signoff/pending, which every run prints.
+and LVS in netgen, in 0.398 mm2 (norton.area_um2 397,990 um2; doc/plots/layout.png, made by
+layout/plot.py). The local-loop row reads every follower core at input common modes of 0.85, 0.90
+and 0.95 V in one run, and the loops bench prints each loop's unity crossings and gain margin.
+The start-up row also holds a second power-up in which the inputs stay at 0 V until 150 us; both
+must end at the live operating point.
+
+Outside CI, on the same circuits (commit 64581c8, 2026-12-25): `make crossings` held every row at
+the six crossings of the range (local loops 54.2 deg or more, at ss transistors with low passives,
+x1; settle_us 73.0 us or less, at ff transistors with high passives), and `make thd-seeds` gave
+-90.1 dB at worst over five mismatch seeds at tt (seed 3; -94.0 dB without mismatch). The stretch
+noise row, the fine-step section (not built), the aims of the design review that are still missed
+and the other open items stand in signoff/pending, which every run prints.
 
 ### Time of the sign-off
 
-In that run `make test` took 848 s of wall time on 8 cores and 4292 s of CPU (4144 s user, 148 s
+In that run `make test` took 1013 s of wall time on 8 cores and 5436 s of CPU (5266 s user, 170 s
 system, every child process included), against 20 minutes and 150 CPU-minutes; docent_gain's
-`signoff run` took 754 s and norton's 87 s. The time table that `make test` prints after each
-configuration (docent.timetable, from the CPU time that each run writes to cpu.txt) gave, in CPU
-seconds: trim 1945 (50 seeds, 53 s the longest seed), cal_flow 396, model 320, ac 260, thd 228,
-iq 210 (55 s the longest, at ss_hot), startup 170 (26 s the longest), loops 111, stab 72,
-cal_sim 33, noise 28, psrr 28, supply 19, and norton's core 81; the benches' sum is 63.7
-CPU-minutes, and the planted faults' reruns add 133 s. Every bench that runs ngspice has CPU over
-wall time between 0.94 and 0.99; cal_flow has 1.60, because the OpenROAD flow uses several
-threads and runs no ngspice. Before these changes the same `.ci/run` took 85 and 90 minutes (commits 315e93a and
-52f4421); the changes are in doc/failures.md (G1 to G4, G3b, G7) and in the review table.
-The fault reruns were not in that run's table, whose reader looked for them in the wrong folder;
-the reader was mended and run again on that run's folders, which gave the 133 s above. A second
-`.ci/run` on a clean clone of 0007811 (the mended reader; the commits after it change only
-documents), also with an empty HOME, printed the same row figures and verdicts, with `make test`
-at 794 s of wall time and 3990 s of CPU, the planted faults' reruns in the table (cal_sim 60 s, ac
-33 and 31 s) and every bench that runs ngspice at 0.93 to 1.00 CPU over wall. A third, on a clean clone of
-204c1ea (comments and documents changed since), printed the same row figures and verdicts, with
-`make test` at 827 s of wall time and 4258 s of CPU.
+`signoff run` took 933 s and norton's 71 s. Other jobs shared the machine during that run. The
+time table that `make test` prints after each configuration
+(docent.timetable, from the CPU time that each run writes to cpu.txt) gave, in CPU seconds: trim
+2199 (50 seeds, 57 s the longest seed), model 467, startup 446 (two power-ups a run, 67 s the
+longest), cal_flow 436, loops 433 (three input common modes a run), iq 289, thd 256, ac 221, stab
+99, cal_sim 39, noise 37, psrr 35, supply 24, and norton's core 62; the planted faults' reruns add
+158 s. Every bench that runs ngspice has CPU over wall time between 0.78 and 0.99; cal_flow has
+1.60, because the OpenROAD flow uses several threads and runs no ngspice. Before the changes of
+the design review's E and G items the same `.ci/run` took 85 and 90 minutes (commits 315e93a and
+52f4421); the changes are in doc/failures.md and in the review table.
 
 ## Commands
 
@@ -113,6 +115,8 @@ at 794 s of wall time and 3990 s of CPU, the planted faults' reruns in the table
   they judge; signoff leaves the results table in build/signoff/docent_gain.sim/spec/table.md).
 - `make layout`: norton's GDS from layout/norton.tcl (Magic).
 - `make crossings`: the benches at the crossings of the range, outside CI.
+- `make thd-seeds`: the thd bench at tt on five mismatch seeds (bench/thd_seeds.py prints each
+  seed and the worst), outside CI.
 - `make plots`: the datasheet's curves at tt on norton's extraction and the model's trim curve
   (doc/plots.py; needs matplotlib), and the layout's picture.
 - `make model-cards`: the model bench at the five corners, writing the fitted cards in
@@ -138,9 +142,9 @@ built yet stands in signoff/pending, which every run prints.
 - bench/: the benches, plain ngspice decks (fixture.spice places the top cell in the
   specification's common conditions, which conditions.spice holds; stab.sp builds its own top with
   the loop-break sources, since the delivered top has none); iq.py and trim.py are command benches; stab_post.py, loops_post.py, core_post.py and noise_post.py post scripts;
-  core.sp is norton's own bench; kick.sp kicks cf_inv's virtual ground where the loops bench
-  cannot read its return ratio (outside CI:
-  `signoff sim signoff/docent_gain.toml kick --at code=5 --at vicm=0.85`); crossings.toml the
+  core.sp is norton's own bench; kick.sp kicks cf_inv's virtual ground from the operating point
+  (outside CI: `signoff sim signoff/docent_gain.toml kick --at code=5 --at vicm=0.85`);
+  powerup.spice is the power-up that startup, supply and iq share; crossings.toml the
   crossings for `make crossings`; model.py,
   cal_sim.py and cal_flow.py are the command benches of the model and of docent_cal.
   stab_probes.spice and loops_probes.spice hold those benches' probes under the schematic's net

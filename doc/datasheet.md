@@ -60,7 +60,10 @@ model's parameters in doc/model.md.
 
 ## Start-up calibration
 
-After power-on the amplifier settles within 100 us (74.7 us at the slowest corner). The chip
+After power-on the amplifier settles within 100 us (67.8 us at the slowest corner), also when
+the preamplifier comes up late: with the inputs held at 0 V until 150 us after power-on the
+amplifier draws up to about 126 uA (it sources the input resistors' current) and settles to the
+same operating point within about 8 us once the inputs reach the common mode (startup bench). The chip
 then pulses start on docent_cal, which raises hold_req. While hold_req is high the chip must
 hold INP and INN at 0.9 V and settled, and it answers with hold_ack. docent_cal then drives each
 gain code 0..5 on cal_gain in turn, searches the trim code whose Vod reading is nearest zero
@@ -76,9 +79,9 @@ hold_ack falls during the search, the search starts again from gain code 0.
 At x32 a difference between the input common mode and VCM drives a common-mode current of
 about 2.5 uA per 50 mV into each virtual ground. Every follower leg carries this without cutting
 off. With the input common mode at 0.85 V and 0.95 V the gain error at x32 stays at or below
-0.032 dB, and the output offset moves by at most 0.0013 mV (tt, ss_cold and ff_hot, extracted
-core, no mismatch; `signoff sim signoff/docent_gain.toml incm --corner tt,ss_cold,ff_hot`,
-2026-12-23). The offset shift under mismatch was not simulated.
+0.032 dB, and the output offset moves by at most 0.0008 mV (tt, ss_cold and ff_hot, extracted
+core, no mismatch; `signoff sim signoff/docent_gain.toml incm --corner tt,ss_cold,ff_hot` on
+ed3ca99, 2026-12-25). The offset shift under mismatch was not simulated.
 
 ## Results
 
@@ -87,38 +90,38 @@ Worst figures over the five corners of the specification (tt 1.8 V 27 C; ss 1.7 
 mismatch seeds at tt for the trim rows. "Extracted core" means norton's Magic extraction
 (capacitance only) inside the schematic netlists of rarray and gain_dec. The noise rows run on that netlist too, although the specification names schematic .noise: the extraction adds only
 capacitance, and the figure judged and given here is the extraction's. Run:
-`signoff run signoff/docent_gain.toml` in `.ci/run` on a clean clone of commit e9bd5c3,
-2026-12-24 (SIGNOFF OPEN: every row below met; the fine-step section's row is not built yet),
+`signoff run signoff/docent_gain.toml` in `.ci/run` on a clean clone of commit ed3ca99,
+2026-12-25 (SIGNOFF OPEN: every row below met; the fine-step section's row is not built yet),
 unless the row names another.
 
 | Row | Limit | Worst | Where | From |
 |---|---|---|---|---|
 | Gain error at 100 Hz, codes 0..5 | <= 0.25 dB | 0.036 dB | ff_hot, x32 | extracted core |
-| -3 dB bandwidth at x32 | >= 20 kHz | 40.9 kHz | ss_hot | extracted core |
-| THD, 1 Vpp differential output, 1 kHz, x32 | <= -60 dB | -88.9 dB | ss_cold | extracted core |
-| Supply current, tt | <= 50 uA | 36.9 uA | tt | extracted core |
-| Quiescent current over typical | 0.6 to 1.8 | 0.9995 to 1.015 | every corner | extracted core |
-| Input-referred noise, 1 kHz, x32 | <= 120 nV/rtHz | 102.1 nV/rtHz | ss_hot | extracted core |
-| Output offset at x32 before trim | <= 240 mV | 57.3 mV | tt, seed 17 | extracted core |
-| Trim span, smaller side | >= 240 mV | 259.0 mV | tt, seed 21 | extracted core |
-| Output offset at x32 after the trim search | <= 6 mV | 4.33 mV | tt, seed 12 | extracted core |
-| Phase margin, differential loop | >= 45 deg | 54.9 deg | ff_hot, x32 | extracted core |
-| Phase margin, common-mode loop | >= 45 deg | 57.2 deg | ss_cold, x32 | extracted core |
-| Phase margin, local loops | >= 45 deg | 48.1 deg | ff_cold, x32 | extracted core |
-| Settling after power-on | <= 100 us | 74.7 us | ss_hot, x32 | extracted core |
-| Core loop gain at 100 Hz, norton alone, x32 | >= 40 dB | 47.4 dB | ss_hot | extraction (`signoff run signoff/norton.toml`) |
-| Model against transistors, gain at x32, 100 Hz to 10 kHz | <= 0.1 dB | 0.018 dB | ss_hot | model against extracted core |
+| -3 dB bandwidth at x32 | >= 20 kHz | 46.3 kHz | ss_hot | extracted core |
+| THD, 1 Vpp differential output, 1 kHz, x32 | <= -60 dB | -91.0 dB | ff_hot | extracted core |
+| THD as above, with mismatch (five seeds) | <= -60 dB | -90.1 dB | tt, seed 3 | extracted core (`make thd-seeds`, 64581c8) |
+| Supply current, tt | <= 50 uA | 37.7 uA | tt | extracted core |
+| Quiescent current over typical | 0.6 to 1.8 | 0.995 to 1.027 | every corner | extracted core |
+| Input-referred noise, 1 kHz, x32 | <= 120 nV/rtHz | 80.3 nV/rtHz | ff_hot | extracted core |
+| Output offset at x32 before trim | <= 240 mV | 56.5 mV | tt, seed 40 | extracted core |
+| Trim span, smaller side | >= 240 mV | 257.9 mV | tt, seed 44 | extracted core |
+| Output offset at x32 after the trim search | <= 6 mV | 4.40 mV | tt, seed 20 | extracted core |
+| Phase margin, differential loop | >= 45 deg | 62.6 deg | ff_hot, x32 | extracted core |
+| Phase margin, common-mode loop | >= 45 deg | 54.6 deg | ff_hot, x32 | extracted core |
+| Phase margin, local loops, input CM 0.85 to 0.95 V | >= 45 deg | 55.6 deg | ff_cold, x1 | extracted core |
+| Settling after power-on | <= 100 us | 67.8 us | ss_hot, x32 | extracted core |
+| Core loop gain at 100 Hz, norton alone, x32 | >= 40 dB | 48.4 dB | ss_hot | extraction (`signoff run signoff/norton.toml`) |
+| Model against transistors, gain at x32, 100 Hz to 10 kHz | <= 0.1 dB | 0.012 dB | ss_hot | model against extracted core |
 | docent_cal bench, failed checks | 0 | 0 | | model and RTL (cal_sim) |
 | docent_cal setup slack, routed | >= 0 ns | 77.2 ns | slow (ss 100 C 1.60 V) | routed block (cal_flow) |
 | docent_cal hold slack, routed | >= 0 ns | 0.099 ns | fast (ff -40 C 1.95 V) | routed block (cal_flow) |
 | docent_cal routing DRC | 0 | 0 | | routed block (cal_flow) |
-| PSRR at 1 kHz, x32 (stretch) | >= 60 dB | 66.9 dB | ss_cold | extracted core |
-| Input-referred noise, 1 kHz, x32, tt (stretch) | <= 60 nV/rtHz | 87.7 nV/rtHz | tt | extracted core, missed |
+| PSRR at 1 kHz, x32 (stretch) | >= 60 dB | 67.8 dB | ss_cold | extracted core |
+| Input-referred noise, 1 kHz, x32, tt (stretch) | <= 60 nV/rtHz | 68.8 nV/rtHz | tt | extracted core, missed |
 
 The output common mode stays within 0.2 mV of VCM at every corner. At the crossings of the
-range outside the five corners (`make crossings`, 2026-12-23) every row holds except the local
-loop margin at ss transistors with low passives, 42.5 deg in cf_inv against 45, which is listed
-as open.
+range outside the five corners (`make crossings` on 64581c8, 2026-12-25) every row holds: the
+local loops keep 54.2 deg or more and the power-up settles within 73.0 us.
 
 ## Curves
 
@@ -147,11 +150,11 @@ of 261.7 to 262.3 mV over the five corners (doc/model_records.md).
 
 | Choice | Where | Why | What shows it |
 |---|---|---|---|
-| Floating NMOS in its own p-well over deep n-well, source tied to body | the floating pair of every class AB loop (cf_core in cf_ab and cf_inv, out_ab, bias) | The translinear loop equates two gate-source voltages. With the body at VSS the floating device sees body effect, and the standby current moves with process and signal; the reference circuit was built in a plain n-well process and its standby current came out 14 % above prediction for this reason | quiescent current within 0.9995 to 1.015 of typical at every corner; LVS fails when one such device is drawn in the substrate (planted fault out_ab_mb_substrate) |
+| Floating NMOS in its own p-well over deep n-well, source tied to body | the floating pair of every class AB loop (cf_core in cf_ab and cf_inv, out_ab, bias) | The translinear loop equates two gate-source voltages. With the body at VSS the floating device sees body effect, and the standby current moves with process and signal; the reference circuit was built in a plain n-well process and its standby current came out 14 % above prediction for this reason | quiescent current within 0.995 to 1.027 of typical at every corner; LVS fails when one such device is drawn in the substrate (planted fault out_ab_mb_substrate) |
 | LVT devices where three gate-source voltages stack | the cf_core error pair and its load, the floating PMOS and the ABP diodes, cdn6's reference amplifier and mirror units, cf_out's common-gate device | At 1.7 V, ss, -20 C three standard-threshold V_GS and a saturated tail do not fit between the rails | every row met at ss_cold and ss_hot, 1.7 V |
 | res_high_po for every resistor | R1, Rf, R_T, the CMFB sense, the damping resistors | The kit's xhigh_po loses its temperature coefficient in ngspice and can give false operating points | gain error at most 0.039 dB over corners and crossings, since gain and trim span are ratios of one unit |
 | Two-high diode units on cdn6's VG, the level-1 units eight high | cdn6 | Diode-connected stacks of four or eight long devices left their inner nodes floating at nA while VDD rose, which stalled the power-up simulation; two devices in series do not, at the level-1 units' width, with the mirror's copy at 8 of 23 units to make up the short stack's extra current | I_T within 1.3 % of eight-high diodes at every corner; start-up at ss_hot, x32 in 30 s of CPU (doc/failures.md, G3 and G3b) |
-| MOS current division for the trim | cdn6 | Switches are part of the division, so their resistance gives no error, as in the reference circuit | trim span 259.0 mV or more over 50 seeds; DNL below 0.03 LSB at the crossings (make crossings, 2026-12-23, before cdn6's diode units changed; 0.0226 LSB at tt after) |
+| MOS current division for the trim | cdn6 | Switches are part of the division, so their resistance gives no error, as in the reference circuit | trim span 257.9 mV or more over 50 seeds; DNL 0.028 LSB or less at the crossings (make crossings on 64581c8, 2026-12-25) |
 
 ## Against the reference circuit
 
@@ -162,10 +165,10 @@ signals rather than a wireless baseband, so it trades bandwidth for supply curre
 | Figure | Reference circuit (measured) | docent-gain (worst corner, simulated) |
 |---|---|---|
 | Supply | 3.0 V | 1.7 to 1.98 V |
-| Standby current | 884 uA (VGA) | 36.8 uA at tt |
+| Standby current | 884 uA (VGA) | 37.7 uA at tt |
 | Gain control range and step | 30 dB, 1 dB | 30.1 dB, 6 dB |
 | Gain error | 0.4 dB | 0.036 dB |
-| Bandwidth | more than 4.1 MHz, 15 pF | 40.9 kHz, 5 pF |
-| Input-referred noise | 16.5 nV/rtHz at 18 dB, 71 at 0 dB | 102.1 nV/rtHz at 30 dB (1 kHz) |
-| Offset trim | 6 bits, output offset below 4 mV | 6 bits, output offset at most 4.33 mV (x32, 50 seeds) |
-| Area | 1.45 mm x 1.28 mm | 0.72 mm2 for the drawn core (norton.area_um2 717,211 um2, .ci/run of 0007811) |
+| Bandwidth | more than 4.1 MHz, 15 pF | 46.3 kHz, 5 pF |
+| Input-referred noise | 16.5 nV/rtHz at 18 dB, 71 at 0 dB | 80.3 nV/rtHz at 30 dB (1 kHz) |
+| Offset trim | 6 bits, output offset below 4 mV | 6 bits, output offset at most 4.40 mV (x32, 50 seeds) |
+| Area | 1.45 mm x 1.28 mm | 0.40 mm2 for the drawn core (norton.area_um2 397,990 um2, .ci/run of ed3ca99) |
