@@ -54,3 +54,4 @@ Each was seen in a simulation named beside it (ngspice 45, sky130A models, tt un
 | E2e | cf_ab's local loop at x1 had 47.7 (ff_cold, input CM 0.85 V) to 54.4 deg at the five corners and 48.7 deg at ss_low_rc, under the 55 deg aimed at (the locked limit is 45). | loops bench, extracted core, code 0, 2026-12-25 (cf_ab as before, with cf_inv of E2d) | At x1 the virtual ground sits on about 320 k (20 k at x32), so the loop gain is sixteen times that at x32: X's pole and GP's both lay below the crossing near 0.5 MHz. A larger Cz slows the loop at x32, whose virtual ground the differential loop needs fast: Cz 12.8 pF gave 62.8 deg at x1 but took pm_dm at x32 from 57.2 to 52.3 deg (schematic, tt). | X of cf_ab damped to VSS by 150 k and 8 pF, open at DC, in place of its 2 pF, and Cz 4 pF: the shunt cuts the loop gain at x1 alone. Extracted core, same runs as E2d: pm_fap 56.7 deg or more at the corners (ff_cold, x1) and 56.7 deg at the crossings; pm_dm rose to 62.2 deg or more, bandwidth at x32 46.5 kHz or more (40.4 before, ss_hot). |
 | E3a | At input CM 0.85 V the loops bench could not read cf_inv's loop at four corners (failures note L13). | loops bench, ff_hot, x32, schematic, 2026-12-25: arg T rises to 253.8 deg at 1 MHz | With XP held and D free the circuit is unstable near 2 kHz through cf_out, out_ab's input and PB, a mode outside cf_inv's loop. | The bench holds D, cf_out's low-impedance input, with 1 F while it reads the follower cores: the margins at 0.90 V moved by 0.03 deg (tt and ff_hot, x32, schematic), and every corner and crossing now reads at 0.85 V. |
 | E3b | With the common modes inside the loops bench, every ac of the second case aborted ("KLU mode cannot create a new element"). | loops bench, tt, schematic, 2026-12-25 | The second case's op was solved in the warm copy, so its nodesets named the probes' copies (pfap and the rest), nodes that only a source holds. | docent/warm.py leaves out the nodesets of nodes that a probe's own source holds. |
+| E2f | After the noise work (E6) the power-up settles in 67.8 us at ss_hot, x32 (28.5 us there before it, with E2's damping) and 51.9 us at tt, against the 50 us aimed at. | .ci/run of ed3ca99 (startup bench, extracted core); probes on norton's schematic at ss_hot, code 5 (`signoff sim signoff/docent_gain.toml startup --corner ss_hot --at code=5 --schematic` on copies of the tree with the bench's X probe renamed to the schematic's xdut.xcore.xtrim.x), 2026-12-25 | On the extraction at ss_hot, code 5, the output common mode is 0.866 V at 40 us and creeps to 0.9 V with a time constant near the CMFB's rb cc (20 us), while its lg node and cf_ab's GP settle last (65 and 75 us). The schematic probes: as built 55.6 us; cf_out's output-leg sources plain again (W=1 L=4) 56.9 us; the CMFB's load units matched to those sources (W=6 L=4 with 200 k) 64.0 us; cf_core's I_ab sinks single W=4 L=16 again 40.2 us; cf_out's D sinks plain W=4 L=16 again 24.3 us, but noise at tt 74.6 against 68.9 nV/rtHz; the D sinks as three-high stacks of W=9 L=12 71.4 us (noise 69.5). So the degenerated D sinks and the gate area on NB both set the tail; the mechanism was not found. | Not kept: the aim stays in signoff/pending (e2_aims). Next to try: a start-up current that charges NB, or D sinks whose current tracks the CMFB's tail over temperature. |
