@@ -4,14 +4,15 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module docent_gain(VDD, VSS, INP, INN, OUTP, OUTN, VCM, IBIAS, G0, G1, G2, T0, T1, T2, T3, T4, T5);
-    inout VDD, VSS, INP, INN, OUTP, OUTN, VCM, IBIAS, G0, G1, G2, T0, T1, T2, T3, T4, T5;
-    electrical VDD, VSS, INP, INN, OUTP, OUTN, VCM, IBIAS, G0, G1, G2, T0, T1, T2, T3, T4, T5;
+module docent_gain(VDD, VSS, INP, INN, OUTP, OUTN, VCM, IBIAS, G0, G1, G2, F0, F1, F2, T0, T1, T2, T3, T4, T5);
+    inout VDD, VSS, INP, INN, OUTP, OUTN, VCM, IBIAS, G0, G1, G2, F0, F1, F2, T0, T1, T2, T3, T4, T5;
+    electrical VDD, VSS, INP, INN, OUTP, OUTN, VCM, IBIAS, G0, G1, G2, F0, F1, F2, T0, T1, T2, T3, T4, T5;
     electrical vgp, vgn, zdom, zsec;
 
     // resistor network
     parameter real runit = 20.0e3 from (0:inf);
     parameter real first = 0.98984 from (0:inf);
+    // rf: the 32 units of Rf at F = 0, without its tap gate
     parameter real rf = 640.0e3 from (0:inf);
     parameter real ron0 = 1.0e3 from [0:inf);
     parameter real cvg = 0 from [0:inf);
@@ -40,7 +41,7 @@ module docent_gain(VDD, VSS, INP, INN, OUTP, OUTN, VCM, IBIAS, G0, G1, G2, T0, T
     (*type="instance"*) parameter real voff = 0;
     (*type="instance"*) parameter real f3db_x32 = 0 from [0:inf);
 
-    real half, code, r1, rf_path, ron, ip, in, vod, y, it, dtrim;
+    real half, code, fine, rf_units, r1, rf_path, rf0_path, ron, ip, in, vod, y, it, dtrim;
     real r1t, rpar, beta, t0, wp1, wp2, w3, x, yy;
     integer b0, b1, b2, b3, b4, b5;
 
@@ -52,17 +53,39 @@ module docent_gain(VDD, VSS, INP, INN, OUTP, OUTN, VCM, IBIAS, G0, G1, G2, T0, T
         if (code > 5)
             code = 5;
 
-        // R1(code) with its tap gate, Rf with the replica gate
+        // fine code, 6 and 7 also +5 dB
+        fine = (V(F0, VSS) > half ? 1 : 0) + (V(F1, VSS) > half ? 2 : 0) + (V(F2, VSS) > half ? 4 : 0);
+        if (fine > 5)
+            fine = 5;
+
+        // Rf units at each fine tap
+        if (fine == 0)
+            rf_units = 32;
+        else if (fine == 1)
+            rf_units = 36;
+        else if (fine == 2)
+            rf_units = 40;
+        else if (fine == 3)
+            rf_units = 45;
+        else if (fine == 4)
+            rf_units = 51;
+        else
+            rf_units = 57;
+
+        // R1(code) with its tap gate, Rf(fine) with its tap gate (the size of the code-0 gate)
         ron = ron0 / pow(2, code);
         r1 = (pow(2, 5 - code) - 1 + first) * runit + ron;
-        rf_path = rf + ron0;
+        rf_path = rf * rf_units / 32 + ron0;
+        rf0_path = rf + ron0;
 
         // poles, or the dominant one placed for the x32 bandwidth asked
+        // the placement takes the F = 0 feedback at every fine code, because the dominant pole is
+        // the core's own: at F > 0 the bandwidth falls with the loop gain, as the transistors' does
         wp2 = `M_TWO_PI * fp2;
         if (f3db_x32 > 0) begin
             r1t = first * runit + ron0 / 32 + rsrc;
             rpar = r1t * rx / (r1t + rx);
-            beta = rpar / (rx * (rf_path + rpar));
+            beta = rpar / (rx * (rf0_path + rpar));
             t0 = zt * beta;
             w3 = `M_TWO_PI * f3db_x32;
             yy = w3 / wp2;
