@@ -4,7 +4,7 @@
 * variables named after the case: <case>_settle_us, <case>_live, <case>_dv_mv, <case>_di_pct,
 * <case>_dt_pct, <case>_idd_ua (mean supply current from 200 to 300 us) and <case>_hold_ua (from
 * 130 to 150 us). The cases run are those in the variable powerup_cases (default: ramp late).
-*   ramp  VCM, the inputs, IBIAS and the gain and trim pins rise with VDD, as at power-on; settling
+*   ramp  VCM, the inputs, IBIAS and the gain, fine and trim pins rise with VDD, as at power-on; settling
 *         is timed from the end of the VDD ramp (10 us)
 *   late  the same, but the inputs stay at 0 V until 150 us and reach the common mode at 160 us
 *         (a preamplifier that comes up after the amplifier); settling is timed from 160 us, and
@@ -47,6 +47,12 @@ let level = v(g1)
 alter @vg1[pwl] = [ 0 0 10u $&level ]
 let level = v(g2)
 alter @vg2[pwl] = [ 0 0 10u $&level ]
+let level = v(f0)
+alter @vf0[pwl] = [ 0 0 10u $&level ]
+let level = v(f1)
+alter @vf1[pwl] = [ 0 0 10u $&level ]
+let level = v(f2)
+alter @vf2[pwl] = [ 0 0 10u $&level ]
 let level = v(t0)
 alter @vt0[pwl] = [ 0 0 10u $&level ]
 let level = v(t1)

@@ -11,7 +11,7 @@
 *   ratio_err_db_c<c> 20 log10(gain_ratio / 2^c)
 *   cvg_ff_c<c>       capacitance at VG in fF at 1 kHz, IN and OUT at AC ground: the tap gates,
 *                     the replica and the resistor body capacitance that reaches VG
-* and once: ron_rf_pct = Ron / Rf of the replica, v(xr.rfv) - v(vg) over v(out) - v(xr.rfv),
+* and once: ron_rf_pct = Ron / Rf of the F = 0 tap gate, v(xr.f32) - v(vg) over v(out) - v(xr.f32),
 * taken at code 0.
 * The DC figures are taken from the change between a rest point (IN and OUT at 0.9 V) and the
 * signal point, so the junction leakage at the taps (about 0.1 nA at ss, 85 C) does not enter:
@@ -31,8 +31,13 @@ vgc0 g0 0 0
 vgc1 g1 0 0
 vgc2 g2 0 0
 
-xdec vdd 0 g0 g1 g2 s0 s1 s2 s3 s4 s5 s0b s1b s2b s3b s4b s5b gain_dec
-xr vdd 0 in vg out s0 s1 s2 s3 s4 s5 s0b s1b s2b s3b s4b s5b rarray
+* fine code pins, 0 dB (F = 0)
+vfc0 f0 0 0
+vfc1 f1 0 0
+vfc2 f2 0 0
+
+xdec vdd 0 g0 g1 g2 f0 f1 f2 s0 s1 s2 s3 s4 s5 s0b s1b s2b s3b s4b s5b sf0 sf1 sf2 sf3 sf4 sf5 sf0b sf1b sf2b sf3b sf4b sf5b gain_dec
+xr vdd 0 in vg out s0 s1 s2 s3 s4 s5 s0b s1b s2b s3b s4b s5b sf0 sf1 sf2 sf3 sf4 sf5 sf0b sf1b sf2b sf3b sf4b sf5b rarray
 
 * tight tolerances: the tap-gate drop is 4 to 20 uV on a 0.9 V node
 .options reltol=1e-6 vntol=1e-10
@@ -61,9 +66,9 @@ foreach c 0 1 2 3 4 5
   set tg0 = "$&x"
   let x = v(src) - v(xr.tap{$c})
   set st0 = "$&x"
-  let x = v(xr.rfv) - v(vg)
+  let x = v(xr.f32) - v(vg)
   set rg0 = "$&x"
-  let x = v(out) - v(xr.rfv)
+  let x = v(out) - v(xr.f32)
   set rs0 = "$&x"
   let x = i(vin)
   set ii0 = "$&x"
@@ -82,7 +87,7 @@ foreach c 0 1 2 3 4 5
   echo "gain_ratio_c$c = $&gr"
   echo "ratio_err_db_c$c = $&gerr"
   if $c eq 0
-    let rrf = (v(xr.rfv) - v(vg) - $rg0) / (v(out) - v(xr.rfv) - $rs0) * 100
+    let rrf = (v(xr.f32) - v(vg) - $rg0) / (v(out) - v(xr.f32) - $rs0) * 100
     echo "ron_rf_pct = $&rrf"
   end
   ac lin 1 1k 1k

@@ -22,13 +22,13 @@ cslow slow 0 1n
 eop OUTP 0 slow 0 1
 eon OUTN 0 slow 0 1
 .ends
-.subckt amplifier VDD VSS INP INN OUTP OUTN VCM IBIAS G0 G1 G2 T0 T1 T2 T3 T4 T5
+.subckt amplifier VDD VSS INP INN OUTP OUTN VCM IBIAS G0 G1 G2 F0 F1 F2 T0 T1 T2 T3 T4 T5
 xcore VDD OUTP OUTN VCM IBIAS core
 rinp INP VSS 1meg
 rinn INN VSS 1meg
 .ends
 .include {conditions}
-xdut VDD 0 INP INN OUTP OUTN VCM IBIAS G0 G1 G2 T0 T1 T2 T3 T4 T5 amplifier
+xdut VDD 0 INP INN OUTP OUTN VCM IBIAS G0 G1 G2 F0 F1 F2 T0 T1 T2 T3 T4 T5 amplifier
 """
 
 
