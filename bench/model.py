@@ -6,11 +6,12 @@ signoff hands over: the core (norton alone closed at x32 by resistor units, as b
 rarray (bench/rarray.sp), cdn6 (all 64 trim codes of the cdn6 block bench's circuit) and thd
 (bench/thd.sp). docent.model_fit turns their figures into the model's parameters. The model is
 compiled into the run's folder, and the gain at code 5 of the model and of the whole amplifier
-(bench/fixture.spice) are compared from 100 Hz to 10 kHz.
+(bench/fixture.spice) are compared from 100 Hz to 10 kHz, at fine code 0 (the row) and again at
+fine code 5 in the same decks.
 
-Prints gain_match_db, the gains and bandwidths of both, and every fitted parameter as
-"name = number"; writes model_card.spice, the fitted .model line; exits non-zero when a
-simulation or a fit fails.
+Prints gain_match_db and gain_match_f5_db, the gains and bandwidths of both at each fine code,
+and every fitted parameter as "name = number"; writes model_card.spice, the fitted .model line;
+exits non-zero when a simulation or a fit fails.
 """
 import math
 import re
@@ -131,6 +132,9 @@ def thd_deck(header, netlist):
     return deck("model: thd at x32", header, block_body("thd.sp", netlist), netlist)
 
 
+FINE_CODE = 5
+FINE_STEP_DB = 20 * math.log10(57 / 32)
+
 GAIN_CONTROL = """vdd VDD 0 dc {{vdd}}
 vip SP 0 dc 0.9 ac 0.5
 vin SN 0 dc 0.9 ac 0.5 180
@@ -138,18 +142,25 @@ vin SN 0 dc 0.9 ac 0.5 180
 {load}ac dec 20 10 1meg
 let av = (v(outp)-v(outn))/(v(sp)-v(sn))
 wrdata {name}.txt av
+alterparam fcode = {fine}
+reset
+ac dec 20 10 1meg
+let av = (v(outp)-v(outn))/(v(sp)-v(sn))
+wrdata {name}_f{fine}.txt av
 .endc
 """
 
 
 def circuit_gain_deck(header, netlist):
-    body = f".include {BENCH / 'fixture.spice'}\n" + GAIN_CONTROL.format(load="", name="gain_circuit")
+    control = GAIN_CONTROL.format(load="", name="gain_circuit", fine=FINE_CODE)
+    body = f".include {BENCH / 'fixture.spice'}\n" + control
     return deck("model: gain of the transistors at x32", header, body, netlist)
 
 
 def model_gain_deck(header, osdi, card):
     load = f"pre_osdi {osdi}\n"
-    body = card + model_fixture() + GAIN_CONTROL.format(load=load, name="gain_model")
+    control = GAIN_CONTROL.format(load=load, name="gain_model", fine=FINE_CODE)
+    body = card + model_fixture() + control
     return f"* model: gain of the Verilog-A model at x32\n{header}\n{body}\n.end\n"
 
 
@@ -195,6 +206,16 @@ def gain_at_db(f, a, at_hz=100.0):
     if abs(math.log10(f[k] / at_hz)) > 1e-6:
         raise MeasureError(f"no point at {at_hz:g} Hz in the gain sweep")
     return 20 * math.log10(abs(a[k]))
+
+
+def fine_step_db(name, low, high):
+    """The gain step at 100 Hz from fine code 0 to 5. Under half of 57/32 units it is refused,
+    because then the fine code never reached the deck and both sweeps are of F = 0."""
+    step = gain_at_db(*high) - gain_at_db(*low)
+    if step < FINE_STEP_DB / 2:
+        raise MeasureError(f"{name}: fine code {FINE_CODE} raised the gain by {step:.3f} dB, "
+                           f"not about {FINE_STEP_DB:.2f} dB")
+    return step
 
 
 def bandwidth_hz(f, a):
@@ -262,24 +283,35 @@ def main():
             f".param vdd={need_env('SIGNOFF_VDD')}\n{card}")
         osdi = compile_model(folder)
         simulate(folder, "gain_model", model_gain_deck(header, osdi, card), model=True)
-        f_model, a_model = gain_file(folder, "gain_model")
-        f_circuit, a_circuit = gain_file(folder, "gain_circuit")
-        match = model_fit.gain_match_db(f_model, a_model, f_circuit, a_circuit)
-        gain_model = gain_at_db(f_model, a_model)
-        gain_circuit = gain_at_db(f_circuit, a_circuit)
-        bw_model = bandwidth_hz(f_model, a_model)
-        bw_circuit = bandwidth_hz(f_circuit, a_circuit)
+        gains = {}
+        for fine in (0, FINE_CODE):
+            suffix = f"_f{fine}" if fine else ""
+            model = gain_file(folder, f"gain_model{suffix}")
+            circuit = gain_file(folder, f"gain_circuit{suffix}")
+            gains[fine] = {
+                "match": model_fit.gain_match_db(*model, *circuit),
+                "model": gain_at_db(*model), "circuit": gain_at_db(*circuit),
+                "bw_model": bandwidth_hz(*model), "bw_circuit": bandwidth_hz(*circuit),
+                "curves": (model, circuit),
+            }
+        low, high = gains[0]["curves"], gains[FINE_CODE]["curves"]
+        step_model = fine_step_db("model", low[0], high[0])
+        step_circuit = fine_step_db("transistors", low[1], high[1])
         simulate(folder, "thd_model", model_thd_deck(header, osdi, card), model=True)
         record = read_wrdata(folder / "thd_model.txt", 1)
         thd_model = thd_db(record.scale, record.vectors[0], 1e3, settle=THD_SETTLE_S)
     except (MeasureError, OSError, ValueError, subprocess.TimeoutExpired) as error:
         sys.exit(f"model: {error}")
 
-    print(f"gain_match_db = {match:.5f}")
-    print(f"gain_model_db = {gain_model:.5f}")
-    print(f"gain_circuit_db = {gain_circuit:.5f}")
-    print(f"bw_model_khz = {bw_model / 1e3:.4f}")
-    print(f"bw_circuit_khz = {bw_circuit / 1e3:.4f}")
+    for fine in (0, FINE_CODE):
+        suffix = f"_f{fine}" if fine else ""
+        print(f"gain_match{suffix}_db = {gains[fine]['match']:.5f}")
+        print(f"gain_model{suffix}_db = {gains[fine]['model']:.5f}")
+        print(f"gain_circuit{suffix}_db = {gains[fine]['circuit']:.5f}")
+        print(f"bw_model{suffix}_khz = {gains[fine]['bw_model'] / 1e3:.4f}")
+        print(f"bw_circuit{suffix}_khz = {gains[fine]['bw_circuit'] / 1e3:.4f}")
+    print(f"fine_step_model_db = {step_model:.5f}")
+    print(f"fine_step_circuit_db = {step_circuit:.5f}")
     print(f"thd_model_db = {thd_model:.3f}")
     print(f"thd_circuit_db = {thd_circuit:.3f}")
     print(f"zt_fit_error_db = {fit_error_db:.4f}")

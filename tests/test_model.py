@@ -1,3 +1,4 @@
+import importlib.util
 import math
 import subprocess
 from pathlib import Path
@@ -5,6 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from docent.errors import MeasureError
 from docent.ngspice_io import read_measures
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -22,6 +24,10 @@ def x32(fine=0):
     parallel = (r1 + 200) * RX / (r1 + 200 + RX)
     loop = ZT * parallel / (RX * (rf + parallel))
     return r1, rf, loop
+
+
+def ideal_gain_db(r1, rf, loop):
+    return 20 * math.log10(rf / (r1 + 200) * loop / (1 + loop))
 
 
 def closed_loop_bandwidth(f3db_hz, fine):
@@ -66,9 +72,7 @@ def figures(tmp_path_factory):
 
 
 def test_gain_x32(figures):
-    r1, rf, loop = x32()
-    ideal = 20 * math.log10(rf / (r1 + 200) * loop / (1 + loop))
-    assert figures["g5_db"] == pytest.approx(ideal, abs=0.01)
+    assert figures["g5_db"] == pytest.approx(ideal_gain_db(*x32()), abs=0.01)
 
 
 def test_codes_6_and_7_are_x32(figures):
@@ -77,9 +81,7 @@ def test_codes_6_and_7_are_x32(figures):
 
 @pytest.mark.parametrize("fine", range(6))
 def test_fine_code_takes_its_rf_units(figures, fine):
-    r1, rf, loop = x32(fine)
-    ideal = 20 * math.log10(rf / (r1 + 200) * loop / (1 + loop))
-    assert figures[f"f{fine}_db"] == pytest.approx(ideal, abs=0.01)
+    assert figures[f"f{fine}_db"] == pytest.approx(ideal_gain_db(*x32(fine)), abs=0.01)
 
 
 def test_fine_codes_6_and_7_are_5(figures):
@@ -123,8 +125,28 @@ def test_bandwidth_asked_falls_at_fine_code_5(figures):
     assert figures["bw20_f5_hz"] < 13e3
 
 
+def test_model_bench_gain_deck_steps_the_fine_code(tmp_path):
+    from docent.model_deck import CARD, compile_model, run
+    from docent.model_fit import model_card
+
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "bench" / "model.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    osdi = compile_model(tmp_path)
+    text = bench.model_gain_deck(".temp 27\n.param vdd=1.8", osdi, model_card(CARD, {"rsrc": 200}))
+    run(tmp_path, "gain_model", text, model=True)
+    low = bench.gain_file(tmp_path, "gain_model")
+    high = bench.gain_file(tmp_path, "gain_model_f5")
+    r1, rf0, loop0 = x32(0)
+    _, rf5, loop5 = x32(5)
+    assert bench.gain_at_db(*low) == pytest.approx(ideal_gain_db(r1, rf0, loop0), abs=0.01)
+    assert bench.fine_step_db("model", low, high) == pytest.approx(
+        20 * math.log10(rf5 * loop5 * (1 + loop0) / (rf0 * loop0 * (1 + loop5))), abs=0.01)
+    with pytest.raises(MeasureError, match="fine code 5"):
+        bench.fine_step_db("model", low, low)
+
+
 def test_unknown_model_parameter_fails(tmp_path):
-    from docent.errors import MeasureError
     from docent.model_deck import compile_model, run
 
     osdi = compile_model(tmp_path)
