@@ -2,7 +2,7 @@
 
 `model/docent_gain.va` is a behavioural model of the whole amplifier for OpenVAF and ngspice. It
 has the pins of the top cell `docent_gain` in the same order, so a deck instantiates it as
-`N1 VDD VSS INP INN OUTP OUTN VCM IBIAS G0 G1 G2 T0 T1 T2 T3 T4 T5 name` with
+`N1 VDD VSS INP INN OUTP OUTN VCM IBIAS G0 G1 G2 F0 F1 F2 T0 T1 T2 T3 T4 T5 name` with
 `.model name docent_gain ...`, after `pre_osdi /absolute/path/docent_gain.osdi` inside `.control`.
 It holds only continuous-time constructs. Logic inputs read as 1 above VDD/2.
 
@@ -10,9 +10,19 @@ It holds only continuous-time constructs. Logic inputs read as 1 above VDD/2.
 
 Each side has a virtual ground (VGP, VGN) that the follower holds at VCM through its input
 resistance rx. The input reaches it through R1 of the gain code and its tap gate, the crossed
-output through Rf and the always-on replica gate:
+output through Rf of the fine code and its tap gate, which has the size of the code-0 gate:
 
-    R1(c) = (2^(5-c) - 1 + first) runit + ron0 / 2^c,   Rf = rf + ron0,   c = min(G, 5)
+    R1(c) = (2^(5-c) - 1 + first) runit + ron0 / 2^c,   c = min(G, 5)
+    Rf(f) = rf n(f) / 32 + ron0,   f = min(F, 5)
+
+| f | 0 | 1 | 2 | 3 | 4 | 5 |
+|---|---|---|---|---|---|---|
+| n(f), Rf units | 32 | 36 | 40 | 45 | 51 | 57 |
+| 20 log10(n(f) / 32), dB | 0 | 1.02 | 1.94 | 2.96 | 4.05 | 5.01 |
+
+rf is the fitted resistance of the 32 units between OUT and the F = 0 tap. The other taps are
+scaled from it by their unit counts, as the tapped string is built, and are not fitted one by
+one.
 
 The followers pass the currents that enter rx, I_P and I_N, to a transresistance with a
 dominant and a second pole, and a cubic term gives the third-order distortion:
@@ -24,8 +34,8 @@ two virtual grounds together and steers
 
     I(VGP) - I(VGN) = I_T / 64 (sum_k (2 T_k - 1) 2^k tw_k - twt) + ioff
 
-so raising T raises Vod by about 8.5 mV a code at x32. The resistors carry their thermal
-noise. VDD draws idd, and IBIAS sinks into rbias.
+so raising T raises Vod by about 8.5 mV a code at x32, and by n(f) / 32 times that at fine
+code f. R1(c) and Rf(f) carry their thermal noise. VDD draws idd, and IBIAS sinks into rbias.
 
 ## Parameters
 
@@ -36,8 +46,8 @@ block benches at that corner:
 |---|---|---|---|
 | runit | ohm | resistor unit of the R1 string | rarray |
 | first | | first string unit over runit (the 200 ohm source completes it) | rarray |
-| rf | ohm | Rf, 32 units | rarray |
-| ron0 | ohm | on-resistance of the code-0 tap gate and of its replica | rarray |
+| rf | ohm | Rf at F = 0, 32 units without the tap gate | rarray |
+| ron0 | ohm | on-resistance of the code-0 tap gate and of each Rf tap gate | rarray |
 | cvg | F | capacitance at each virtual ground, code 5 | rarray |
 | rx | ohm | follower input resistance, from the common-mode impedance at VG | core |
 | zt | ohm | transresistance at DC | core (return ratio) |
@@ -55,7 +65,13 @@ The instance parameters serve the logic bench, which draws offsets and a bandwid
 |---|---|---|---|
 | ioff | A | 0 | current between the virtual grounds; positive raises Vod |
 | voff | V | 0 | voltage between the virtual grounds; positive raises Vod |
-| f3db_x32 | Hz | 0 | 0 keeps fp1; otherwise fp1 is placed so that the -3 dB bandwidth at x32 is this |
+| f3db_x32 | Hz | 0 | 0 keeps fp1; otherwise fp1 is placed so that the -3 dB bandwidth at x32, F = 0 is this |
+
+The placed pole is solved from the feedback factor at F = 0 whatever the fine code is, because
+the dominant pole belongs to the core and does not move with Rf. At F > 0 the loop gain falls
+with Rf(f), and the bandwidth with it: with the default parameters, 20 kHz asked at F = 0 gives
+11.3 kHz at F = 5. A pole solved from Rf(f) would keep 20 kHz at every fine code and hide a slow
+search at F > 0 from the logic bench.
 
 ## Fit
 
@@ -66,4 +82,7 @@ T / beta in magnitude and phase from 10 Hz up to the unity crossing. cdn6 is sim
 schematic (circuit/cdn6.spice) with the circuit of its block bench, because norton's extraction
 is flat and holds no cdn6 cell. The model bench then
 compiles the model, simulates its gain and the transistors' at code 5 in the common conditions
-and prints the largest difference from 100 Hz to 10 kHz as gain_match_db.
+and prints the largest difference from 100 Hz to 10 kHz as gain_match_db, at F = 0. The same
+two decks are then stepped to F = 5 and the bench prints that difference as gain_match_f5_db,
+whose design target is also 0.1 dB. A gain step from F = 0 to F = 5 of less than half of
+20 log10(57/32) fails the bench, since both sweeps would then be of F = 0.
