@@ -142,24 +142,28 @@ vin SN 0 dc 0.9 ac 0.5 180
 {load}ac dec 20 10 1meg
 let av = (v(outp)-v(outn))/(v(sp)-v(sn))
 wrdata {name}.txt av
-alterparam fcode = {fine}
-reset
-ac dec 20 10 1meg
+{fine_pins}ac dec 20 10 1meg
 let av = (v(outp)-v(outn))/(v(sp)-v(sn))
 wrdata {name}_f{fine}.txt av
 .endc
 """
 
 
-def circuit_gain_deck(header, netlist):
-    control = GAIN_CONTROL.format(load="", name="gain_circuit", fine=FINE_CODE)
+def fine_pins(vdd):
+    """The fine code's sources stepped by alter, since alterparam needs a reset, which parses the
+    kit's models again."""
+    return "".join(f"alter vf{bit} dc = {float(vdd) * ((FINE_CODE >> bit) & 1):g}\n" for bit in range(3))
+
+
+def circuit_gain_deck(header, netlist, vdd):
+    control = GAIN_CONTROL.format(load="", name="gain_circuit", fine=FINE_CODE, fine_pins=fine_pins(vdd))
     body = f".include {BENCH / 'fixture.spice'}\n" + control
     return deck("model: gain of the transistors at x32", header, body, netlist)
 
 
-def model_gain_deck(header, osdi, card):
+def model_gain_deck(header, osdi, card, vdd):
     load = f"pre_osdi {osdi}\n"
-    control = GAIN_CONTROL.format(load=load, name="gain_model", fine=FINE_CODE)
+    control = GAIN_CONTROL.format(load=load, name="gain_model", fine=FINE_CODE, fine_pins=fine_pins(vdd))
     body = card + model_fixture() + control
     return f"* model: gain of the Verilog-A model at x32\n{header}\n{body}\n.end\n"
 
@@ -236,6 +240,7 @@ def main():
         folder = Path(need_env("SIGNOFF_DIR"))
         netlist = need_env("SIGNOFF_NETLIST")
         header = header_text()
+        vdd = need_env("SIGNOFF_VDD")
         vcm = 0.9
 
         decks = {
@@ -243,7 +248,7 @@ def main():
             "core": core_deck(header, netlist),
             "rarray": rarray_deck(header, netlist),
             "cdn6": cdn6_deck(header, netlist),
-            "gain_circuit": circuit_gain_deck(header, netlist),
+            "gain_circuit": circuit_gain_deck(header, netlist, vdd),
         }
         logs = {name: simulate(folder, name, text, klu=name != "cdn6") for name, text in decks.items()}
 
@@ -280,9 +285,9 @@ def main():
         corner = need_env("SIGNOFF_CORNER")
         (folder / "model_card.spice").write_text(
             f"* fitted by bench/model.py at {corner}\n.temp {need_env('SIGNOFF_TEMP')}\n"
-            f".param vdd={need_env('SIGNOFF_VDD')}\n{card}")
+            f".param vdd={vdd}\n{card}")
         osdi = compile_model(folder)
-        simulate(folder, "gain_model", model_gain_deck(header, osdi, card), model=True)
+        simulate(folder, "gain_model", model_gain_deck(header, osdi, card, vdd), model=True)
         gains = {}
         for fine in (0, FINE_CODE):
             suffix = f"_f{fine}" if fine else ""

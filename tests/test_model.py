@@ -133,7 +133,7 @@ def test_model_bench_gain_deck_steps_the_fine_code(tmp_path):
     bench = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(bench)
     osdi = compile_model(tmp_path)
-    text = bench.model_gain_deck(".temp 27\n.param vdd=1.8", osdi, model_card(CARD, {"rsrc": 200}))
+    text = bench.model_gain_deck(".temp 27\n.param vdd=1.8", osdi, model_card(CARD, {"rsrc": 200}), 1.8)
     run(tmp_path, "gain_model", text, model=True)
     low = bench.gain_file(tmp_path, "gain_model")
     high = bench.gain_file(tmp_path, "gain_model_f5")
