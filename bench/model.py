@@ -33,6 +33,7 @@ from docent.spectrum import thd_db  # noqa: E402
 
 THD_AMPLITUDE_V = 0.5
 THD_SETTLE_S = 4e-3
+EXTRA_UNITS = 25
 
 
 def netlist_defines(netlist, cell):
@@ -74,8 +75,20 @@ def simulate(folder, name, text, model=False, klu=True):
 # block decks
 
 def core_deck(header, netlist):
+    """The core bench with a second Rf load: 25 more units a side (F = 5), shorted by rtap until
+    the last two AC runs, so that the fit can tell how the load moves the transresistance."""
     circuit, control = control_split(block_body("core.sp", netlist))
     circuit += "irxp 0 VGP dc 0 ac 0\nirxn 0 VGN dc 0 ac 0\n"
+    for side, vg in (("p", "VGP"), ("n", "VGN")):
+        last = re.search(rf"^xrf{side}32 f{side}31 {vg} 0 (.*)$", circuit, re.MULTILINE)
+        if last is None:
+            raise MeasureError(f"bench/core.sp no longer ends its Rf string with xrf{side}32 at {vg}")
+        unit = last.group(1)
+        circuit = circuit.replace(last.group(0), f"xrf{side}32 f{side}31 f{side}32 0 {unit}", 1)
+        nodes = [f"f{side}{k}" for k in range(32, EXTRA_UNITS + 32)] + [vg]
+        circuit += "".join(f"xrf{side}{k + 33} {nodes[k]} {nodes[k + 1]} 0 {unit}\n"
+                           for k in range(EXTRA_UNITS))
+        circuit += f"rtap{side} f{side}32 {vg} 1m\n"
     extra = """
 * common-mode impedance at the virtual grounds
 alter iinjp acmag = 0
@@ -85,8 +98,32 @@ alter irxn acmag = 1
 ac lin 1 100 100
 let zcm = real(v(vgp))
 echo "zcm_ohm = $&zcm"
-.endc"""
-    control = control.replace(".endc", extra, 1)
+
+* return ratio again with 57 units of Rf a side (plots ac4 and ac5)
+alter irxp acmag = 0
+alter irxn acmag = 0
+alter rtapp = 1e15
+alter rtapn = 1e15
+alter vbrkp acmag = 1
+alter vbrkn acmag = 1
+ac dec 20 10 100meg
+let v1 = (v(outp)-v(outn))/2
+let i1 = (i(vbrkp)-i(vbrkn))/2
+alter vbrkp acmag = 0
+alter vbrkn acmag = 0
+alter iinjp acmag = 1
+alter iinjn acmag = 1
+ac dec 20 10 100meg
+let v2 = (v(outp)-v(outn))/2
+let i2 = (i(vbrkp)-i(vbrkn))/2
+let v1r = ac4.v1
+let i1r = ac4.i1
+wrdata core_dm57.txt v1r i1r v2 i2
+"""
+    anchor = "* cpu time for the time table"
+    if anchor not in control or "iinjn acphase = 180" not in control:
+        raise MeasureError("bench/core.sp no longer has the injection or the cpu line that this bench expects")
+    control = control.replace(anchor, extra.lstrip("\n") + "\n" + anchor, 1)
     return deck("model: core at x32", header, circuit + control, netlist)
 
 
@@ -260,11 +297,13 @@ def main():
         zcm = read_measures(logs["core"], ["zcm_ohm"])["zcm_ohm"]
         r1_core = parameters["runit"] + model_fit.SOURCE_OHM
         rf_core = parameters["rf"]
-        parameters["rx"] = model_fit.follower_resistance(zcm, r1_core, rf_core)
-        dm = read_wrdata(folder / "core_dm.txt", 4, complex_values=True)
-        loop = tian_return_ratio(*dm.vectors)
-        beta = model_fit.feedback_factor(r1_core, rf_core, parameters["rx"])
-        core, fit_error_db = model_fit.transresistance(dm.scale, loop, beta)
+        rx = parameters["rx"] = model_fit.follower_resistance(zcm, r1_core, rf_core)
+        curves = []
+        for name, rf_load in (("core_dm", rf_core), ("core_dm57", rf_core * (32 + EXTRA_UNITS) / 32)):
+            dm = read_wrdata(folder / f"{name}.txt", 4, complex_values=True)
+            rload = rf_load + r1_core * rx / (r1_core + rx)
+            curves.append((tian_return_ratio(*dm.vectors), model_fit.feedback_factor(r1_core, rf_load, rx), rload))
+        core, fit_error_db = model_fit.loaded_transresistance(dm.scale, curves)
         parameters.update(core)
 
         # trim divider
@@ -276,9 +315,14 @@ def main():
         record = read_wrdata(folder / "thd.txt", 1)
         thd_circuit = thd_db(record.scale, record.vectors[0], 1e3, settle=THD_SETTLE_S)
         r1_x32 = parameters["first"] * parameters["runit"] + parameters["ron0"] / 32 + model_fit.SOURCE_OHM
-        beta_x32 = model_fit.feedback_factor(r1_x32, parameters["rf"] + parameters["ron0"], parameters["rx"])
-        loop_3k = model_fit.two_pole(3e3, core["zt"], core["fp1"], core["fp2"]) * beta_x32
-        parameters["c3"] = model_fit.cubic(thd_circuit, THD_AMPLITUDE_V, complex(loop_3k))
+        rf_x32 = parameters["rf"] + parameters["ron0"]
+        beta_x32 = model_fit.feedback_factor(r1_x32, rf_x32, rx)
+        rload_x32 = rf_x32 + r1_x32 * rx / (r1_x32 + rx)
+        loop_3k = (model_fit.two_pole(3e3, core["zt"], core["fp1"], core["fp2"]) * beta_x32
+                   * rload_x32 / (rload_x32 + core["ro"]))
+        # the cubic acts ahead of ro, where the swing is larger by the divider
+        swing = THD_AMPLITUDE_V * (rload_x32 + core["ro"]) / rload_x32
+        parameters["c3"] = model_fit.cubic(thd_circuit, swing, complex(loop_3k))
 
         # the model against the transistors
         card = model_fit.model_card(CARD, parameters)

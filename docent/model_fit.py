@@ -6,6 +6,7 @@ raises MeasureError when the input is missing, garbled or physically impossible.
     resistors(figures)          rarray: runit, first, ron0, rf, cvg
     follower_resistance(...)    core, common-mode impedance at the virtual grounds: rx
     transresistance(f, t, beta) core, Tian return ratio: zt, fp1, fp2
+    loaded_transresistance(...) core at two Rf loads: zt, fp1, fp2, ro_dc, ro
     trim(codes, dif, it, vcm)   cdn6, I(A) - I(B) at every code: rt, tw0..tw5, twt
     cubic(thd_db, ...)          thd: c3
 """
@@ -94,9 +95,17 @@ def feedback_factor(r1_ohm, rf_ohm, rx_ohm):
     return parallel / (rx_ohm * (rf_ohm + parallel))
 
 
-def two_pole(f, zt, fp1, fp2):
+def two_pole(f, zt, fp1, fp2, load=1.0):
+    """zt and fp1 hold at the reference load; at another, load = load_factor(...) scales the
+    DC transresistance up and the dominant pole down, so their product stays."""
     s = 1j * np.asarray(f, dtype=float)
-    return zt / ((1 + s / fp1) * (1 + s / fp2))
+    return zt * load / ((1 + s * load / fp1) * (1 + s / fp2))
+
+
+def load_factor(rload, rload_ref, ro_dc):
+    """DC transresistance at the load rload over that at rload_ref, for an output stage of
+    resistance ro_dc that the feedback network loads."""
+    return (rload / (rload + ro_dc)) / (rload_ref / (rload_ref + ro_dc))
 
 
 def transresistance(f, t, beta, f_low=10.0, f_high=None):
@@ -151,6 +160,66 @@ def transresistance(f, t, beta, f_low=10.0, f_high=None):
         fp1, fp2 = fp2, fp1
     error_db = float(np.max(np.abs(residual(x)[: f.size]))) * 20 / math.log(10)
     return {"zt": zt, "fp1": fp1, "fp2": fp2}, error_db
+
+
+def loaded_transresistance(f, curves, f_low=10.0):
+    """zt, fp1, fp2, ro_dc and ro fitted to the return ratios at two or more loads.
+
+    curves holds (T, beta, rload) for each load: the return ratio, the feedback factor and the
+    resistance that the network puts on each output; the first is the reference load. T / beta
+    is fitted to two_pole(f, zt, fp1, fp2, g) rload / (rload + ro) with
+    g = load_factor(rload, rload_first, ro_dc), in magnitude and phase from f_low up to each
+    curve's unity crossing. ro_dc is the output stage's resistance at DC, which moves the DC
+    transresistance and the dominant pole with the load; ro is the resistance that the outputs
+    keep at every frequency, so zt is the transresistance with the outputs open.
+    """
+    f = np.asarray(f, dtype=float)
+    if len(curves) < 2:
+        raise MeasureError("the output resistance needs return ratios at two loads at least")
+    first, _ = transresistance(f, curves[0][0], curves[0][1], f_low)
+    rload_ref = _positive("load resistance", curves[0][2])
+    bands = []
+    for t, beta, rload in curves:
+        t = np.asarray(t, dtype=complex)
+        if t.shape != f.shape or not np.all(np.isfinite(t)):
+            raise MeasureError("return ratio at a load: wrong length, NaN or infinity")
+        below = np.nonzero(np.abs(t) < 1)[0]
+        if below.size == 0 or abs(t[0]) < 1:
+            raise MeasureError("return ratio at a load has no unity crossing above its start")
+        keep = (f >= f_low) & (f <= f[below[0]])
+        bands.append((f[keep], np.log(t[keep] / _positive("feedback factor", beta)),
+                      _positive("load resistance", rload)))
+
+    def residual(p):
+        zt, fp1, fp2, ro_dc, ro = np.exp(p)
+        out = []
+        for band, target, rload in bands:
+            model = two_pole(band, zt, fp1, fp2, load_factor(rload, rload_ref, ro_dc)) * rload / (rload + ro)
+            diff = np.log(model) - target
+            out += [diff.real, diff.imag]
+        return np.concatenate(out)
+
+    x = np.log([first["zt"], first["fp1"], first["fp2"], rload_ref, rload_ref / 20])
+    for _ in range(100):
+        r = residual(x)
+        jac = np.empty((r.size, x.size))
+        for k in range(x.size):
+            step = np.zeros(x.size)
+            step[k] = 1e-6
+            jac[:, k] = (residual(x + step) - r) / 1e-6
+        delta, *_ = np.linalg.lstsq(jac, -r, rcond=None)
+        x = x + np.clip(delta, -1, 1)
+        if np.max(np.abs(delta)) < 1e-9:
+            break
+    zt, fp1, fp2, ro_dc, ro = (float(v) for v in np.exp(x))
+    if fp2 < fp1:
+        raise MeasureError(f"loaded fit: second pole {fp2:g} Hz fell below the first {fp1:g} Hz")
+    r = residual(x)
+    error_db, start = 0.0, 0
+    for band, _, _ in bands:
+        error_db = max(error_db, float(np.max(np.abs(r[start:start + band.size]))) * 20 / math.log(10))
+        start += 2 * band.size
+    return {"zt": zt, "fp1": fp1, "fp2": fp2, "ro_dc": ro_dc, "ro": ro}, error_db
 
 
 def trim(codes, dif, it, vcm=0.9):

@@ -56,7 +56,7 @@ def cards(runs, dest):
             raise MeasureError(f"{card}: no card for {corner}; run the model bench at every corner")
         read_card(card)
         figures = [line for line in (runs / corner / "command.log").read_text().splitlines()
-                   if line.startswith("gain_match_db")] if (runs / corner / "command.log").is_file() else []
+                   if line.startswith(("gain_match_db", "gain_match_f5_db"))] if (runs / corner / "command.log").is_file() else []
         lines = card.read_text().splitlines()
         note = [f"{CARD_HEAD} {corner}"] + [f"* {line}" for line in figures]
         (dest / f"{corner}.spice").write_text("\n".join(note + lines[1:]) + "\n")

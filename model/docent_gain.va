@@ -24,6 +24,7 @@ module docent_gain(VDD, VSS, INP, INN, OUTP, OUTN, VCM, IBIAS, G0, G1, G2, F0, F
     parameter real fp2 = 2.0e6 from (0:inf);
     parameter real c3 = 0 from [0:inf);
     parameter real ro = 10 from (0:inf);
+    parameter real ro_dc = 0 from [0:inf);
 
     // trim current divider
     parameter real rt = 1.06e6 from (0:inf);
@@ -42,7 +43,7 @@ module docent_gain(VDD, VSS, INP, INN, OUTP, OUTN, VCM, IBIAS, G0, G1, G2, F0, F
     (*type="instance"*) parameter real f3db_x32 = 0 from [0:inf);
 
     real half, code, fine, rf_units, r1, rf_path, rf0_path, ron, ip, in, vod, y, it, dtrim;
-    real r1t, rpar, beta, t0, wp1, wp2, w3, x, yy;
+    real r1t, rpar, beta, t0, wp1, wp2, w3, x, yy, rvg, rload, rload0, load;
     integer b0, b1, b2, b3, b4, b5;
 
     analog begin
@@ -78,6 +79,13 @@ module docent_gain(VDD, VSS, INP, INN, OUTP, OUTN, VCM, IBIAS, G0, G1, G2, F0, F
         rf_path = rf * rf_units / 32 + ron0;
         rf0_path = rf + ron0;
 
+        // zt and fp1 hold at the F = 0 load; a lighter Rf raises the DC transresistance through
+        // the output stage's ro_dc and lowers the dominant pole by as much
+        rvg = r1 * rx / (r1 + rx);
+        rload = rf_path + rvg;
+        rload0 = rf0_path + rvg;
+        load = (rload / (rload + ro_dc)) / (rload0 / (rload0 + ro_dc));
+
         // poles, or the dominant one placed for the x32 bandwidth asked
         // the placement takes the F = 0 feedback at every fine code, because the dominant pole is
         // the core's own: at F > 0 the bandwidth falls with the loop gain, as the transistors' does
@@ -86,7 +94,7 @@ module docent_gain(VDD, VSS, INP, INN, OUTP, OUTN, VCM, IBIAS, G0, G1, G2, F0, F
             r1t = first * runit + ron0 / 32 + rsrc;
             rpar = r1t * rx / (r1t + rx);
             beta = rpar / (rx * (rf0_path + rpar));
-            t0 = zt * beta;
+            t0 = zt * beta * (rf0_path + rpar) / (rf0_path + rpar + ro);
             w3 = `M_TWO_PI * f3db_x32;
             yy = w3 / wp2;
             x = (t0 * yy + sqrt(t0 * t0 * yy * yy - (1 + yy * yy) * (yy * yy - (1 + t0) * (1 + t0)))) / (1 + yy * yy);
@@ -126,7 +134,7 @@ module docent_gain(VDD, VSS, INP, INN, OUTP, OUTN, VCM, IBIAS, G0, G1, G2, F0, F
         I(vgn) <+ (it + dtrim) / 2;
 
         // transresistance with a dominant and a second pole
-        I(zdom) <+ V(zdom) - zt * (ip - in) + ddt(V(zdom)) / wp1;
+        I(zdom) <+ V(zdom) - zt * load * (ip - in) + ddt(V(zdom)) * load / wp1;
         I(zsec) <+ V(zsec) - V(zdom) + ddt(V(zsec)) / wp2;
 
         // cubic term, output common mode held at VCM

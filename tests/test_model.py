@@ -125,6 +125,23 @@ def test_bandwidth_asked_falls_at_fine_code_5(figures):
     assert figures["bw20_f5_hz"] < 13e3
 
 
+@pytest.mark.parametrize("fine", [0, 5])
+def test_output_stage_resistances(figures, fine):
+    # ro_dc = 1.4 M, ro = 30 k: the DC transresistance follows the load, ro divides it
+    r1, rf, _ = x32(fine)
+    _, rf0, _ = x32(0)
+    parallel = (r1 + 200) * RX / (r1 + 200 + RX)
+    vg = r1 * RX / (r1 + RX)
+    load = ((rf + vg) / (rf + vg + 1.4e6)) / ((rf0 + vg) / (rf0 + vg + 1.4e6))
+    loop = ZT * load * parallel / (RX * (rf + parallel)) * (rf + parallel) / (rf + parallel + 30e3)
+    assert figures[f"load_f{fine}_db"] == pytest.approx(ideal_gain_db(r1, rf, loop), abs=0.01)
+
+
+def test_bandwidth_asked_with_output_stage(figures):
+    # the placement leaves out the pole of ro with the 5 pF loads (1 MHz), worth 1.6 % here
+    assert figures["bw20_load_hz"] == pytest.approx(20e3, rel=0.02)
+
+
 def test_model_bench_gain_deck_steps_the_fine_code(tmp_path):
     from docent.model_deck import CARD, compile_model, run
     from docent.model_fit import model_card

@@ -78,6 +78,38 @@ def test_transresistance_without_crossing_fails():
         model_fit.transresistance(f, loop, 1e-6)
 
 
+def loaded_curves(f, zt, fp1, fp2, ro_dc, ro):
+    curves = []
+    for units in (32, 57):
+        rf = 20e3 * units
+        beta = model_fit.feedback_factor(20.2e3, rf, 2400.0)
+        rload = rf + 20.2e3 * 2400.0 / 22.6e3
+        load = model_fit.load_factor(rload, 640e3 + 20.2e3 * 2400.0 / 22.6e3, ro_dc)
+        curves.append((model_fit.two_pole(f, zt, fp1, fp2, load) * beta * rload / (rload + ro), beta, rload))
+    return curves
+
+
+def test_loaded_transresistance_recovers_the_output_stage():
+    f = np.logspace(1, 8, 141)
+    known = {"zt": 5.3e8, "fp1": 55.0, "fp2": 82e3, "ro_dc": 1.4e6, "ro": 30e3}
+    fitted, error_db = model_fit.loaded_transresistance(f, loaded_curves(f, **known))
+    for name, value in known.items():
+        assert fitted[name] == pytest.approx(value, rel=1e-3)
+    assert error_db < 1e-3
+
+
+def test_loaded_transresistance_needs_two_loads():
+    f = np.logspace(1, 8, 141)
+    curves = loaded_curves(f, 5.3e8, 55.0, 82e3, 1.4e6, 30e3)
+    with pytest.raises(MeasureError, match="two loads"):
+        model_fit.loaded_transresistance(f, curves[:1])
+
+
+def test_load_factor_of_a_stiff_output_is_one():
+    assert model_fit.load_factor(1.14e6, 0.64e6, 0.0) == 1.0
+    assert model_fit.load_factor(1.14e6, 0.64e6, 1.4e6) == pytest.approx(1.14 * 2.04 / (0.64 * 2.54))
+
+
 def trim_currents(weights, it):
     codes = np.arange(64)
     bits = (codes[:, None] >> np.arange(6)) & 1

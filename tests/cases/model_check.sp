@@ -107,5 +107,28 @@ let av = (v(outp) - v(outn)) / (v(sp) - v(sn))
 meas ac gb_db find vdb(av) at=100
 let g3 = gb_db - 3
 meas ac bw20_hz when vdb(av)=g3
+
+* output stage of finite resistance: DC gain at fine codes 0 and 5, bandwidth asked at 0
+alter ndut f3db_x32 = 0
+altermod check ro_dc = 1.4meg
+altermod check ro = 30k
+ac lin 1 1 1
+let gl = db((v(outp) - v(outn)) / (v(sp) - v(sn)))
+let glr = real(gl)
+echo "load_f0_db = $&glr"
+alter vf0 dc = 1.8
+alter vf2 dc = 1.8
+ac lin 1 1 1
+let gl = db((v(outp) - v(outn)) / (v(sp) - v(sn)))
+let glr = real(gl)
+echo "load_f5_db = $&glr"
+alter vf0 dc = 0
+alter vf2 dc = 0
+alter ndut f3db_x32 = 20k
+ac dec 50 10 1meg
+let av = (v(outp) - v(outn)) / (v(sp) - v(sn))
+meas ac gl_db find vdb(av) at=100
+let g3 = gl_db - 3
+meas ac bw20_load_hz when vdb(av)=g3
 .endc
 .end
