@@ -54,3 +54,4 @@ Each was seen in a simulation named beside it (ngspice 45, sky130A models, tt un
 | E2e | cf_ab's local loop at x1 had 47.7 (ff_cold, input CM 0.85 V) to 54.4 deg at the five corners and 48.7 deg at ss_low_rc, under the 55 deg aimed at (the locked limit is 45). | loops bench, extracted core, code 0, 2026-12-25 (cf_ab as before, with cf_inv of E2d) | At x1 the virtual ground sits on about 320 k (20 k at x32), so the loop gain is sixteen times that at x32: X's pole and GP's both lay below the crossing near 0.5 MHz. A larger Cz slows the loop at x32, whose virtual ground the differential loop needs fast: Cz 12.8 pF gave 62.8 deg at x1 but took pm_dm at x32 from 57.2 to 52.3 deg (schematic, tt). | X of cf_ab damped to VSS by 150 k and 8 pF, open at DC, in place of its 2 pF, and Cz 4 pF: the shunt cuts the loop gain at x1 alone. Extracted core, same runs as E2d: pm_fap 56.7 deg or more at the corners (ff_cold, x1) and 56.7 deg at the crossings; pm_dm rose to 62.2 deg or more, bandwidth at x32 46.5 kHz or more (40.4 before, ss_hot). |
 | E3a | At input CM 0.85 V the loops bench could not read cf_inv's loop at four corners (failures note L13). | loops bench, ff_hot, x32, schematic, 2026-12-25: arg T rises to 253.8 deg at 1 MHz | With XP held and D free the circuit is unstable near 2 kHz through cf_out, out_ab's input and PB, a mode outside cf_inv's loop. | The bench holds D, cf_out's low-impedance input, with 1 F while it reads the follower cores: the margins at 0.90 V moved by 0.03 deg (tt and ff_hot, x32, schematic), and every corner and crossing now reads at 0.85 V. |
 | E3b | With the common modes inside the loops bench, every ac of the second case aborted ("KLU mode cannot create a new element"). | loops bench, tt, schematic, 2026-12-25 | The second case's op was solved in the warm copy, so its nodesets named the probes' copies (pfap and the rest), nodes that only a source holds. | docent/warm.py leaves out the nodesets of nodes that a probe's own source holds. |
+| M3 | With the fine section the model missed the transistors by 0.109 dB at x32, F = 5, ss_hot (0.067 dB at tt), against 0.012 dB at F = 0; its bandwidth at F = 5 was 21.2 kHz against 23.2 kHz. | model bench, `signoff sim signoff/docent_gain.toml model --corner ss_hot` and `--corner tt`, merged circuit (h-fm after ef2202f), 2026-12-25 | The model scaled the loop gain with beta alone, as if the core were an ideal transresistance behind 10 ohm. The core bench closed by 57 units of Rf gives 0.80 of the 32-unit return ratio at 10 Hz and 0.575 from 1 to 30 kHz, where beta gives 0.562: the output stage has about 1.4 Mohm at DC and 30 kohm above the dominant pole, and Rf loads both. | The model bench reads the core's return ratio at 32 and 57 units in one deck and fits ro and ro_dc with zt, fp1 and fp2; the model moves the DC transresistance and the dominant pole with the load (doc/model.md). gain_match_f5_db 0.0037 dB at tt and 0.0065 dB at ss_hot (0.0054 to 0.0095 dB at the five corners), gain_match_db 0.0102 to 0.0250 dB (`signoff sim signoff/docent_gain.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2`, 2026-12-25). |

@@ -27,9 +27,19 @@ one.
 The followers pass the currents that enter rx, I_P and I_N, to a transresistance with a
 dominant and a second pole, and a cubic term gives the third-order distortion:
 
-    y = zt (I_P - I_N) / ((1 + s/2 pi fp1) (1 + s/2 pi fp2)),   Vod = y - c3 y^3
+    y = zt g (I_P - I_N) / ((1 + s g / 2 pi fp1) (1 + s / 2 pi fp2)),   Vod = y - c3 y^3
 
-The outputs are VCM +- Vod/2 behind ro. The trim divider draws I_T = VCM / (2 rt) from the
+The outputs are VCM +- Vod/2 behind ro. The core's output stage has a DC resistance ro_dc, which
+the feedback network loads with RL = Rf(f) + R1(c) || rx on each output. zt and fp1 hold at the
+F = 0 load RL0, and at another load
+
+    g = (RL / (RL + ro_dc)) / (RL0 / (RL0 + ro_dc))
+
+raises the DC transresistance and lowers the dominant pole by the same factor, so the
+gain-bandwidth product stays. At tt, ro_dc is about 1.4 Mohm, so at F = 5 the DC loop gain falls
+to 0.80 of its F = 0 value where beta alone would give 0.56, while above the dominant pole it
+falls to 0.575 (beta and ro). With ro at its 10 ohm default and ro_dc at 0, g is 1 and the
+loop follows beta alone. The trim divider draws I_T = VCM / (2 rt) from the
 two virtual grounds together and steers
 
     I(VGP) - I(VGN) = I_T / 64 (sum_k (2 T_k - 1) 2^k tw_k - twt) + ioff
@@ -50,14 +60,16 @@ block benches at that corner:
 | ron0 | ohm | on-resistance of the code-0 tap gate and of each Rf tap gate | rarray |
 | cvg | F | capacitance at each virtual ground, code 5 | rarray |
 | rx | ohm | follower input resistance, from the common-mode impedance at VG | core |
-| zt | ohm | transresistance at DC | core (return ratio) |
-| fp1, fp2 | Hz | dominant and second pole of the transresistance | core (return ratio) |
+| zt | ohm | transresistance at DC with the outputs open, at the F = 0 load | core (return ratios at two loads) |
+| fp1, fp2 | Hz | dominant and second pole of the transresistance, fp1 at the F = 0 load | core (return ratios at two loads) |
+| ro | ohm | output resistance at every frequency | core (return ratios at two loads) |
+| ro_dc | ohm | DC resistance of the output stage, which moves zt and fp1 with the load | core (return ratios at two loads) |
 | rt | ohm | trim reference resistance R_T | cdn6 |
 | tw0..tw5, twt | | weights of the trim bits and of the terminating unit | cdn6 (64 codes) |
 | c3 | 1/V^2 | cubic coefficient, from the THD at x32 and the loop gain at 3 kHz | thd |
 
-Fixed: ro = 10 ohm, idd = 36 uA (not fitted), rbias = 500 kohm, rsrc = 200 ohm (the source
-resistance that f3db_x32 assumes).
+Fixed: idd = 36 uA (not fitted), rbias = 500 kohm, rsrc = 200 ohm (the source resistance that
+f3db_x32 assumes).
 
 The instance parameters serve the logic bench, which draws offsets and a bandwidth per instance:
 
@@ -68,17 +80,22 @@ The instance parameters serve the logic bench, which draws offsets and a bandwid
 | f3db_x32 | Hz | 0 | 0 keeps fp1; otherwise fp1 is placed so that the -3 dB bandwidth at x32, F = 0 is this |
 
 The placed pole is solved from the feedback factor at F = 0 whatever the fine code is, because
-the dominant pole belongs to the core and does not move with Rf. At F > 0 the loop gain falls
-with Rf(f), and the bandwidth with it: with the default parameters, 20 kHz asked at F = 0 gives
-11.3 kHz at F = 5. A pole solved from Rf(f) would keep 20 kHz at every fine code and hide a slow
-search at F > 0 from the logic bench.
+the dominant pole belongs to the core. At F > 0 it moves only by g, and the loop gain above it
+falls with Rf(f), so the bandwidth falls too: with the default parameters, 20 kHz asked at F = 0
+gives 11.3 kHz at F = 5. A pole solved from Rf(f) would keep 20 kHz at every fine code and hide a
+slow search at F > 0 from the logic bench. The placement leaves out the pole of ro with the
+5 pF loads, which puts the bandwidth at F = 0 about 1.6 % above the one asked when ro is 30 kohm.
 
 ## Fit
 
-The core bench's return ratio T(f), taken at the core's outputs with norton closed at x32 by
-resistor units, is divided by the feedback factor of that network,
-beta = (R1 || rx) / (rx (Rf + R1 || rx)), and the two-pole transresistance is fitted to
-T / beta in magnitude and phase from 10 Hz up to the unity crossing. cdn6 is simulated from its
+The core bench's return ratio T(f) is taken at the core's outputs with norton closed at x32 by
+resistor units, once with the bench's 32 units of Rf and once with 57 (the F = 5 load), in the
+same deck. Each is divided by the feedback factor of its network,
+beta = (R1 || rx) / (rx (Rf + R1 || rx)), and zt, fp1, fp2, ro and ro_dc are fitted to both
+together, T / beta = y(f) RL / (RL + ro) per unit current, in magnitude and phase from 10 Hz up
+to each unity crossing. A single load cannot tell zt from its load: fitted at 32 units alone,
+the model missed the transistors by 0.109 dB at F = 5 and ss_hot, with the gain-bandwidth 4 %
+low (failures note M3). c3 is taken at the swing ahead of ro. cdn6 is simulated from its
 schematic (circuit/cdn6.spice) with the circuit of its block bench, because norton's extraction
 is flat and holds no cdn6 cell. The model bench then
 compiles the model, simulates its gain and the transistors' at code 5 in the common conditions
