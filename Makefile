@@ -9,7 +9,7 @@
 CONFIG  := signoff/docent_gain.toml
 CONFIGS := signoff/docent_gain.toml signoff/norton.toml
 SIM     := signoff sim $(CONFIG)
-BENCHES := ac thd supply iq noise psrr stab startup trim incm rarray gain_dec cdn6
+BENCHES := ac fine thd supply iq noise psrr stab startup trim incm rarray gain_dec cdn6
 PYTHON  ?= python3
 
 .PHONY: all sim test pytest signoff layout flow crossings thd-seeds plots model-cards ecg trimcurve clean
@@ -43,7 +43,7 @@ test:
 # the shortest bench of each block once at the crossings of the range (outside CI)
 CROSSINGS := ss_cold_high_vdd,ff_hot_low_vdd,ss_low_rc,ff_high_rc,tt_low_vdd,tt_high_vdd
 crossings:
-	signoff sim bench/crossings.toml ac stab loops startup cdn6 rarray gain_dec --corner $(CROSSINGS) \
+	signoff sim bench/crossings.toml ac fine stab loops startup cdn6 rarray gain_dec --corner $(CROSSINGS) \
 	  --out build/crossings
 
 # thd at tt on fixed mismatch seeds (signoff's samples 1 to 5), for the datasheet (outside CI);

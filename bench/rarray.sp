@@ -1,4 +1,4 @@
-* rarray bench: tap-gate Ron / R1 per gain code, replica Ron / Rf, and the Rf / R1 ratio
+* rarray bench: tap-gate Ron / R1 per gain code, Ron / Rf per fine code, and the Rf / R1 ratio
 * One rarray (xr) driven through gain_dec (xdec); the gain code steps 0..5 in the control block.
 * VG is held at 0.9 V (the virtual ground); IN is 0.9 V + 10 mV behind the 200 ohm source of the
 * specification's common conditions, which completes the first string unit; OUT is 0.9 V - 10 mV.
@@ -10,9 +10,12 @@
 *   gain_ratio_c<c>   (Rf path) / (R1 path) from the two measured currents: ideally 2^c
 *   ratio_err_db_c<c> 20 log10(gain_ratio / 2^c)
 *   cvg_ff_c<c>       capacitance at VG in fF at 1 kHz, IN and OUT at AC ground: the tap gates,
-*                     the replica and the resistor body capacitance that reaches VG
+*                     the F = 0 tap gate and the resistor body capacitance that reaches VG
 * and once: ron_rf_pct = Ron / Rf of the F = 0 tap gate, v(xr.f32) - v(vg) over v(out) - v(xr.f32),
-* taken at code 0.
+* taken at code 0. For each fine code F = 1..5 at code 0, with the same rest and signal points:
+*   gain_ratio_f<F>    (Rf path) / (R1 path), ideally 10^(F/20)
+*   ratio_err_db_f<F>  20 log10(gain_ratio_f<F>) - F, the unit quantization and the gates
+*   ron_rf_pct_f<F>    Ron / Rf(F) of the selected fine tap gate
 * The DC figures are taken from the change between a rest point (IN and OUT at 0.9 V) and the
 * signal point, so the junction leakage at the taps (about 0.1 nA at ss, 85 C) does not enter:
 * it is a fixed offset current, not a gain.
@@ -94,6 +97,57 @@ foreach c 0 1 2 3 4 5
   let cvg = imag(-i(vvg)) / (2 * pi * 1e3) * 1e15
   let cvgr = real(cvg)
   echo "cvg_ff_c$c = $&cvgr"
+end
+
+* fine taps at code 0
+alter vgc0 dc = 0
+alter vgc1 dc = 0
+alter vgc2 dc = 0
+foreach f 1 2 3 4 5
+  let b2 = floor($f / 4)
+  let b1 = floor(($f - 4 * b2) / 2)
+  let b0 = $f - 4 * b2 - 2 * b1
+  let v0 = b0 * $vs
+  let v1 = b1 * $vs
+  let v2 = b2 * $vs
+  alter vfc0 dc = v0
+  alter vfc1 dc = v1
+  alter vfc2 dc = v2
+  set tap = f36
+  if $f eq 2
+    set tap = f40
+  end
+  if $f eq 3
+    set tap = f45
+  end
+  if $f eq 4
+    set tap = f51
+  end
+  if $f eq 5
+    set tap = f57
+  end
+  alter vin dc = 0.9
+  alter vout dc = 0.9
+  op
+  let x = v(xr.$tap) - v(vg)
+  set rg0 = "$&x"
+  let x = v(out) - v(xr.$tap)
+  set rs0 = "$&x"
+  let x = i(vin)
+  set ii0 = "$&x"
+  let x = i(vout)
+  set io0 = "$&x"
+  alter vin dc = 0.91
+  alter vout dc = 0.89
+  op
+  let r1p = (v(src) - v(vg)) / ($ii0 - i(vin))
+  let rfp = (v(out) - v(vg)) / ($io0 - i(vout))
+  let gr = rfp / r1p
+  let gerr = 20 * log10(gr) - $f
+  let rrf = (v(xr.$tap) - v(vg) - $rg0) / (v(out) - v(xr.$tap) - $rs0) * 100
+  echo "gain_ratio_f$f = $&gr"
+  echo "ratio_err_db_f$f = $&gerr"
+  echo "ron_rf_pct_f$f = $&rrf"
 end
 
 * cpu time for the time table
