@@ -79,6 +79,44 @@ foreach case 095 090 085
   end
 end
 
+* fine code 5 at x1, input common mode 0.85 V
+* Rf of 57 units raises the resistance at each virtual ground at x1 from 320 to 410 k, and so
+* the follower loops' gain; x32 sits on about 20 k at every fine code. The op starts from the
+* nodesets of the 0.85 V case at F = 0. Its files carry the case f5, and loops_fine.txt tells the
+* post script that they were written.
+let code = (@vg0[dc] + 2*@vg1[dc] + 4*@vg2[dc]) / @vdd[dc]
+if code < 0.5
+  let level = @vdd[dc]
+  alter vf0 dc = $&level
+  alter vf2 dc = $&level
+  op
+  wrnodev loops_op.txt
+  shell python3 $ROOT/docent/warm.py loops_op.txt loops_warm.sp $ROOT/bench/loops_probes.spice
+  source loops_warm.sp
+  let level = @vdd[dc]
+  alter vf0 dc = $&level
+  alter vf2 dc = $&level
+  alter vip dc = 0.85
+  alter vin dc = 0.85
+  destroy all
+  alter ccop c = 1
+  alter ccon c = 1
+  foreach loop fap fan fip fin
+    alter i$loop acmag = 1
+    ac dec 20 10 1g
+    wrdata loops_{$loop}_f5_alive.txt v(p$loop)
+    alter c{$loop}p c = 1
+    alter c{$loop}n c = 1
+    ac dec 20 10 1g
+    wrdata loops_{$loop}_f5_killed.txt v(p$loop)
+    alter c{$loop}p c = 1e-18
+    alter c{$loop}n c = 1e-18
+    alter i$loop acmag = 0
+    destroy all
+  end
+  echo f5 > loops_fine.txt
+end
+
 * cpu time for the time table
 shell sh $ROOT/bench/cpu.sh
 .endc

@@ -10,6 +10,9 @@ the least over the cases, and pm_min_deg the least margin of all. A missing file
 return ratio that starts below 1 or never falls through 1, or one with a right-half-plane pole
 (docent.loop.guarded_phase_margin), where no margin can be read, is an error with a nonzero
 exit, and pm_min_deg is then not printed.
+Where the deck also ran fine code 5 (x1, 0.85 V), it wrote loops_fine.txt and the follower loops'
+files of case f5; their figures are printed as above, with pm_min_f5_deg their least margin.
+pm_min_deg stays the figure of the fine code 0.
 """
 import os
 import sys
@@ -23,6 +26,7 @@ from docent.loop import gain_margin, guarded_phase_margin, unity_crossings  # no
 LOOPS = ("fap", "fan", "fip", "fin", "cop", "con", "ref")
 REGULATORS = ("cop", "con")
 CASES = ("085", "090", "095")
+FOLLOWERS = ("fap", "fan", "fip", "fin")
 
 
 def case_figures(folder, loop, case):
@@ -62,6 +66,22 @@ def measure(folder):
             figures[f"gm_{loop}_db"] = min(figures[f"gm_{loop}_{case}_db"] for case in read)
     if not errors:
         figures["pm_min_deg"] = min(figures[f"pm_{loop}_deg"] for loop in LOOPS)
+    marker = os.path.join(folder, "loops_fine.txt")
+    if os.path.exists(marker):
+        with open(marker) as handle:
+            fine = handle.read().split()
+        if fine != ["f5"]:
+            errors.append(f"loops_fine.txt holds {fine}, not the case f5")
+            return figures, errors
+        fine_errors = []
+        for loop in FOLLOWERS:
+            try:
+                figures.update(case_figures(folder, loop, "f5"))
+            except MeasureError as error:
+                fine_errors.append(f"{loop} at f5: {error}")
+        if not fine_errors:
+            figures["pm_min_f5_deg"] = min(figures[f"pm_{loop}_f5_deg"] for loop in FOLLOWERS)
+        errors += fine_errors
     return figures, errors
 
 

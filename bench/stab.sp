@@ -38,49 +38,90 @@ vin SN 0 dc 0.9
 set wr_vecnames
 set wr_singlescale
 
-* one cold operating point
+* fine codes: F = 0, and at x32 also F = 5
+* Rf grows with F, so the differential loop's feedback factor falls and Cc, sized for the bandwidth
+* at F = 5, is judged there too. The F = 5 files carry the suffix _f5, and stab_fine.txt tells
+* the post script that they were written.
+let code = (@vg0[dc] + 2*@vg1[dc] + 4*@vg2[dc]) / @vdd[dc]
+set fines = ( 0 )
+if code > 4.5
+  set fines = ( 0 5 )
+end
+
+* one operating point a fine code
 * Every ac solves its own operating point, from nothing unless the circuit holds nodesets, so the
 * analyses run on a copy of this deck that holds this op as a nodeset of every node, and the
 * probes (docent/warm.py). The probes carry no DC, so the op is the same with and without them.
-op
-wrnodev stab_op.txt
-shell python3 $ROOT/docent/warm.py stab_op.txt stab_warm.sp $ROOT/bench/stab_probes.spice
-source stab_warm.sp
-destroy all
+* Only the first op is solved cold; F = 5 starts from the nodesets of F = 0.
+foreach fine $fines
+  set tag = ""
+  if $fine > 0
+    set tag = "_f$fine"
+  end
+  let b2 = floor($fine / 4)
+  let b1 = floor(($fine - 4 * b2) / 2)
+  let b0 = $fine - 4 * b2 - 2 * b1
+  let level = b0 * @vdd[dc]
+  alter vf0 dc = $&level
+  let level = b1 * @vdd[dc]
+  alter vf1 dc = $&level
+  let level = b2 * @vdd[dc]
+  alter vf2 dc = $&level
+  op
+  wrnodev stab_op.txt
+  shell python3 $ROOT/docent/warm.py stab_op.txt stab_warm.sp $ROOT/bench/stab_probes.spice
+  source stab_warm.sp
+  let b2 = floor($fine / 4)
+  let b1 = floor(($fine - 4 * b2) / 2)
+  let b0 = $fine - 4 * b2 - 2 * b1
+  let level = b0 * @vdd[dc]
+  alter vf0 dc = $&level
+  let level = b1 * @vdd[dc]
+  alter vf1 dc = $&level
+  let level = b2 * @vdd[dc]
+  alter vf2 dc = $&level
+  destroy all
 
-* differential loop
-alter @v.xdut.vbrkp[acmag] = 1
-alter @v.xdut.vbrkn[acmag] = 1
-alter @v.xdut.vbrkn[acphase] = 180
-ac dec 20 10 100meg
-let v1 = (v(xdut.outpc)-v(xdut.outnc))/2
-let i1 = (i(v.xdut.vbrkp)-i(v.xdut.vbrkn))/2
-alter @v.xdut.vbrkp[acmag] = 0
-alter @v.xdut.vbrkn[acmag] = 0
-alter iinjp acmag = 1
-alter iinjn acmag = 1
-alter iinjn acphase = 180
-ac dec 20 10 100meg
-let v2 = (v(xdut.outpc)-v(xdut.outnc))/2
-let i2 = (i(v.xdut.vbrkp)-i(v.xdut.vbrkn))/2
-let v1r = ac1.v1
-let i1r = ac1.i1
-wrdata stab_dm.txt v1r i1r v2 i2
+  * differential loop
+  alter @v.xdut.vbrkp[acmag] = 1
+  alter @v.xdut.vbrkn[acmag] = 1
+  alter @v.xdut.vbrkn[acphase] = 180
+  ac dec 20 10 100meg
+  set first = $curplot
+  let v1 = (v(xdut.outpc)-v(xdut.outnc))/2
+  let i1 = (i(v.xdut.vbrkp)-i(v.xdut.vbrkn))/2
+  alter @v.xdut.vbrkp[acmag] = 0
+  alter @v.xdut.vbrkn[acmag] = 0
+  alter iinjp acmag = 1
+  alter iinjn acmag = 1
+  alter iinjn acphase = 180
+  ac dec 20 10 100meg
+  let v2 = (v(xdut.outpc)-v(xdut.outnc))/2
+  let i2 = (i(v.xdut.vbrkp)-i(v.xdut.vbrkn))/2
+  let v1r = {$first}.v1
+  let i1r = {$first}.i1
+  wrdata stab_dm{$tag}.txt v1r i1r v2 i2
 
-* common-mode loop
-* Its dominant pole sits near 2 Hz (T about 7e5 at DC at tt), so the sweeps start at 10 mHz, where
-* the sign of T can be read. Holding CMS against that loop gain at 10 mHz takes 1 MF; 1 F no
-* longer holds it below about 1 Hz.
-alter iinjp acmag = 0
-alter iinjn acmag = 0
-alter iinjc acmag = 1
-ac dec 20 0.01 100meg
-let zc = v(xdut.xcore.vc)
-alter chold c = 1e6
-ac dec 20 0.01 100meg
-let zk = v(xdut.xcore.vc)
-let tcm = zk/ac3.zc - 1
-wrdata stab_cm.txt tcm
+  * common-mode loop
+  * Its dominant pole sits near 2 Hz (T about 7e5 at DC at tt), so the sweeps start at 10 mHz,
+  * where the sign of T can be read. Holding CMS against that loop gain at 10 mHz takes 1 MF; 1 F
+  * no longer holds it below about 1 Hz.
+  alter iinjp acmag = 0
+  alter iinjn acmag = 0
+  alter iinjc acmag = 1
+  ac dec 20 0.01 100meg
+  set alive = $curplot
+  let zc = v(xdut.xcore.vc)
+  alter chold c = 1e6
+  ac dec 20 0.01 100meg
+  let zk = v(xdut.xcore.vc)
+  let tcm = zk/{$alive}.zc - 1
+  wrdata stab_cm{$tag}.txt tcm
+  if $fine > 0
+    echo $fine > stab_fine.txt
+  end
+  destroy all
+end
 
 * cpu time for the time table
 shell sh $ROOT/bench/cpu.sh

@@ -185,3 +185,32 @@ def test_post_refuses_a_phase_turned_past_180(tmp_path):
     run = run_post(tmp_path)
     assert run.returncode != 0
     assert "right-half-plane" in run.stderr
+
+
+def test_post_reads_the_fine_case_apart(tmp_path):
+    # fine code 5 at x1: the follower loops only, case f5, with 4 times the gain at fip
+    write_loop_files(tmp_path)
+    f = np.logspace(1, 9, 161)
+    z, z_killed = port_impedances(f)
+    for loop in ("fap", "fan", "fip", "fin"):
+        gain = 4.0 if loop == "fip" else 1.0
+        write_wrdata(tmp_path / f"loops_{loop}_f5_alive.txt", f, z_killed / (1 + gain * exact_t(f)))
+        write_wrdata(tmp_path / f"loops_{loop}_f5_killed.txt", f, z_killed)
+    (tmp_path / "loops_fine.txt").write_text("f5\n")
+    run = run_post(tmp_path)
+    assert run.returncode == 0, run.stderr
+    values = printed(run.stdout)
+    pm_exact, _ = phase_margin(f, exact_t(f))
+    pm_high, _ = phase_margin(f, 4.0 * exact_t(f))
+    assert values["pm_fip_f5_deg"] == pytest.approx(pm_high, abs=0.01)
+    assert values["pm_min_f5_deg"] == pytest.approx(pm_high, abs=0.01)
+    assert values["pm_min_deg"] == pytest.approx(pm_exact, abs=0.01)
+
+
+def test_post_refuses_a_missing_fine_case(tmp_path):
+    write_loop_files(tmp_path)
+    (tmp_path / "loops_fine.txt").write_text("f5\n")
+    run = run_post(tmp_path)
+    assert run.returncode != 0
+    assert "f5" in run.stderr
+    assert "pm_min_f5_deg" not in run.stdout

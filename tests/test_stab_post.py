@@ -76,3 +76,25 @@ def test_a_sweep_above_the_dominant_pole_is_refused(tmp_path):
     run = run_post(tmp_path)
     assert run.returncode != 0
     assert "not at its DC value" in run.stderr
+
+
+def test_fine_code_5_is_read_where_the_deck_ran_it(tmp_path):
+    f = np.logspace(-2, 8, 201)
+    write_case(tmp_path, one_pole_pair(f, 7e5, 2.0, 150e3), f)
+    for name in ("stab_dm.txt", "stab_cm.txt"):
+        (tmp_path / name.replace(".txt", "_f5.txt")).write_text((tmp_path / name).read_text())
+    (tmp_path / "stab_fine.txt").write_text("5\n")
+    run = run_post(tmp_path)
+    assert run.returncode == 0, run.stderr
+    values = dict(line.split(" = ") for line in run.stdout.splitlines())
+    assert values["pm_dm_f5_deg"] == values["pm_dm_deg"]
+    assert values["pm_cm_f5_deg"] == values["pm_cm_deg"]
+
+
+def test_a_missing_fine_case_is_refused(tmp_path):
+    f = np.logspace(-2, 8, 201)
+    write_case(tmp_path, one_pole_pair(f, 7e5, 2.0, 150e3), f)
+    (tmp_path / "stab_fine.txt").write_text("5\n")
+    run = run_post(tmp_path)
+    assert run.returncode != 0
+    assert "_f5" in run.stderr
