@@ -6,11 +6,12 @@ signoff hands over: the core (norton alone closed at x32 by resistor units, as b
 rarray (bench/rarray.sp), cdn6 (all 64 trim codes of the cdn6 block bench's circuit) and thd
 (bench/thd.sp). docent.model_fit turns their figures into the model's parameters. The model is
 compiled into the run's folder, and the gain at code 5 of the model and of the whole amplifier
-(bench/fixture.spice) are compared from 100 Hz to 10 kHz.
+(bench/fixture.spice) are compared from 100 Hz to 10 kHz, at fine code 0 (the row) and again at
+fine code 5 in the same decks.
 
-Prints gain_match_db, the gains and bandwidths of both, and every fitted parameter as
-"name = number"; writes model_card.spice, the fitted .model line; exits non-zero when a
-simulation or a fit fails.
+Prints gain_match_db and gain_match_f5_db, the gains and bandwidths of both at each fine code,
+and every fitted parameter as "name = number"; writes model_card.spice, the fitted .model line;
+exits non-zero when a simulation or a fit fails.
 """
 import math
 import re
@@ -32,6 +33,7 @@ from docent.spectrum import thd_db  # noqa: E402
 
 THD_AMPLITUDE_V = 0.5
 THD_SETTLE_S = 4e-3
+EXTRA_UNITS = 25
 
 
 def netlist_defines(netlist, cell):
@@ -73,8 +75,20 @@ def simulate(folder, name, text, model=False, klu=True):
 # block decks
 
 def core_deck(header, netlist):
+    """The core bench with a second Rf load: 25 more units a side (F = 5), shorted by rtap until
+    the last two AC runs, so that the fit can tell how the load moves the transresistance."""
     circuit, control = control_split(block_body("core.sp", netlist))
     circuit += "irxp 0 VGP dc 0 ac 0\nirxn 0 VGN dc 0 ac 0\n"
+    for side, vg in (("p", "VGP"), ("n", "VGN")):
+        last = re.search(rf"^xrf{side}32 f{side}31 {vg} 0 (.*)$", circuit, re.MULTILINE)
+        if last is None:
+            raise MeasureError(f"bench/core.sp no longer ends its Rf string with xrf{side}32 at {vg}")
+        unit = last.group(1)
+        circuit = circuit.replace(last.group(0), f"xrf{side}32 f{side}31 f{side}32 0 {unit}", 1)
+        nodes = [f"f{side}{k}" for k in range(32, EXTRA_UNITS + 32)] + [vg]
+        circuit += "".join(f"xrf{side}{k + 33} {nodes[k]} {nodes[k + 1]} 0 {unit}\n"
+                           for k in range(EXTRA_UNITS))
+        circuit += f"rtap{side} f{side}32 {vg} 1m\n"
     extra = """
 * common-mode impedance at the virtual grounds
 alter iinjp acmag = 0
@@ -84,8 +98,32 @@ alter irxn acmag = 1
 ac lin 1 100 100
 let zcm = real(v(vgp))
 echo "zcm_ohm = $&zcm"
-.endc"""
-    control = control.replace(".endc", extra, 1)
+
+* return ratio again with 57 units of Rf a side (plots ac4 and ac5)
+alter irxp acmag = 0
+alter irxn acmag = 0
+alter rtapp = 1e15
+alter rtapn = 1e15
+alter vbrkp acmag = 1
+alter vbrkn acmag = 1
+ac dec 20 10 100meg
+let v1 = (v(outp)-v(outn))/2
+let i1 = (i(vbrkp)-i(vbrkn))/2
+alter vbrkp acmag = 0
+alter vbrkn acmag = 0
+alter iinjp acmag = 1
+alter iinjn acmag = 1
+ac dec 20 10 100meg
+let v2 = (v(outp)-v(outn))/2
+let i2 = (i(vbrkp)-i(vbrkn))/2
+let v1r = ac4.v1
+let i1r = ac4.i1
+wrdata core_dm57.txt v1r i1r v2 i2
+"""
+    anchor = "* cpu time for the time table"
+    if anchor not in control or "iinjn acphase = 180" not in control:
+        raise MeasureError("bench/core.sp no longer has the injection or the cpu line that this bench expects")
+    control = control.replace(anchor, extra.lstrip("\n") + "\n" + anchor, 1)
     return deck("model: core at x32", header, circuit + control, netlist)
 
 
@@ -131,6 +169,9 @@ def thd_deck(header, netlist):
     return deck("model: thd at x32", header, block_body("thd.sp", netlist), netlist)
 
 
+FINE_CODE = 5
+FINE_STEP_DB = 20 * math.log10(57 / 32)
+
 GAIN_CONTROL = """vdd VDD 0 dc {{vdd}}
 vip SP 0 dc 0.9 ac 0.5
 vin SN 0 dc 0.9 ac 0.5 180
@@ -138,18 +179,29 @@ vin SN 0 dc 0.9 ac 0.5 180
 {load}ac dec 20 10 1meg
 let av = (v(outp)-v(outn))/(v(sp)-v(sn))
 wrdata {name}.txt av
+{fine_pins}ac dec 20 10 1meg
+let av = (v(outp)-v(outn))/(v(sp)-v(sn))
+wrdata {name}_f{fine}.txt av
 .endc
 """
 
 
-def circuit_gain_deck(header, netlist):
-    body = f".include {BENCH / 'fixture.spice'}\n" + GAIN_CONTROL.format(load="", name="gain_circuit")
+def fine_pins(vdd):
+    """The fine code's sources stepped by alter, since alterparam needs a reset, which parses the
+    kit's models again."""
+    return "".join(f"alter vf{bit} dc = {float(vdd) * ((FINE_CODE >> bit) & 1):g}\n" for bit in range(3))
+
+
+def circuit_gain_deck(header, netlist, vdd):
+    control = GAIN_CONTROL.format(load="", name="gain_circuit", fine=FINE_CODE, fine_pins=fine_pins(vdd))
+    body = f".include {BENCH / 'fixture.spice'}\n" + control
     return deck("model: gain of the transistors at x32", header, body, netlist)
 
 
-def model_gain_deck(header, osdi, card):
+def model_gain_deck(header, osdi, card, vdd):
     load = f"pre_osdi {osdi}\n"
-    body = card + model_fixture() + GAIN_CONTROL.format(load=load, name="gain_model")
+    control = GAIN_CONTROL.format(load=load, name="gain_model", fine=FINE_CODE, fine_pins=fine_pins(vdd))
+    body = card + model_fixture() + control
     return f"* model: gain of the Verilog-A model at x32\n{header}\n{body}\n.end\n"
 
 
@@ -197,6 +249,16 @@ def gain_at_db(f, a, at_hz=100.0):
     return 20 * math.log10(abs(a[k]))
 
 
+def fine_step_db(name, low, high):
+    """The gain step at 100 Hz from fine code 0 to 5. Under half of 57/32 units it is refused,
+    because then the fine code never reached the deck and both sweeps are of F = 0."""
+    step = gain_at_db(*high) - gain_at_db(*low)
+    if step < FINE_STEP_DB / 2:
+        raise MeasureError(f"{name}: fine code {FINE_CODE} raised the gain by {step:.3f} dB, "
+                           f"not about {FINE_STEP_DB:.2f} dB")
+    return step
+
+
 def bandwidth_hz(f, a):
     magnitude = np.abs(a)
     reference = np.interp(2.0, np.log10(f), magnitude)
@@ -215,6 +277,7 @@ def main():
         folder = Path(need_env("SIGNOFF_DIR"))
         netlist = need_env("SIGNOFF_NETLIST")
         header = header_text()
+        vdd = need_env("SIGNOFF_VDD")
         vcm = 0.9
 
         decks = {
@@ -222,7 +285,7 @@ def main():
             "core": core_deck(header, netlist),
             "rarray": rarray_deck(header, netlist),
             "cdn6": cdn6_deck(header, netlist),
-            "gain_circuit": circuit_gain_deck(header, netlist),
+            "gain_circuit": circuit_gain_deck(header, netlist, vdd),
         }
         logs = {name: simulate(folder, name, text, klu=name != "cdn6") for name, text in decks.items()}
 
@@ -234,11 +297,13 @@ def main():
         zcm = read_measures(logs["core"], ["zcm_ohm"])["zcm_ohm"]
         r1_core = parameters["runit"] + model_fit.SOURCE_OHM
         rf_core = parameters["rf"]
-        parameters["rx"] = model_fit.follower_resistance(zcm, r1_core, rf_core)
-        dm = read_wrdata(folder / "core_dm.txt", 4, complex_values=True)
-        loop = tian_return_ratio(*dm.vectors)
-        beta = model_fit.feedback_factor(r1_core, rf_core, parameters["rx"])
-        core, fit_error_db = model_fit.transresistance(dm.scale, loop, beta)
+        rx = parameters["rx"] = model_fit.follower_resistance(zcm, r1_core, rf_core)
+        curves = []
+        for name, rf_load in (("core_dm", rf_core), ("core_dm57", rf_core * (32 + EXTRA_UNITS) / 32)):
+            dm = read_wrdata(folder / f"{name}.txt", 4, complex_values=True)
+            rload = rf_load + r1_core * rx / (r1_core + rx)
+            curves.append((tian_return_ratio(*dm.vectors), model_fit.feedback_factor(r1_core, rf_load, rx), rload))
+        core, fit_error_db = model_fit.loaded_transresistance(dm.scale, curves)
         parameters.update(core)
 
         # trim divider
@@ -250,36 +315,52 @@ def main():
         record = read_wrdata(folder / "thd.txt", 1)
         thd_circuit = thd_db(record.scale, record.vectors[0], 1e3, settle=THD_SETTLE_S)
         r1_x32 = parameters["first"] * parameters["runit"] + parameters["ron0"] / 32 + model_fit.SOURCE_OHM
-        beta_x32 = model_fit.feedback_factor(r1_x32, parameters["rf"] + parameters["ron0"], parameters["rx"])
-        loop_3k = model_fit.two_pole(3e3, core["zt"], core["fp1"], core["fp2"]) * beta_x32
-        parameters["c3"] = model_fit.cubic(thd_circuit, THD_AMPLITUDE_V, complex(loop_3k))
+        rf_x32 = parameters["rf"] + parameters["ron0"]
+        beta_x32 = model_fit.feedback_factor(r1_x32, rf_x32, rx)
+        rload_x32 = rf_x32 + r1_x32 * rx / (r1_x32 + rx)
+        loop_3k = (model_fit.two_pole(3e3, core["zt"], core["fp1"], core["fp2"]) * beta_x32
+                   * rload_x32 / (rload_x32 + core["ro"]))
+        # the cubic acts ahead of ro, where the swing is larger by the divider
+        swing = THD_AMPLITUDE_V * (rload_x32 + core["ro"]) / rload_x32
+        parameters["c3"] = model_fit.cubic(thd_circuit, swing, complex(loop_3k))
 
         # the model against the transistors
         card = model_fit.model_card(CARD, parameters)
         corner = need_env("SIGNOFF_CORNER")
         (folder / "model_card.spice").write_text(
             f"* fitted by bench/model.py at {corner}\n.temp {need_env('SIGNOFF_TEMP')}\n"
-            f".param vdd={need_env('SIGNOFF_VDD')}\n{card}")
+            f".param vdd={vdd}\n{card}")
         osdi = compile_model(folder)
-        simulate(folder, "gain_model", model_gain_deck(header, osdi, card), model=True)
-        f_model, a_model = gain_file(folder, "gain_model")
-        f_circuit, a_circuit = gain_file(folder, "gain_circuit")
-        match = model_fit.gain_match_db(f_model, a_model, f_circuit, a_circuit)
-        gain_model = gain_at_db(f_model, a_model)
-        gain_circuit = gain_at_db(f_circuit, a_circuit)
-        bw_model = bandwidth_hz(f_model, a_model)
-        bw_circuit = bandwidth_hz(f_circuit, a_circuit)
+        simulate(folder, "gain_model", model_gain_deck(header, osdi, card, vdd), model=True)
+        gains = {}
+        for fine in (0, FINE_CODE):
+            suffix = f"_f{fine}" if fine else ""
+            model = gain_file(folder, f"gain_model{suffix}")
+            circuit = gain_file(folder, f"gain_circuit{suffix}")
+            gains[fine] = {
+                "match": model_fit.gain_match_db(*model, *circuit),
+                "model": gain_at_db(*model), "circuit": gain_at_db(*circuit),
+                "bw_model": bandwidth_hz(*model), "bw_circuit": bandwidth_hz(*circuit),
+                "curves": (model, circuit),
+            }
+        low, high = gains[0]["curves"], gains[FINE_CODE]["curves"]
+        step_model = fine_step_db("model", low[0], high[0])
+        step_circuit = fine_step_db("transistors", low[1], high[1])
         simulate(folder, "thd_model", model_thd_deck(header, osdi, card), model=True)
         record = read_wrdata(folder / "thd_model.txt", 1)
         thd_model = thd_db(record.scale, record.vectors[0], 1e3, settle=THD_SETTLE_S)
     except (MeasureError, OSError, ValueError, subprocess.TimeoutExpired) as error:
         sys.exit(f"model: {error}")
 
-    print(f"gain_match_db = {match:.5f}")
-    print(f"gain_model_db = {gain_model:.5f}")
-    print(f"gain_circuit_db = {gain_circuit:.5f}")
-    print(f"bw_model_khz = {bw_model / 1e3:.4f}")
-    print(f"bw_circuit_khz = {bw_circuit / 1e3:.4f}")
+    for fine in (0, FINE_CODE):
+        suffix = f"_f{fine}" if fine else ""
+        print(f"gain_match{suffix}_db = {gains[fine]['match']:.5f}")
+        print(f"gain_model{suffix}_db = {gains[fine]['model']:.5f}")
+        print(f"gain_circuit{suffix}_db = {gains[fine]['circuit']:.5f}")
+        print(f"bw_model{suffix}_khz = {gains[fine]['bw_model'] / 1e3:.4f}")
+        print(f"bw_circuit{suffix}_khz = {gains[fine]['bw_circuit'] / 1e3:.4f}")
+    print(f"fine_step_model_db = {step_model:.5f}")
+    print(f"fine_step_circuit_db = {step_circuit:.5f}")
     print(f"thd_model_db = {thd_model:.3f}")
     print(f"thd_circuit_db = {thd_circuit:.3f}")
     print(f"zt_fit_error_db = {fit_error_db:.4f}")

@@ -15,18 +15,18 @@
 * (xdut.xcore.xcm.cms) and which only the warm copy of this deck receives, resolved to the view
 * simulated (docent/warm.py).
 * bench/stab_post.py computes both phase margins (docent.loop).
-.subckt stab_top VDD VSS INP INN OUTP OUTN VCM IBIAS G0 G1 G2 T0 T1 T2 T3 T4 T5
+.subckt stab_top VDD VSS INP INN OUTP OUTN VCM IBIAS G0 G1 G2 F0 F1 F2 T0 T1 T2 T3 T4 T5
 xcore VDD VSS VGP VGN OUTPC OUTNC VCM IBIAS T0 T1 T2 T3 T4 T5 norton
 vbrkp OUTPC OUTP dc 0
 vbrkn OUTNC OUTN dc 0
-xrp VDD VSS INP VGP OUTN S0 S1 S2 S3 S4 S5 S0B S1B S2B S3B S4B S5B rarray
-xrn VDD VSS INN VGN OUTP S0 S1 S2 S3 S4 S5 S0B S1B S2B S3B S4B S5B rarray
-xdec VDD VSS G0 G1 G2 S0 S1 S2 S3 S4 S5 S0B S1B S2B S3B S4B S5B gain_dec
+xrp VDD VSS INP VGP OUTN S0 S1 S2 S3 S4 S5 S0B S1B S2B S3B S4B S5B SF0 SF1 SF2 SF3 SF4 SF5 SF0B SF1B SF2B SF3B SF4B SF5B rarray
+xrn VDD VSS INN VGN OUTP S0 S1 S2 S3 S4 S5 S0B S1B S2B S3B S4B S5B SF0 SF1 SF2 SF3 SF4 SF5 SF0B SF1B SF2B SF3B SF4B SF5B rarray
+xdec VDD VSS G0 G1 G2 F0 F1 F2 S0 S1 S2 S3 S4 S5 S0B S1B S2B S3B S4B S5B SF0 SF1 SF2 SF3 SF4 SF5 SF0B SF1B SF2B SF3B SF4B SF5B gain_dec
 .ends stab_top
 
 .include ../circuit/wires_top.spice
 .include conditions.spice
-xdut VDD 0 INP INN OUTP OUTN VCM IBIAS G0 G1 G2 T0 T1 T2 T3 T4 T5 stab_top
+xdut VDD 0 INP INN OUTP OUTN VCM IBIAS G0 G1 G2 F0 F1 F2 T0 T1 T2 T3 T4 T5 stab_top
 vdd VDD 0 dc {vdd}
 vip SP 0 dc 0.9
 vin SN 0 dc 0.9
@@ -38,49 +38,90 @@ vin SN 0 dc 0.9
 set wr_vecnames
 set wr_singlescale
 
-* one cold operating point
+* fine codes: F = 0, and at x32 also F = 5
+* Rf grows with F, so the differential loop's feedback factor falls and Cc, sized for the bandwidth
+* at F = 5, is judged there too. The F = 5 files carry the suffix _f5, and stab_fine.txt tells
+* the post script that they were written.
+let code = (@vg0[dc] + 2*@vg1[dc] + 4*@vg2[dc]) / @vdd[dc]
+set fines = ( 0 )
+if code > 4.5
+  set fines = ( 0 5 )
+end
+
+* one operating point a fine code
 * Every ac solves its own operating point, from nothing unless the circuit holds nodesets, so the
 * analyses run on a copy of this deck that holds this op as a nodeset of every node, and the
 * probes (docent/warm.py). The probes carry no DC, so the op is the same with and without them.
-op
-wrnodev stab_op.txt
-shell python3 $ROOT/docent/warm.py stab_op.txt stab_warm.sp $ROOT/bench/stab_probes.spice
-source stab_warm.sp
-destroy all
+* Only the first op is solved cold; F = 5 starts from the nodesets of F = 0.
+foreach fine $fines
+  set tag = ""
+  if $fine > 0
+    set tag = "_f$fine"
+  end
+  let b2 = floor($fine / 4)
+  let b1 = floor(($fine - 4 * b2) / 2)
+  let b0 = $fine - 4 * b2 - 2 * b1
+  let level = b0 * @vdd[dc]
+  alter vf0 dc = $&level
+  let level = b1 * @vdd[dc]
+  alter vf1 dc = $&level
+  let level = b2 * @vdd[dc]
+  alter vf2 dc = $&level
+  op
+  wrnodev stab_op.txt
+  shell python3 $ROOT/docent/warm.py stab_op.txt stab_warm.sp $ROOT/bench/stab_probes.spice
+  source stab_warm.sp
+  let b2 = floor($fine / 4)
+  let b1 = floor(($fine - 4 * b2) / 2)
+  let b0 = $fine - 4 * b2 - 2 * b1
+  let level = b0 * @vdd[dc]
+  alter vf0 dc = $&level
+  let level = b1 * @vdd[dc]
+  alter vf1 dc = $&level
+  let level = b2 * @vdd[dc]
+  alter vf2 dc = $&level
+  destroy all
 
-* differential loop
-alter @v.xdut.vbrkp[acmag] = 1
-alter @v.xdut.vbrkn[acmag] = 1
-alter @v.xdut.vbrkn[acphase] = 180
-ac dec 20 10 100meg
-let v1 = (v(xdut.outpc)-v(xdut.outnc))/2
-let i1 = (i(v.xdut.vbrkp)-i(v.xdut.vbrkn))/2
-alter @v.xdut.vbrkp[acmag] = 0
-alter @v.xdut.vbrkn[acmag] = 0
-alter iinjp acmag = 1
-alter iinjn acmag = 1
-alter iinjn acphase = 180
-ac dec 20 10 100meg
-let v2 = (v(xdut.outpc)-v(xdut.outnc))/2
-let i2 = (i(v.xdut.vbrkp)-i(v.xdut.vbrkn))/2
-let v1r = ac1.v1
-let i1r = ac1.i1
-wrdata stab_dm.txt v1r i1r v2 i2
+  * differential loop
+  alter @v.xdut.vbrkp[acmag] = 1
+  alter @v.xdut.vbrkn[acmag] = 1
+  alter @v.xdut.vbrkn[acphase] = 180
+  ac dec 20 10 100meg
+  set first = $curplot
+  let v1 = (v(xdut.outpc)-v(xdut.outnc))/2
+  let i1 = (i(v.xdut.vbrkp)-i(v.xdut.vbrkn))/2
+  alter @v.xdut.vbrkp[acmag] = 0
+  alter @v.xdut.vbrkn[acmag] = 0
+  alter iinjp acmag = 1
+  alter iinjn acmag = 1
+  alter iinjn acphase = 180
+  ac dec 20 10 100meg
+  let v2 = (v(xdut.outpc)-v(xdut.outnc))/2
+  let i2 = (i(v.xdut.vbrkp)-i(v.xdut.vbrkn))/2
+  let v1r = {$first}.v1
+  let i1r = {$first}.i1
+  wrdata stab_dm{$tag}.txt v1r i1r v2 i2
 
-* common-mode loop
-* Its dominant pole sits near 2 Hz (T about 7e5 at DC at tt), so the sweeps start at 10 mHz, where
-* the sign of T can be read. Holding CMS against that loop gain at 10 mHz takes 1 MF; 1 F no
-* longer holds it below about 1 Hz.
-alter iinjp acmag = 0
-alter iinjn acmag = 0
-alter iinjc acmag = 1
-ac dec 20 0.01 100meg
-let zc = v(xdut.xcore.vc)
-alter chold c = 1e6
-ac dec 20 0.01 100meg
-let zk = v(xdut.xcore.vc)
-let tcm = zk/ac3.zc - 1
-wrdata stab_cm.txt tcm
+  * common-mode loop
+  * Its dominant pole sits near 2 Hz (T about 7e5 at DC at tt), so the sweeps start at 10 mHz,
+  * where the sign of T can be read. Holding CMS against that loop gain at 10 mHz takes 1 MF; 1 F
+  * no longer holds it below about 1 Hz.
+  alter iinjp acmag = 0
+  alter iinjn acmag = 0
+  alter iinjc acmag = 1
+  ac dec 20 0.01 100meg
+  set alive = $curplot
+  let zc = v(xdut.xcore.vc)
+  alter chold c = 1e6
+  ac dec 20 0.01 100meg
+  let zk = v(xdut.xcore.vc)
+  let tcm = zk/{$alive}.zc - 1
+  wrdata stab_cm{$tag}.txt tcm
+  if $fine > 0
+    echo $fine > stab_fine.txt
+  end
+  destroy all
+end
 
 * cpu time for the time table
 shell sh $ROOT/bench/cpu.sh
