@@ -12,9 +12,11 @@ module cal_reset_tb;
     logic              adc_valid = 1'b0;
     logic signed [13:0] adc_data = '0;
     logic [2:0]        gain = 3'd0;
+    logic [2:0]        fine = 3'd0;
     logic              hold_req, busy, done, fail;
     logic [5:0]        trim;
     logic [2:0]        cal_gain;
+    logic [2:0]        cal_fine;
 
     int errors = 0;
     int cycles = 0;
@@ -33,19 +35,33 @@ module cal_reset_tb;
 
     // every output, every falling edge, from the first reset on
     always @(negedge clk)
-        if (checking && ^{hold_req, trim, cal_gain, busy, done, fail} === 1'bx) begin
+        if (checking && ^{hold_req, trim, cal_gain, cal_fine, busy, done, fail} === 1'bx) begin
             errors++;
             if (errors <= 5)
-                $display("unknown output at %0t ns: hold_req %b trim %b cal_gain %b busy %b done %b fail %b",
-                         $time, hold_req, trim, cal_gain, busy, done, fail);
+                $display("unknown output at %0t ns: hold_req %b trim %b cal_gain %b cal_fine %b busy %b done %b fail %b",
+                         $time, hold_req, trim, cal_gain, cal_fine, busy, done, fail);
         end
+
+    // the fine code reaches the amplifier only outside a search; cal_fine is registered, so it
+    // falls one clock after busy rises
+    logic was_busy = 1'b0;
+    always @(negedge clk) begin
+        if (checking && rst_n && busy && was_busy && cal_fine !== 3'd0) begin
+            errors++;
+            if (errors <= 5) $display("cal_fine %0d while busy at %0t ns", cal_fine, $time);
+        end
+        was_busy <= busy;
+    end
 
     task automatic expect_state(string what, logic [5:0] want_trim, logic want_busy, logic want_done,
                                 logic want_fail, logic want_hold);
+        logic [2:0] want_fine;
+        want_fine = (want_busy || !rst_n) ? 3'd0 : fine;
         if (trim !== want_trim || busy !== want_busy || done !== want_done || fail !== want_fail
-            || hold_req !== want_hold) begin
+            || hold_req !== want_hold || cal_fine !== want_fine) begin
             errors++;
-            $display("%s: trim %0d busy %b done %b fail %b hold_req %b", what, trim, busy, done, fail, hold_req);
+            $display("%s: trim %0d busy %b done %b fail %b hold_req %b cal_fine %0d", what, trim, busy, done,
+                     fail, hold_req, cal_fine);
         end
     endtask
 
@@ -68,16 +84,26 @@ module cal_reset_tb;
         repeat (TIMEOUT + 10) @(negedge clk);
         expect_state("after the time-out", 6'd32, 1'b0, 1'b0, 1'b1, 1'b0);
 
-        // a whole search; Vod crosses zero near code 43.8
+        // a whole search, the fine code changed on the way; Vod crosses zero near code 43.8
+        fine = 3'd5;
+        repeat (3) @(negedge clk);
+        expect_state("fine code before the search", 6'd32, 1'b0, 1'b0, 1'b1, 1'b0);
         pulse_start();
         repeat (3) @(negedge clk);
         hold_ack = 1'b1;
+        repeat (20) @(negedge clk);
+        fine = 3'd2;
         wait (done === 1'b1);
         repeat (3) @(negedge clk);
         for (int code = 0; code < 8; code++) begin
             gain = 3'(code);
             repeat (3) @(negedge clk);
             expect_state($sformatf("gain %0d after the search", code), 6'd44, 1'b0, 1'b1, 1'b0, 1'b0);
+        end
+        for (int code = 0; code < 8; code++) begin
+            fine = 3'(code);
+            repeat (3) @(negedge clk);
+            expect_state($sformatf("fine %0d after the search", code), 6'd44, 1'b0, 1'b1, 1'b0, 1'b0);
         end
 
         // reset in the middle of a search

@@ -9,9 +9,11 @@ module cal_top (
     input  logic              hold_ack,
     input  logic signed [13:0] adc_data,
     input  logic [2:0]        gain,
+    input  logic [2:0]        fine,
     output logic              hold_req,
     output logic [5:0]        trim,
     output logic [2:0]        cal_gain,
+    output logic [2:0]        cal_fine,
     output logic              busy,
     output logic              done,
     output logic              fail
@@ -28,8 +30,8 @@ module cal_top (
     assign adc_valid = (count == 4'd15);
 
     docent_cal cal (
-        .clk, .rst_n, .start, .hold_req, .hold_ack, .adc_valid, .adc_data, .gain,
-        .trim, .cal_gain, .busy, .done, .fail
+        .clk, .rst_n, .start, .hold_req, .hold_ack, .adc_valid, .adc_data, .gain, .fine,
+        .trim, .cal_gain, .cal_fine, .busy, .done, .fail
     );
 
 endmodule

@@ -18,9 +18,11 @@ module docent_cal #(
     input  logic                       adc_valid,
     input  logic signed [ADC_BITS-1:0] adc_data,
     input  logic [2:0]                 gain,
+    input  logic [2:0]                 fine,
     output logic                       hold_req,
     output logic [5:0]                 trim,
     output logic [2:0]                 cal_gain,
+    output logic [2:0]                 cal_fine,
     output logic                       busy,
     output logic                       done,
     output logic                       fail
@@ -208,12 +210,15 @@ module docent_cal #(
         if (!rst_n) begin
             trim     <= MID;
             cal_gain <= 3'd0;
+            cal_fine <= 3'd0;
         end else if (busy) begin
             trim     <= probe;
             cal_gain <= code;
+            cal_fine <= 3'd0;
         end else begin
             trim     <= calibrated ? words[gain_in_use] : MID;
             cal_gain <= gain;
+            cal_fine <= fine;
         end
     end
 
