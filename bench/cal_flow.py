@@ -2,8 +2,8 @@
 
 The flow times the routed block at its own slow and fast corners, so signoff runs this bench
 once. The amplifier's netlist ($SIGNOFF_NETLIST) is read for the pins that the block drives:
-the trim and gain buses of the routed block must be as wide as norton's trim pins and
-gain_dec's gain pins, or the bench fails.
+the trim, gain and fine buses of the routed block must be as wide as norton's trim pins and
+gain_dec's gain and fine pins, or the bench fails.
 """
 import os
 import signal
@@ -56,6 +56,7 @@ def main():
     print(f"hold_slack_ns = {figures['hold_slack_ns']:.4f}")
     print(f"drc_errors = {figures['drc_errors']}")
     print(f"trim_bits = {buses['trim_bits']}")
+    print(f"fine_bits = {buses['fine_bits']}")
     print(f"flow_s = {figures['flow_seconds']}")
     record_cpu(folder)
 

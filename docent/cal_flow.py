@@ -16,7 +16,7 @@ from .errors import MeasureError
 CORNERS = ("slow", "fast")
 DESIGN = "docent_cal"
 PERIOD_NS = 100.0
-PORTS = ("trim", "cal_gain", "gain")
+PORTS = ("trim", "cal_gain", "cal_fine", "gain", "fine")
 
 
 def _number(text, line):
@@ -154,16 +154,19 @@ def bus_width(pins, prefix):
 
 
 def check_interface(bits, netlist_text):
-    """The routed block's trim and gain buses against the pins they drive in the amplifier.
+    """The routed block's trim, gain and fine buses against the pins they drive in the amplifier.
 
     trim drives T0.. of norton (the offset trim, through cdn6); gain and cal_gain carry the
-    gain code that gain_dec decodes from G0..
+    gain code that gain_dec decodes from G0.., fine and cal_fine the fine code from F0..
     """
     trim = bus_width(subckt_pins(netlist_text, "norton"), "T")
-    gain = bus_width(subckt_pins(netlist_text, "gain_dec"), "G")
+    decoder = subckt_pins(netlist_text, "gain_dec")
+    gain = bus_width(decoder, "G")
+    fine = bus_width(decoder, "F")
     if bits["trim"] != trim:
         raise MeasureError(f"trim has {bits['trim']} bits, norton has {trim} trim pins")
-    for port in ("gain", "cal_gain"):
-        if bits[port] != gain:
-            raise MeasureError(f"{port} has {bits[port]} bits, gain_dec has {gain} gain pins")
-    return {"trim_bits": trim, "gain_bits": gain}
+    for port, width, what in (("gain", gain, "gain"), ("cal_gain", gain, "gain"), ("fine", fine, "fine"),
+                              ("cal_fine", fine, "fine")):
+        if bits[port] != width:
+            raise MeasureError(f"{port} has {bits[port]} bits, gain_dec has {width} {what} pins")
+    return {"trim_bits": trim, "gain_bits": gain, "fine_bits": fine}

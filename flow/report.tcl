@@ -27,7 +27,7 @@ set lines [list "design [[ord::get_db_block] getName]"]
 lappend lines "period_ns [get_property [get_clocks adc_clk] period]"
 lappend lines "instances [llength [get_cells *]]"
 lappend lines "registers [llength [all_registers]]"
-foreach port {trim cal_gain gain} {
+foreach port {trim cal_gain cal_fine gain fine} {
   lappend lines "port_bits $port [llength [get_ports $port*]]"
 }
 foreach corner $::env(CORNERS) {

@@ -42,13 +42,20 @@ def test_bad_report_fails(name, says):
 
 def test_buses_match_the_amplifier():
     bits = read_report(CASES / "flow_report.txt")["port_bits"]
-    assert check_interface(bits, (CASES / "flow_pins.spice").read_text()) == {"trim_bits": 6, "gain_bits": 3}
+    assert check_interface(bits, (CASES / "flow_pins.spice").read_text()) == {
+        "trim_bits": 6, "gain_bits": 3, "fine_bits": 3}
 
 
 def test_narrow_trim_fails():
     bits = read_report(CASES / "flow_report.txt")["port_bits"]
     with pytest.raises(MeasureError, match="norton has 5 trim pins"):
         check_interface(bits, (CASES / "flow_pins_narrow.spice").read_text())
+
+
+def test_decoder_without_fine_pins_fails():
+    bits = read_report(CASES / "flow_report.txt")["port_bits"]
+    with pytest.raises(MeasureError, match="pins F0.. are"):
+        check_interface(bits, (CASES / "flow_pins_no_fine.spice").read_text())
 
 
 def test_missing_cell_fails():
