@@ -20,6 +20,7 @@ is one op more: ngspice solves every op from the devices' initial voltages, and 
 an op at other codes does not shorten it.
 """
 import sys
+import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -44,7 +45,7 @@ vin SN 0 dc 0.9
 
 class Chip:
     def __init__(self, spice, vdd):
-        self.spice, self.vdd, self.vods = spice, vdd, {}
+        self.spice, self.vdd, self.vods, self.seconds = spice, vdd, {}, {}
 
     def set_bits(self, prefix, value, count):
         for bit in range(count):
@@ -57,7 +58,9 @@ class Chip:
             self.set_bits("t", trim, 6)
             self.set_bits("g", gain, 3)
             self.set_bits("f", fine, 3)
+            start = time.process_time()
             self.spice.command("op")
+            self.seconds[trim, gain, fine] = time.process_time() - start
             self.vods[trim, gain, fine] = 1000 * (self.spice.value("v(outp)") - self.spice.value("v(outn)"))
         return self.vods[trim, gain, fine]
 
@@ -104,6 +107,8 @@ def main():
         print(f"offset_post_c{gain}_mv = {abs(value):.4f}")
     print(f"offset_post_f5_mv = {abs(fine_top):.4f}")
     print(f"vod_post_f5_mv = {fine_top:.4f}")
+    print(f"op_cpu_mean_s = {sum(chip.seconds.values()) / len(chip.seconds):.2f}")
+    print(f"op_cpu_f5_s = {chip.seconds[result.code, 5, FINE_TOP]:.2f}")
     record_cpu(folder)
 
 
