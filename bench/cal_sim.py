@@ -2,7 +2,8 @@
 
 The logic runs in Icarus inside ngspice (d_cosim). The bench's SAR ADC samples Vod once per
 conversion and hands the logic a signed reading in 0.25 mV steps. Every case ends by stepping
-the gain input through codes 0..7 and reading T back. The words are judged against the model's
+the gain input through codes 0..7, then the fine input through 0..7 at gain code 5, and reading
+T, cal_gain and cal_fine back. The words are judged against the model's
 own trim curve at each gain code (docent.cal). The figure failures counts the words that miss
 and every other failed check.
 """
@@ -40,6 +41,7 @@ SETTLE_CONVERSIONS = 36
 HOLD_TIMEOUT_US = 2000.0
 
 F3DB_HZ = 20e3
+FINE_TOP = 5
 START_US = 2.0
 ACK_US = 10.0
 READBACK_STEP_US = 20.0
@@ -53,9 +55,10 @@ SIGMA_IOFF = 30e-3 / 0.634e6
 SIGMA_VOFF = 20.0 / 32.7e3
 
 INPUTS = (["rst_n", "start", "hold_ack"]
-          + [f"d{bit}" for bit in reversed(range(ADC_BITS))] + ["g2", "g1", "g0"])
+          + [f"d{bit}" for bit in reversed(range(ADC_BITS))] + ["g2", "g1", "g0", "f2", "f1", "f0"])
 OUTPUTS = (["hold_req"] + [f"t{bit}" for bit in reversed(range(6))]
-           + [f"cg{bit}" for bit in reversed(range(3))] + ["busy", "done", "fail"])
+           + [f"cg{bit}" for bit in reversed(range(3))] + [f"cf{bit}" for bit in reversed(range(3))]
+           + ["busy", "done", "fail"])
 
 
 @dataclass
@@ -67,6 +70,8 @@ class Case:
     expect_fail: bool = False
     drop_us: float = None
     live: tuple = None
+    fine: list = field(default_factory=list)
+    fine_after: int = None
 
 
 def cases():
@@ -82,6 +87,12 @@ def cases():
         # before it returns, so only readings taken during the drop are wrong
         Case("ack_drop", 35e-9, -0.4e-3, ack=[(ACK_US, 1), (1000.0, 0), (1120.0, 1)], drop_us=1000.0,
              live=(1000.0, 1060.0, 20e-3)),
+        # the fine code set before start, changed during the search, changed after done;
+        # fine_before's voff gives a part of Vod that does not grow with Rf, so a search at fine
+        # code 5 would keep 25 at x32, 1.2 mV worse than 24 at fine code 0
+        Case("fine_before", -2.5e-9, 2.0e-3, fine=[(1.0, 5)]),
+        Case("fine_during", 45e-9, -0.6e-3, fine=[(300.0, 3), (1100.0, 7), (1900.0, 1)]),
+        Case("fine_after", -10e-9, 0.8e-3, fine_after=4),
     ]
 
 
@@ -140,19 +151,42 @@ def timeline(case):
         if case.drop_us is not None:
             end_search = max(end_search, case.drop_us + search_us)
     readback = math.ceil((end_search + 100.0) / 10.0) * 10.0
-    return readback, readback + 8 * READBACK_STEP_US
+    return readback, readback + 16 * READBACK_STEP_US
+
+
+def readback_codes():
+    """(gain, fine) of each readback step: gain 0..7 at the case's fine code, then fine 0..7 at
+    gain 5; None keeps the fine code that the case has set."""
+    return [(code, None) for code in range(8)] + [(5, code) for code in range(8)]
+
+
+def fine_steps(case, readback):
+    """The fine input's steps (time_us, code) over the whole run."""
+    steps = list(case.fine)
+    if case.fine_after is not None:
+        steps.append((readback - 50.0, case.fine_after))
+    for index, (gain, fine) in enumerate(readback_codes()):
+        if fine is not None:
+            steps.append((readback + index * READBACK_STEP_US, fine))
+    return steps
+
+
+def fine_at(case, readback, time_us):
+    code = 0
+    for when, value in fine_steps(case, readback):
+        if when <= time_us:
+            code = value
+    return code
 
 
 def cosim_deck(case, vvp, osdi, vdd, folder):
     readback, stop = timeline(case)
-    gain = []
-    for code in range(8):
-        t = readback + code * READBACK_STEP_US
-        gain.append((t, code))
-    gain_sources = []
+    gain = [(readback + index * READBACK_STEP_US, code) for index, (code, _) in enumerate(readback_codes())]
+    fine = fine_steps(case, readback)
+    code_sources = []
     for bit in range(3):
-        steps = [(t, (code >> bit) & 1) for t, code in gain]
-        gain_sources.append(f"vg{bit} g{bit}a 0 {pwl(steps)}")
+        code_sources.append(f"vg{bit} g{bit}a 0 {pwl([(t, (code >> bit) & 1) for t, code in gain])}")
+        code_sources.append(f"vf{bit} f{bit}a 0 {pwl([(t, (code >> bit) & 1) for t, code in fine])}")
 
     inputs = ("0.9", "0.9")
     if case.live:
@@ -185,7 +219,7 @@ vsn SN 0 {inputs[1]}
 rsp SP INP 200
 rsn SN INN 200
 
-n1 VDD VSS INP INN OUTP OUTN VCM IBIAS cg0_a cg1_a cg2_a t0_a t1_a t2_a t3_a t4_a t5_a amp
+n1 VDD VSS INP INN OUTP OUTN VCM IBIAS cg0_a cg1_a cg2_a cf0_a cf1_a cf2_a t0_a t1_a t2_a t3_a t4_a t5_a amp
 + ioff={case.ioff:.6e} voff={case.voff:.6e} f3db_x32={F3DB_HZ:g}
 .model amp docent_gain
 cop OUTP 0 5p
@@ -196,8 +230,8 @@ vrst rsta 0 {pwl([(1.0, 1)])}
 vstart starta 0 {pwl([(START_US, 1), (START_US + CLOCK_NS * 1e-3, 0)])}
 vack acka 0 {pwl(case.ack)}
 vsample samplea 0 pulse(0 1 {CONVERSION_NS}n 1n 1n {CLOCK_NS / 2 - 2}n {CONVERSION_NS}n)
-{chr(10).join(gain_sources)}
-ain [rsta starta acka samplea g2a g1a g0a] [rst_n start hold_ack sample g2 g1 g0] a2d
+{chr(10).join(code_sources)}
+ain [rsta starta acka samplea g2a g1a g0a f2a f1a f0a] [rst_n start hold_ack sample g2 g1 g0 f2 f1 f0] a2d
 .model a2d adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1n fall_delay=1n)
 
 * ADC: Vod quantised to 0.25 mV, two's complement, sampled at the start of each conversion
@@ -225,30 +259,35 @@ wrdata {folder / (case.name + '.txt')} {analog_out} v(outp,outn)
 
 
 def curve_deck(all_cases, osdi, header, netlist, folder):
-    """Vod of the model at every trim and gain code, one instance per case.
+    """Vod of the model at every trim and gain code, one instance per case, at fine codes 0
+(curves.txt) and 5 (curves_f5.txt).
 
     The deck includes the corner's header and the listed cells, as every deck of the project
     does, but instantiates no cell: the curves, like the loop, are the model's.
     """
     lines = [f"* cal_sim: trim curves of the model", header, f".include {netlist}",
              "vdd VDD 0 {vdd}", "vss VSS 0 0", "vcm VCM 0 0.9", "vsp SP 0 0.9", "vsn SN 0 0.9",
-             "vtrim trim 0 0", "vgain gain 0 0"]
+             "vtrim trim 0 0", "vgain gain 0 0", "vfine fine 0 0"]
     for bit in range(6):
         lines.append(f"bt{bit} T{bit} 0 v = vdd * (floor((v(trim) + 0.5) / {2 ** bit}) "
                      f"- 2 * floor((v(trim) + 0.5) / {2 ** (bit + 1)}))")
     for bit in range(3):
         lines.append(f"bg{bit} G{bit} 0 v = vdd * (floor((v(gain) + 0.5) / {2 ** bit}) "
                      f"- 2 * floor((v(gain) + 0.5) / {2 ** (bit + 1)}))")
+        lines.append(f"bf{bit} F{bit} 0 v = vdd * (floor((v(fine) + 0.5) / {2 ** bit}) "
+                     f"- 2 * floor((v(fine) + 0.5) / {2 ** (bit + 1)}))")
     for index, case in enumerate(all_cases):
         lines += [f"rp{index} SP INP{index} 200", f"rn{index} SN INN{index} 200",
                   f"ib{index} VDD IBIAS{index} 1u",
                   f"n{index} VDD VSS INP{index} INN{index} OUTP{index} OUTN{index} VCM IBIAS{index} "
-                  f"G0 G1 G2 T0 T1 T2 T3 T4 T5 amp ioff={case.ioff:.6e} voff={case.voff:.6e} "
+                  f"G0 G1 G2 F0 F1 F2 T0 T1 T2 T3 T4 T5 amp ioff={case.ioff:.6e} voff={case.voff:.6e} "
                   f"f3db_x32={F3DB_HZ:g}"]
     lines.append(".model amp docent_gain")
     vectors = " ".join(f"v(OUTP{index},OUTN{index})" for index in range(len(all_cases)))
-    lines += [".control", "set num_threads=1", f"pre_osdi {osdi}", "dc vtrim 0 63 1 vgain 0 5 1",
-              "set wr_singlescale", f"wrdata {folder / 'curves.txt'} {vectors}", ".endc", ".end"]
+    lines += [".control", "set num_threads=1", f"pre_osdi {osdi}", "set wr_singlescale",
+              "dc vtrim 0 63 1 vgain 0 5 1", f"wrdata {folder / 'curves.txt'} {vectors}",
+              f"alter vfine dc = {FINE_TOP}", "dc vtrim 0 63 1 vgain 0 5 1",
+              f"wrdata {folder / 'curves_f5.txt'} {vectors}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -262,10 +301,10 @@ def ngspice(deck, folder, name, timeout):
     check_log(log, f"ngspice on {path.name}")
 
 
-def read_curves(folder, count):
-    data = read_wrdata(folder / "curves.txt", count)
+def read_curves(folder, count, name="curves.txt"):
+    data = read_wrdata(folder / name, count)
     if len(data.scale) != 64 * 6:
-        raise MeasureError(f"curves.txt: {len(data.scale)} points, not 384")
+        raise MeasureError(f"{name}: {len(data.scale)} points, not 384")
     return [np.asarray(data[index]).reshape(6, 64) * 1e3 for index in range(count)]
 
 
@@ -329,6 +368,12 @@ def judge(case, run, curves, readback):
     if np.any(run.levels["hold_req"][busy] != 1):
         failed.append("hold_req fell during the search")
 
+    # cal_fine is registered, so it may still carry the fine code on busy's first clock
+    held = busy & np.concatenate(([False], busy[:-1]))
+    fine_busy = sum(run.levels[f"cf{bit}"][held] << bit for bit in range(3))
+    if np.any(fine_busy != 0):
+        failed.append(f"cal_fine not 0 during the search: {sorted(set(fine_busy.tolist()))}")
+
     if case.drop_us is not None:
         probe = case.drop_us + 5.0
         if run.code("cg", 3, probe) != 0 or run.code("t", 6, probe) != 32 or run.bit("busy", probe) != 1:
@@ -344,13 +389,22 @@ def judge(case, run, curves, readback):
     if status != expected:
         failed.append("wrong status: " + " ".join(f"{name} {value}" for name, value in status.items()))
 
-    words = [run.code("t", 6, readback + (code + 0.75) * READBACK_STEP_US) for code in range(8)]
-    gains = [run.code("cg", 3, readback + (code + 0.75) * READBACK_STEP_US) for code in range(8)]
-    if gains != list(range(8)):
+    steps = readback_codes()
+    times = [readback + (index + 0.75) * READBACK_STEP_US for index in range(len(steps))]
+    gains = [run.code("cg", 3, time) for time in times]
+    fines = [run.code("cf", 3, time) for time in times]
+    trims = [run.code("t", 6, time) for time in times]
+    if gains != [gain for gain, _ in steps]:
         failed.append(f"cal_gain does not follow gain after the search: {gains}")
-    if None in words:
+    wanted = [fine_at(case, readback, time) for time in times]
+    if fines != wanted:
+        failed.append(f"cal_fine does not follow fine after the search: {fines}, not {wanted}")
+    if None in trims:
         failed.append("T unknown at the readback")
-        return failed, words, 0
+        return failed, trims[:8], 0
+    words = trims[:8]
+    if any(trim != words[5] for trim in trims[8:]):
+        failed.append(f"the x32 word changes with the fine code: {trims[8:]}")
 
     if case.expect_fail:
         if any(word != 32 for word in words):
@@ -389,20 +443,23 @@ def main():
         all_cases = cases()
         ngspice(curve_deck(all_cases, osdi, header, netlist, folder), folder, "curves", 300)
         curves = read_curves(folder, len(all_cases))
+        curves_top = read_curves(folder, len(all_cases), "curves_f5.txt")
         results = []
-        for case, curve in zip(all_cases, curves):
+        for case, curve, curve_top in zip(all_cases, curves, curves_top):
             deck, readback = cosim_deck(case, vvp, osdi, vdd, folder)
             ngspice(deck, folder, case.name, 300)
             run = Run(folder / f"{case.name}.txt", vdd)
-            results.append((case, curve) + judge(case, run, curve, readback) + (search_time_us(case, run),))
+            results.append((case, curve, curve_top) + judge(case, run, curve, readback)
+                           + (search_time_us(case, run),))
     except (MeasureError, OSError, ValueError) as error:
         sys.exit(f"cal_sim: {error}")
 
     failures = 0
     words_missed = 0
     worst_x32 = 0.0
+    worst_top = 0.0
     longest = 0.0
-    for case, curve, failed, words, missed, search_us in results:
+    for case, curve, curve_top, failed, words, missed, search_us in results:
         failures += len(failed)
         words_missed += missed
         best = [best_code(curve[code]) for code in range(6)]
@@ -411,9 +468,13 @@ def main():
         print(f"  words {' '.join(str(word) for word in words)}, best {' '.join(str(code) for code in best)}")
         if not case.expect_fail and None not in words:
             residual = [abs(curve[code][words[code]]) for code in range(6)]
+            top = abs(curve_top[5][words[5]])
             if 0 < best[5] < 63:
                 worst_x32 = max(worst_x32, residual[5])
+                worst_top = max(worst_top, top)
             print(f"  |Vod| at the words (mV) {' '.join(f'{value:.2f}' for value in residual)}")
+            print(f"  |Vod| at x32, fine code {FINE_TOP}, with the x32 word {top:.2f} mV "
+                  f"(best code there {best_code(curve_top[5])}, {np.min(np.abs(curve_top[5])):.2f} mV)")
         if search_us is not None:
             longest = max(longest, search_us)
             print(f"  search took {search_us:.1f} us from hold_ack")
@@ -422,6 +483,7 @@ def main():
     print(f"cases = {len(results)}")
     print(f"words_missed = {words_missed}")
     print(f"offset_post_x32_max_mv = {worst_x32:.3f}")
+    print(f"offset_post_x32_f5_max_mv = {worst_top:.3f}")
     print(f"search_max_us = {longest:.1f}")
     print(f"failures = {failures}")
     record_cpu(folder)

@@ -1,10 +1,15 @@
 import math
+import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from docent.cal import allowed_miss_mv, best_code, logic_levels, word_miss_mv
 from docent.errors import MeasureError
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
+import cal_sim  # noqa: E402
 
 LSB = 8.5
 
@@ -69,3 +74,20 @@ def test_logic_levels():
     with pytest.raises(MeasureError):
         logic_levels([0.0, float("nan")], 1.8)
     assert np.all(logic_levels([1.0, 1.0], 1.2) == 1)
+
+
+def test_fine_schedule_of_the_cal_bench():
+    cases = {case.name: case for case in cal_sim.cases()}
+    during = cases["fine_during"]
+    readback, stop = cal_sim.timeline(during)
+    assert stop == readback + 16 * cal_sim.READBACK_STEP_US
+    assert cal_sim.fine_at(during, readback, 200.0) == 0
+    assert cal_sim.fine_at(during, readback, 1500.0) == 7
+    assert cal_sim.fine_at(during, readback, readback + 1.0) == 1
+    assert [cal_sim.fine_at(during, readback, readback + (index + 0.75) * cal_sim.READBACK_STEP_US)
+            for index in range(8, 16)] == list(range(8))
+    after = cases["fine_after"]
+    assert cal_sim.fine_at(after, readback, readback - 60.0) == 0
+    assert cal_sim.fine_at(after, readback, readback - 40.0) == 4
+    steps = cal_sim.fine_steps(after, readback)
+    assert [time for time, _ in steps] == sorted(time for time, _ in steps)
