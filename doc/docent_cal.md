@@ -3,8 +3,10 @@
 docent_cal (rtl/docent_cal.sv) is placed beside the SAR ADC and runs on its clock, 10 MHz.
 A pulse on start makes it ask the chip to hold INP and INN at VCM. Once hold_ack is seen, it
 drives each gain code 0..5 in turn on cal_gain and searches the trim code T whose differential
-output Vod is nearest zero, reading Vod through the ADC. The six words are kept, and from then
-on T is the word of the gain code in use. Gain codes 6 and 7 use the x32 word.
+output Vod is nearest zero, reading Vod through the ADC. The fine code is held at 0 on cal_fine
+for the whole search, so every word is found at +0 dB. The six words are kept, and from then on
+T is the word of the gain code in use and cal_fine passes the fine code in use. Gain codes 6 and
+7 use the x32 word.
 
 ## Ports
 
@@ -17,14 +19,17 @@ on T is the word of the gain code in use. Gain codes 6 and 7 use the x32 word.
 | adc_valid | in | one clock per conversion; adc_data is read on that clock |
 | adc_data[13:0] | in | signed reading of Vod, 0.25 mV per LSB (-2.048 to +2.048 V) |
 | gain[2:0] | in | the gain code in use |
+| fine[2:0] | in | the fine code in use (0..5 = +0..+5 dB, 6 and 7 give +5 dB) |
 | trim[5:0] | out | T: the search's code while busy, else the word of the gain code in use, 32 before a calibration has passed |
 | cal_gain[2:0] | out | the gain code under search while busy, else gain |
+| cal_fine[2:0] | out | 0 while busy, else fine |
 | busy | out | a calibration is running, hold_ack wait included |
 | done | out | the last calibration stored all six words |
 | fail | out | the last calibration timed out on hold_ack; T stays at 32 |
 
-trim and cal_gain are registered, so both follow gain one clock later. They are meant to drive
-the amplifier's T and G pins directly.
+trim, cal_gain and cal_fine are registered, so they follow gain and fine one clock later, and
+cal_fine falls to 0 one clock after busy rises. They are meant to drive the amplifier's T, G and
+F pins directly.
 
 ## Parameters
 
@@ -62,15 +67,31 @@ falls and T stays at 32. If hold_ack falls during the search, every reading sinc
 rise is void, so the search goes back to waiting for hold_ack (with a new time-out) and then
 starts again from gain code 0. A reset in the middle of a search leaves T at 32.
 
+## Fine code
+
+The fine-step section taps Rf at 32, 36, 40, 45, 51 and 57 units for fine codes 0..5, so the
+trim step and span at x32 grow with Rf from 8.5 to 15.1 mV of Vod. A word found at fine code 0
+with a residual r0 leaves k r0 + (1 - k) Vos at fine code F, where k = Rf(F)/Rf(0) (up to 1.78)
+and Vos is the part of the output offset that does not scale with Rf. One word per gain code is
+kept, searched at fine code 0, as long as the trim bench holds the trimmed offset at x32 and fine
+code 5 within 8.5 mV (half a trim step there plus 1 mV) on every seed. Otherwise a word per gain
+and fine code would be needed.
+
+cal_fine is 0 from the clock after busy rises until the search ends, whatever fine does, and
+passes fine otherwise. A change of the fine code needs no new search.
+
 ## Verification
 
 cal_sim (bench/cal_sim.py, row cal_logic_bench) runs docent_cal under Icarus inside ngspice
 (d_cosim), closing the loop through the Verilog-A model of the amplifier with its dominant pole
 set for a 20 kHz bandwidth at x32. bench/cal_top.sv adds the ADC's clock and conversion counter
 (adc_valid every 16 clocks), and the deck quantises Vod to 0.25 mV and samples it at every
-multiple of 1.6 us. Each case ends by stepping gain through 0..7 and reading T back. A word
-fails when its |Vod| exceeds the smallest |Vod| of the model's own trim curve at that gain code
-by more than one ADC step plus twice exp(-7) of a 32-code step (about 0.75 mV).
+multiple of 1.6 us. The model's F pins are driven from cal_fine, so a search at another fine
+code would find the words of another trim curve. Each case ends by stepping gain through 0..7
+at the case's fine code, then fine through 0..7 at gain code 5, reading T, cal_gain and cal_fine
+back. A word fails when its |Vod| exceeds the smallest |Vod| of the model's own trim curve at
+fine code 0 and that gain code by more than one ADC step plus twice exp(-7) of a 32-code step
+(about 0.75 mV).
 
 | Case | What it holds |
 |---|---|
@@ -80,19 +101,29 @@ by more than one ADC step plus twice exp(-7) of a 32-code step (about 0.75 mV).
 | ack_late | hold_ack 598 us after start |
 | ack_never | no hold_ack: fail, hold_req released, T at 32 at every gain code |
 | ack_drop | hold_ack low for 120 us during gain code 2, the inputs live (20 mV) for the first 60 us: restart |
+| fine_before | fine code 5 from before start to the readback |
+| fine_during | fine code 3, 7 and 1 in turn during the search |
+| fine_after | fine code 0 during the search, 4 from 50 us before the readback |
 
 Every case also fails on an unknown output, on hold_req low while busy, on T moving before
-hold_ack, on a wrong final status and on gain codes 6 and 7 not reading the x32 word.
+hold_ack, on a wrong final status, on gain codes 6 and 7 not reading the x32 word, on cal_fine
+other than 0 from busy's second clock on, on cal_gain or cal_fine not following gain and fine
+after the search, and on T changing with the fine code.
 
-Results of `signoff sim signoff/docent_gain.toml cal_sim` at tt, the same with and without
-`--schematic` (the loop runs through the model alone):
+Results of `signoff sim signoff/docent_gain.toml cal_sim --corner tt` (2026-12-25):
 
 | Figure | Value |
 |---|---|
 | failures | 0 |
 | words_missed | 0 |
-| offset_post_x32_max_mv (cases inside the span) | 2.637 |
+| offset_post_x32_max_mv (cases inside the span) | 2.956 |
+| offset_post_x32_f5_max_mv (the x32 word at fine code 5, not judged) | 5.117 |
 | search_max_us | 2367.8 |
+
+The trim bench prints the same figure on the transistors (offset_post_f5_mv). Over its 50 seeds
+at tt (`signoff sim signoff/docent_gain.toml trim --corner tt --samples 50`, 2026-12-25) it
+reached 8.04 mV at seed 20, whose residual at fine code 0 is 4.52 mV, so every seed stays within
+8.5 mV and one word per gain code is kept. The margin is 0.46 mV.
 
 The planted fault cal_truncate (the word is always c) gave failures = 24 in the same bench. A
 copy with SETTLE_CONVERSIONS = 13 (a 20 us wait) gave failures = 7, among them code 48 kept at
