@@ -35,19 +35,19 @@ of the range. The flow repairs hold with a margin of 0.1 ns and setup with 0.5 n
 
 `cal_flow` (bench/cal_flow.py) runs flow/run.sh in signoff's run folder and prints the worst
 setup and hold slack over both corners and the count of routing DRC violations that
-drt::check_drc finds in the final database. It also compares the widths of the trim and gain
-buses with norton's trim pins and gain_dec's gain pins in the netlist that signoff hands it,
-and fails if they differ. `make flow` runs the same script into build/flow and draws
+drt::check_drc finds in the final database. It also compares the widths of the trim, gain and
+fine buses with norton's trim pins and gain_dec's gain and fine pins in the netlist that signoff
+hands it, and fails if they differ. `make flow` runs the same script into build/flow and draws
 doc/plots/cal_layout.png (layout/plot.py, routing layers only).
 
 | Figure | slow | fast |
 |---|---|---|
-| Worst setup slack | 77.20 ns | 78.81 ns |
-| Worst hold slack | 0.830 ns | 0.099 ns |
+| Worst setup slack | 76.94 ns | 78.88 ns |
+| Worst hold slack | 0.807 ns | 0.086 ns |
 | Routing DRC violations | 0 | |
 
-These figures come from `signoff sim signoff/docent_gain.toml cal_flow --out build/sim/flow -j 1`
-and from `make flow`, which gave the same slacks, both on rtl/docent_cal.sv (146 registers,
-2,534 instances with taps and fill). The flow took 288 and 291 s on two threads of a shared
-machine. The fast corner's hold slack is close to the flow's hold margin of 0.1 ns, since
-repair stops once that margin is met.
+These figures come from `signoff sim signoff/docent_gain.toml cal_sim cal_flow --corner tt`
+(2026-12-25) on rtl/docent_cal.sv with its fine and cal_fine ports (149 registers, 2,640
+instances with taps and fill). The flow took 179 s on two threads of a shared machine. The fast
+corner's hold slack is close to the flow's hold margin of 0.1 ns, since repair stops once that
+margin is met, and it stays above zero.

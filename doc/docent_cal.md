@@ -125,12 +125,17 @@ at tt (`signoff sim signoff/docent_gain.toml trim --corner tt --samples 50`, 202
 reached 8.04 mV at seed 20, whose residual at fine code 0 is 4.52 mV, so every seed stays within
 8.5 mV and one word per gain code is kept. The margin is 0.46 mV.
 
-The planted fault cal_truncate (the word is always c) gave failures = 24 in the same bench. A
-copy with SETTLE_CONVERSIONS = 13 (a 20 us wait) gave failures = 7, among them code 48 kept at
-x32 in near_minus_128mv (and ack_drop's restart, since that shorter search ended before the
-drop). A copy that ignores a falling hold_ack gave failures = 2, both in
-ack_drop: no restart, and a word at gain code 2 taken from the live input.
+The planted fault cal_truncate (the word is always c) gave failures = 34 in the same bench
+(a patched copy, `--schematic`, 2026-12-25). A copy whose cal_fine follows fine during the
+search gave failures = 3: cal_fine during the search in fine_before and fine_during, and word 25
+at x32 in fine_before, 1.245 mV worse than 24. On the bench before the fine cases, a copy with
+SETTLE_CONVERSIONS = 13 (a 20 us wait) gave failures = 7, among them code 48 kept at x32 in
+near_minus_128mv (and ack_drop's restart, since that shorter search ended before the drop), and
+a copy that ignores a falling hold_ack gave failures = 2, both in ack_drop: no restart, and a
+word at gain code 2 taken from the live input.
 
 The reset test (tests/test_cal_reset.py, bench/cal_reset_tb.sv) runs under Icarus with a short
 wait and time-out. It fails on any x or z output from the first reset on, through a time-out, a
-whole search and a reset in the middle of a search.
+whole search with the fine code changed before and during it, a readback over every gain and
+fine code, and a reset in the middle of a search. It also fails on cal_fine other than 0 from
+busy's second clock on.

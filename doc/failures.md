@@ -54,3 +54,5 @@ Each was seen in a simulation named beside it (ngspice 45, sky130A models, tt un
 | E2e | cf_ab's local loop at x1 had 47.7 (ff_cold, input CM 0.85 V) to 54.4 deg at the five corners and 48.7 deg at ss_low_rc, under the 55 deg aimed at (the locked limit is 45). | loops bench, extracted core, code 0, 2026-12-25 (cf_ab as before, with cf_inv of E2d) | At x1 the virtual ground sits on about 320 k (20 k at x32), so the loop gain is sixteen times that at x32: X's pole and GP's both lay below the crossing near 0.5 MHz. A larger Cz slows the loop at x32, whose virtual ground the differential loop needs fast: Cz 12.8 pF gave 62.8 deg at x1 but took pm_dm at x32 from 57.2 to 52.3 deg (schematic, tt). | X of cf_ab damped to VSS by 150 k and 8 pF, open at DC, in place of its 2 pF, and Cz 4 pF: the shunt cuts the loop gain at x1 alone. Extracted core, same runs as E2d: pm_fap 56.7 deg or more at the corners (ff_cold, x1) and 56.7 deg at the crossings; pm_dm rose to 62.2 deg or more, bandwidth at x32 46.5 kHz or more (40.4 before, ss_hot). |
 | E3a | At input CM 0.85 V the loops bench could not read cf_inv's loop at four corners (failures note L13). | loops bench, ff_hot, x32, schematic, 2026-12-25: arg T rises to 253.8 deg at 1 MHz | With XP held and D free the circuit is unstable near 2 kHz through cf_out, out_ab's input and PB, a mode outside cf_inv's loop. | The bench holds D, cf_out's low-impedance input, with 1 F while it reads the follower cores: the margins at 0.90 V moved by 0.03 deg (tt and ff_hot, x32, schematic), and every corner and crossing now reads at 0.85 V. |
 | E3b | With the common modes inside the loops bench, every ac of the second case aborted ("KLU mode cannot create a new element"). | loops bench, tt, schematic, 2026-12-25 | The second case's op was solved in the warm copy, so its nodesets named the probes' copies (pfap and the rest), nodes that only a source holds. | docent/warm.py leaves out the nodesets of nodes that a probe's own source holds. |
+| CAL3 | The reset test read cal_fine at 5 while busy, on the first clock of each search, and at 0 where it expected the fine code during a reset. | tests/test_cal_reset.py, Icarus, 2026-12-25 | cal_fine is registered from busy like trim and cal_gain, so it falls one clock after busy rises, and reset clears it. The test assumed the same clock and ignored reset. | The check starts at busy's second clock and expects 0 in reset. The logic is unchanged, because no reading is taken before hold_ack has passed two flip-flops and a settling wait. |
+| CAL4 | cal_sim's first fine_before case (ioff -25 nA, voff 0.5 mV) could not tell a search at fine code 5 from one at 0: a copy of docent_cal whose cal_fine followed fine while busy stored the same words and failed only on the cal_fine check (failures = 2). | `signoff sim signoff/docent_gain.toml cal_sim --corner tt --schematic` on the copy, 2026-12-25 | The model's offset grows with Rf almost whole, so the best code at x32 is the same at both fine codes unless the residual sits near a tie and part of Vod does not grow with Rf. | fine_before with ioff -2.5 nA and voff 2 mV (best code 24 at fine code 0, 25 at fine code 5): the copy gave failures = 3, among them word 25 at x32 missing 24 by 1.245 mV. |
