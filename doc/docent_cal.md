@@ -70,7 +70,7 @@ starts again from gain code 0. A reset in the middle of a search leaves T at 32.
 ## Fine code
 
 The fine-step section taps Rf at 32, 36, 40, 45, 51 and 57 units for fine codes 0..5, so the
-trim step and span at x32 grow with Rf from 8.5 to 15.1 mV of Vod. A word found at fine code 0
+trim step at x32 grows with Rf from 8.5 to 15.1 mV of Vod, and the span with it. A word found at fine code 0
 with a residual r0 leaves k r0 + (1 - k) Vos at fine code F, where k = Rf(F)/Rf(0) (up to 1.78)
 and Vos is the part of the output offset that does not scale with Rf. One word per gain code is
 kept, searched at fine code 0, as long as the trim bench holds the trimmed offset at x32 and fine
