@@ -56,3 +56,5 @@ Each was seen in a simulation named beside it (ngspice 45, sky130A models, tt un
 | E3b | With the common modes inside the loops bench, every ac of the second case aborted ("KLU mode cannot create a new element"). | loops bench, tt, schematic, 2026-12-25 | The second case's op was solved in the warm copy, so its nodesets named the probes' copies (pfap and the rest), nodes that only a source holds. | docent/warm.py leaves out the nodesets of nodes that a probe's own source holds. |
 | E2f | After the noise work (E6) the power-up settles in 67.8 us at ss_hot, x32 (28.5 us there before it, with E2's damping) and 51.9 us at tt, against the 50 us aimed at. | .ci/run of ed3ca99 (startup bench, extracted core); probes on norton's schematic at ss_hot, code 5 (`signoff sim signoff/docent_gain.toml startup --corner ss_hot --at code=5 --schematic` on copies of the tree with the bench's X probe renamed to the schematic's xdut.xcore.xtrim.x), 2026-12-25 | On the extraction at ss_hot, code 5, the output common mode is 0.866 V at 40 us and creeps to 0.9 V with a time constant near the CMFB's rb cc (20 us), while its lg node and cf_ab's GP settle last (65 and 75 us). The schematic probes: as built 55.6 us; cf_out's output-leg sources plain again (W=1 L=4) 56.9 us; the CMFB's load units matched to those sources (W=6 L=4 with 200 k) 64.0 us; cf_core's I_ab sinks single W=4 L=16 again 40.2 us; cf_out's D sinks plain W=4 L=16 again 24.3 us, but noise at tt 74.6 against 68.9 nV/rtHz; the D sinks as three-high stacks of W=9 L=12 71.4 us (noise 69.5). So the degenerated D sinks and the gate area on NB both set the tail; the mechanism was not found. | Not kept: the aim stays in signoff/pending (e2_aims). Next to try: a start-up current that charges NB, or D sinks whose current tracks the CMFB's tail over temperature. |
 | M3 | With the fine section the model missed the transistors by 0.109 dB at x32, F = 5, ss_hot (0.067 dB at tt), against 0.012 dB at F = 0; its bandwidth at F = 5 was 21.2 kHz against 23.2 kHz. | model bench, `signoff sim signoff/docent_gain.toml model --corner ss_hot` and `--corner tt`, merged circuit (h-fm after ef2202f), 2026-12-25 | The model scaled the loop gain with beta alone, as if the core were an ideal transresistance behind 10 ohm. The core bench closed by 57 units of Rf gives 0.80 of the 32-unit return ratio at 10 Hz and 0.575 from 1 to 30 kHz, where beta gives 0.562: the output stage has about 1.4 Mohm at DC and 30 kohm above the dominant pole, and Rf loads both. | The model bench reads the core's return ratio at 32 and 57 units in one deck and fits ro and ro_dc with zt, fp1 and fp2; the model moves the DC transresistance and the dominant pole with the load (doc/model.md). gain_match_f5_db 0.0037 dB at tt and 0.0065 dB at ss_hot (0.0054 to 0.0095 dB at the five corners), gain_match_db 0.0102 to 0.0250 dB (`signoff sim signoff/docent_gain.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2`, 2026-12-25). |
+| CAL3 | The reset test read cal_fine at 5 while busy, on the first clock of each search, and at 0 where it expected the fine code during a reset. | tests/test_cal_reset.py, Icarus, 2026-12-25 | cal_fine is registered from busy like trim and cal_gain, so it falls one clock after busy rises, and reset clears it. The test assumed the same clock and ignored reset. | The check starts at busy's second clock and expects 0 in reset. The logic is unchanged, because no reading is taken before hold_ack has passed two flip-flops and a settling wait. |
+| CAL4 | cal_sim's first fine_before case (ioff -25 nA, voff 0.5 mV) could not tell a search at fine code 5 from one at 0: a copy of docent_cal whose cal_fine followed fine while busy stored the same words and failed only on the cal_fine check (failures = 2). | `signoff sim signoff/docent_gain.toml cal_sim --corner tt --schematic` on the copy, 2026-12-25 | The model's offset grows with Rf almost whole, so the best code at x32 is the same at both fine codes unless the residual sits near a tie and part of Vod does not grow with Rf. | fine_before with ioff -2.5 nA and voff 2 mV (best code 24 at fine code 0, 25 at fine code 5): the copy gave failures = 3, among them word 25 at x32 missing 24 by 1.245 mV. |
