@@ -293,13 +293,24 @@ mismatch seeds at tt.
    * - F3
      - a trim word searched at F = 0 does not scale to F = 5 (up to 8.1 mV for the worst seed)
      - high
-     - not built yet: the trim bench prints the offset at F = 5 with the F = 0 word
-     - not run (signoff/pending docent_gain:spec:gain_error_fine)
+     - the trim bench prints offset_post_f5_mv, the trimmed offset at x32 and F = 5 with the word
+       searched at F = 0, inside each seed's loop (one op more a seed). Every seed stays within
+       8.5 mV, so docent_cal keeps one word per gain code, searched at F = 0 and held there by
+       cal_fine; the margin is 0.46 mV, so the bench must be rerun after any change to the core
+       or rarray
+     - trim bench, 50 seeds at tt (`signoff sim signoff/docent_gain.toml trim --corner tt
+       --samples 50`, Cc 10 pF, 2026-12-25): 8.04 mV worst (seed 20, 4.52 mV at F = 0);
+       cal_sim cases fine_before, fine_during and fine_after (failures 0)
    * - F4
      - nothing holds the model to the transistors at F > 0
      - medium
-     - not built yet: the core pole solved from the F = 0 feedback, the match printed at F = 5
-     - not run (signoff/pending docent_gain:spec:gain_error_fine)
+     - the model takes Rf(F) = rf n(F)/32 + ron0 with F decoded as the circuit does, and places
+       the f3db_x32 pole from the F = 0 feedback. A fit at one load missed by 0.109 dB at F = 5,
+       ss_hot (failures M3), so the core's return ratio is read at 32 and 57 units and the
+       output stage's ro and ro_dc are fitted; the model bench prints gain_match_f5_db
+     - model bench at the five corners (2026-12-25, Cc 10 pF): gain_match_f5_db 0.0037 to
+       0.0095 dB, gain_match_db 0.010 to 0.025 dB; under rarray_rf_unit_skipped the fitted Rf
+       moves from 640 k to 620 k
    * - F5
      - Rf stubs and higher VG resistance at F = 5; F codes 6 and 7 must select +5 dB; the fault
        rarray_rf_unit_skipped must follow the tapped string
