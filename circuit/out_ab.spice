@@ -23,8 +23,10 @@ xrbs2 sbs2 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=215
 xmpo OUT HZ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=8 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
 xmno OUT HZN VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=8 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
 
-* miller cc 10 pF with rz 10 k, about 1/gm of the outputs, moving the zero out to gm_o/CL
-* the differential bandwidth is 1/(pi Rf Cc) because both HZ nodes take the whole I_P - I_N
+* miller cc 7.5 pF with rz 10 k, about 1/gm of the outputs, moving the zero out to gm_o/CL
+* the differential bandwidth is 1/(pi Rf Cc) because both HZ nodes take the whole I_P - I_N;
+* cc is sized for Rf of 57 units at fine code 5 (23 kHz at x32 at the crossing ff_high_rc), not
+* switched with F, which would bring the fine code into norton
 xrz OUT oz VSS sky130_fd_pr__res_high_po w=1.41 l=42.6
-xcc HZ oz sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6
+xcc HZ oz sky130_fd_pr__cap_mim_m3_1 w=61.2 l=61.2
 .ends out_ab

@@ -54,3 +54,4 @@ Each was seen in a simulation named beside it (ngspice 45, sky130A models, tt un
 | E2e | cf_ab's local loop at x1 had 47.7 (ff_cold, input CM 0.85 V) to 54.4 deg at the five corners and 48.7 deg at ss_low_rc, under the 55 deg aimed at (the locked limit is 45). | loops bench, extracted core, code 0, 2026-12-25 (cf_ab as before, with cf_inv of E2d) | At x1 the virtual ground sits on about 320 k (20 k at x32), so the loop gain is sixteen times that at x32: X's pole and GP's both lay below the crossing near 0.5 MHz. A larger Cz slows the loop at x32, whose virtual ground the differential loop needs fast: Cz 12.8 pF gave 62.8 deg at x1 but took pm_dm at x32 from 57.2 to 52.3 deg (schematic, tt). | X of cf_ab damped to VSS by 150 k and 8 pF, open at DC, in place of its 2 pF, and Cz 4 pF: the shunt cuts the loop gain at x1 alone. Extracted core, same runs as E2d: pm_fap 56.7 deg or more at the corners (ff_cold, x1) and 56.7 deg at the crossings; pm_dm rose to 62.2 deg or more, bandwidth at x32 46.5 kHz or more (40.4 before, ss_hot). |
 | E3a | At input CM 0.85 V the loops bench could not read cf_inv's loop at four corners (failures note L13). | loops bench, ff_hot, x32, schematic, 2026-12-25: arg T rises to 253.8 deg at 1 MHz | With XP held and D free the circuit is unstable near 2 kHz through cf_out, out_ab's input and PB, a mode outside cf_inv's loop. | The bench holds D, cf_out's low-impedance input, with 1 F while it reads the follower cores: the margins at 0.90 V moved by 0.03 deg (tt and ff_hot, x32, schematic), and every corner and crossing now reads at 0.85 V. |
 | E3b | With the common modes inside the loops bench, every ac of the second case aborted ("KLU mode cannot create a new element"). | loops bench, tt, schematic, 2026-12-25 | The second case's op was solved in the warm copy, so its nodesets named the probes' copies (pfap and the rest), nodes that only a source holds. | docent/warm.py leaves out the nodesets of nodes that a probe's own source holds. |
+| F2 | With the fine-step section, the bandwidth at x32, F = 5 fell to 16.6 kHz at the crossing ff_high_rc (23.1 kHz at ss_hot, 31.2 kHz at tt), under the 20 kHz aimed at for every one of the 36 codes (design review F2). | fine bench, extracted core, code 5: `signoff sim bench/crossings.toml fine --corner ff_high_rc --at code=5` and `signoff sim signoff/docent_gain.toml fine --corner ss_hot,tt --at code=5`, 2026-12-25 | Rf grows from 32 to 57 units at F = 5, so the dominant time constant Rf Cc grows 1.78 times, and the closed-loop extension that the lower margin gives at F = 0 is lost with the smaller feedback factor. | out_ab's Cc from 10 to 7.5 pF (MIM 61.2 um square), Rz kept, and no part of Cc switched with F. Fine bench at every corner and crossing, every code (`signoff sim signoff/docent_gain.toml fine` and `signoff sim bench/crossings.toml fine --corner ...` at the six crossings, 2026-12-25): bandwidth at F = 5 from 23.4 kHz (ff_high_rc, x32) and 30.4 kHz at the corners (ss_hot, x1); pm_dm at x32, F = 0 59.3 deg at tt and 55.8 deg at ss_low_rc. |
