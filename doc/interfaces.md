@@ -6,7 +6,7 @@ trim sign and the names that benches probe.
 
 ## Supplies and levels
 VDD 1.7 to 1.98 V, VSS 0 V. VCM is an ideal 0.9 V source at the pins: gate load only.
-Logic inputs (G2..G0, T5..T0) are at 0 or VDD.
+Logic inputs (G2..G0, F2..F0, T5..T0) are at 0 or VDD.
 
 ## Bias nets (made in `bias`, read by the other blocks)
 | net | what it is | unit device that it biases |
@@ -32,6 +32,21 @@ One unit = sky130_fd_pr__res_high_po w=1.41 l=85.635: 20.0 kOhm at tt, 27 C (325
 plus heads). The first unit of each input string is l=84.765 (19.8 kOhm), so that the 200 ohm
 source completes it. R1, Rf and the trim reference R_T are all made of this unit, one instance
 each, so that gain and trim span follow resistor ratios.
+
+## Fine-step section
+The pins of the top as built:
+
+| Pin | Kind | Meaning |
+|---|---|---|
+| G2..G0 | in | gain code, 0..5 = x1..x32; 6 and 7 give x32 |
+| F2..F0 | in | fine code, 0..5 = +0..+5 dB; 6 and 7 give +5 dB |
+| T5..T0 | in | trim code, 32 at mid-scale |
+
+gain_dec decodes F into one-hot selects SF0..SF5 and their complements SF0B..SF5B, as it
+decodes G into S0..S5. In rarray the Rf string's node after k units is `f<k>`, and the fine
+taps sit at f32, f36, f40, f45, f51 and f57 (Rf = 32 to 57 units), each reaching VG through a
+gate that copies the code-0 tap gate of the R1 string. The trim LSB scales with Rf(F), from
+8.5 mV of Vod at F = 0 to 15.1 mV at F = 5.
 
 ## Trim sign
 Bit Tk = 1 steers its share of I_T into A (= VGP), Tk = 0 into B (= VGN). Current into VGP
