@@ -282,14 +282,20 @@ mismatch seeds at tt.
      - the fine section's benches are not in the time budget (about 175 CPU-min more at today's
        operating-point times)
      - high
-     - not built yet: one loaded deck per corner and code, each point started from the last
-     - not run; the time budget is now met with room (G1 to G5), the fine section is not built
-       (signoff/pending docent_gain:spec:gain_error_fine)
+     - the fine bench is one deck per corner and coarse code: one AC point at 100 Hz per fine
+       code and one sweep at F = 5, the fine code set by alter (a reset reloads the kit). Warm
+       nodesets saved nothing here (the warm ops took as long as cold ones and loading the warm
+       copy added 7 s), so each op starts cold; the trim bench reads F = 5 as one more op a seed
+     - fine bench, 10.5 to 35 s of CPU a run; the time table of CI_RUN
    * - F2
      - the bandwidth at x32, F = 5 can miss 20 kHz (17.5 to 24.5 kHz by a two-pole estimate)
      - high
-     - not built yet: Cc sized for F = 5
-     - not run; the fine bench is to print it (signoff/pending docent_gain:spec:gain_error_fine)
+     - out_ab's Cc from 10 to 7.5 pF, nothing switched with F (failures F2): with 10 pF the
+       crossing ff_high_rc gave 16.55 kHz at x32, F = 5
+     - fine bench at the five corners and the six crossings (2026-12-25): 23.4 kHz at least
+       (ff_high_rc, x32, F = 5), 30.4 kHz at the corners; the F = 0 margins shown again by stab
+       and loops at the corners and crossings (pm_differential 55.6 deg or more, pm_common_mode
+       49.2 deg or more at the crossings, local loops 54.2 deg); norton SIGNOFF PASS
    * - F3
      - a trim word searched at F = 0 does not scale to F = 5 (up to 8.1 mV for the worst seed)
      - high
@@ -315,9 +321,14 @@ mismatch seeds at tt.
      - Rf stubs and higher VG resistance at F = 5; F codes 6 and 7 must select +5 dB; the fault
        rarray_rf_unit_skipped must follow the tapped string
      - medium
-     - not built yet: loops and stab at F = 5, gain_dec's bench on F codes 6 and 7, the fault
-       rewritten
-     - not run (signoff/pending docent_gain:spec:gain_error_fine)
+     - loops runs F = 5 at x1 with input CM 0.85 V (pm_min_f5_deg) and stab runs F = 5 at x32
+       (pm_dm_f5_deg, pm_cm_f5_deg), printed beside the rows, which stay at F = 0. gain_dec's
+       bench sets G = c and F = 7 - c, so F codes 6 and 7 are read. rarray_rf_unit_skipped now
+       wires the 32nd unit from f30; a new fault, rarray_fine_tap_swapped (the F = 3 gate on the
+       F = 2 tap), is caught by gain_error_fine
+     - loops and stab at the corners and crossings (2026-12-25): pm_min_f5_deg 52.9 deg or more
+       (ff_cold), pm_dm_f5 67.4 deg or more, pm_cm_f5 47.9 deg at ss_low_rc; gain_dec bench
+       dec_fine_errors 0; both faults caught in CI_RUN
 
    * - G1
      - command benches ran ngspice on two threads (trim: 240 s of CPU for 131 s of wall time a seed)
@@ -412,9 +423,17 @@ Findings of later reviews
      - flow/config.mk sets it from the 100 ns clock
    * - The plan's review document names the review table under another path, and the second review's cases S1 to S3 stand only in the plan's own text
      - the table is here, in doc/; S1 to S3 are entered from the plan's text
+   * - The phase-margin rows run at F = 0 only, while out_ab's Cc is now sized for F = 5
+     - stab and loops print the F = 5 margins beside the rows (pm_dm_f5_deg, pm_cm_f5_deg,
+       pm_min_f5_deg); no row judges them, which is the specification's owner's to decide
+   * - The trimmed offset at F = 5 with the F = 0 word is 8.04 mV against the 8.5 mV allowed,
+       a margin of 0.46 mV
+     - one word per gain code kept; the trim bench prints offset_post_f5_mv in every CI run,
+       though no row judges it
 
 Runs: `signoff run signoff/docent_gain.toml` (extracted core) and `signoff run
 signoff/norton.toml` in `.ci/run` on a clean clone of commit 9698697, 2026-12-24, both SIGNOFF
 PASS; `make crossings` for D5. G1 to G7: the runs named in each row, and `.ci/run` on a clean
 clone of e9bd5c3, 2026-12-24 (docent_gain SIGNOFF OPEN with gain_error_fine not built, every
-other row met; norton SIGNOFF PASS).
+other row met; norton SIGNOFF PASS). E2 to E7: the runs named in each row and `.ci/run` on a
+clean clone of ed3ca99, 2026-12-25. F1 to F5: the runs named in each row and CI_RUN.

@@ -95,6 +95,22 @@ def feedback_factor(r1_ohm, rf_ohm, rx_ohm):
     return parallel / (rx_ohm * (rf_ohm + parallel))
 
 
+def _gauss_newton(residual, x, steps):
+    """least squares in log parameters, by forward-difference Jacobians, steps of at most e"""
+    for _ in range(steps):
+        r = residual(x)
+        jac = np.empty((r.size, x.size))
+        for k in range(x.size):
+            step = np.zeros(x.size)
+            step[k] = 1e-6
+            jac[:, k] = (residual(x + step) - r) / 1e-6
+        delta, *_ = np.linalg.lstsq(jac, -r, rcond=None)
+        x = x + np.clip(delta, -1, 1)
+        if np.max(np.abs(delta)) < 1e-9:
+            break
+    return x
+
+
 def two_pole(f, zt, fp1, fp2, load=1.0):
     """zt and fp1 hold at the reference load; at another, load = load_factor(...) scales the
     DC transresistance up and the dominant pole down, so their product stays."""
@@ -144,17 +160,7 @@ def transresistance(f, t, beta, f_low=10.0, f_high=None):
         diff = model - target
         return np.concatenate([diff.real, diff.imag])
 
-    for _ in range(60):
-        r = residual(x)
-        jac = np.empty((r.size, 3))
-        for k in range(3):
-            step = np.zeros(3)
-            step[k] = 1e-6
-            jac[:, k] = (residual(x + step) - r) / 1e-6
-        delta, *_ = np.linalg.lstsq(jac, -r, rcond=None)
-        x = x + np.clip(delta, -1, 1)
-        if np.max(np.abs(delta)) < 1e-9:
-            break
+    x = _gauss_newton(residual, x, 60)
     zt, fp1, fp2 = (float(v) for v in np.exp(x))
     if fp2 < fp1:
         fp1, fp2 = fp2, fp1
@@ -200,17 +206,7 @@ def loaded_transresistance(f, curves, f_low=10.0):
         return np.concatenate(out)
 
     x = np.log([first["zt"], first["fp1"], first["fp2"], rload_ref, rload_ref / 20])
-    for _ in range(100):
-        r = residual(x)
-        jac = np.empty((r.size, x.size))
-        for k in range(x.size):
-            step = np.zeros(x.size)
-            step[k] = 1e-6
-            jac[:, k] = (residual(x + step) - r) / 1e-6
-        delta, *_ = np.linalg.lstsq(jac, -r, rcond=None)
-        x = x + np.clip(delta, -1, 1)
-        if np.max(np.abs(delta)) < 1e-9:
-            break
+    x = _gauss_newton(residual, x, 100)
     zt, fp1, fp2, ro_dc, ro = (float(v) for v in np.exp(x))
     if fp2 < fp1:
         raise MeasureError(f"loaded fit: second pole {fp2:g} Hz fell below the first {fp1:g} Hz")

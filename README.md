@@ -1,18 +1,19 @@
 # docent-gain
 
 docent-gain is a fully differential programmable-gain amplifier for the ECG/EEG channel of a
-wearable monitor chip on SKY130: gains of x1 to x32 in 6 dB steps (gain code G = 0..5; 6 and 7
-also give x32) and a 6-bit offset trim (T, mid-scale 32), built around a class AB CMOS Norton
+wearable monitor chip on SKY130: gains of 0 to 35 dB in 1 dB steps, as x1 to x32 in 6 dB steps
+(gain code G = 0..5; 6 and 7 also give x32) and a fine step of +0 to +5 dB (fine code F = 0..5; 6
+and 7 also give +5 dB), and a 6-bit offset trim (T, mid-scale 32), built around a class AB CMOS Norton
 transresistance amplifier after Elwan, Soliman and Ismail ("A CMOS Norton Amplifier-Based
 Digitally Controlled VGA for Low-Power Wireless Applications", IEEE Trans. Circuits Syst. II,
 2001). It sits between a chopped preamplifier (output common mode 0.9 V) and a SAR ADC, works from
-1.7 to 1.98 V and -20 to 85 C, and takes its bias (1 uA) and its gain and trim codes from pins.
+1.7 to 1.98 V and -20 to 85 C, and takes its bias (1 uA) and its gain, fine and trim codes from pins.
 
 ## Block diagram
 
 ```
             +---------------------------- rarray (P side) ---------------------------+
- INP -200R--+ R1 string 20k..640k -TG(code)-+ VGP          Rf 640k -TGf- from OUTN   |
+ INP -200R--+ R1 string 20k..640k -TG(G)----+ VGP   Rf 640k..1.14M -TG(F)- from OUTN |
             |                               |                                        |
             |   norton (the drawn core)     v                                        |
             |   cf_ab P --Z1--> DP --> cf_out P --> HZP --> out_ab P (Cc) --> OUTP --+--> OUTP
@@ -22,15 +23,17 @@ Digitally Controlled VGA for Low-Power Wireless Applications", IEEE Trans. Circu
             |   cmfb: sense OUTP, OUTN vs VCM --> VC --> cf_out output-leg sources   |
             |   cdn6: I_T = VCM/R_T, split by T[5:0] --> VGP (A), VGN (B)            |
             |   bias: IBIAS --> NB, PB, class AB references ABN, ABP                 |
- INN -200R--+ R1 string (N side) -TG(code)-+ VGN          Rf from OUTP              |
+ INN -200R--+ R1 string (N side) -TG(G)---+ VGN   Rf(F) from OUTP                    |
             +------------------------------------------------------------------------+
  G[2:0] --> gain_dec --> S0..S5, S0B..S5B (one-hot, x32 for codes 5..7)
+ F[2:0] --> gain_dec --> SF0..SF5, SF0B..SF5B (one-hot, +5 dB for codes 5..7)
 ```
 
 Each input current enters a virtual ground held at VCM by a class AB current follower; the
 crossing paths through cf_inv make DP take I_P - I_N and DN the opposite, so the common mode
-cancels before the output stages and the CMFB acts only on HZP and HZN. Gain = Rf/R1 with Rf
-fixed, so the bandwidth does not move with the code. One file a block in circuit/; the
+cancels before the output stages and the CMFB acts only on HZP and HZN. Gain = Rf(F)/R1(G): the
+R1 string gives the 6 dB steps and taps on the Rf string (32, 36, 40, 45, 51 and 57 units) the
+1 dB steps, so the bandwidth hardly moves with G and falls with F. One file a block in circuit/; the
 interfaces the plan leaves open (bias nets, resistor unit, trim sign, current convention) are in
 doc/interfaces.md.
 

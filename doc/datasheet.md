@@ -1,8 +1,8 @@
 # docent-gain datasheet
 
 docent-gain is a fully differential programmable-gain amplifier for the ECG and EEG channel of a
-wearable monitor chip on SKY130. It gives gains of x1 to x32 in 6 dB steps and carries a 6-bit
-offset trim, and it sits between a chopped preamplifier (output common mode 0.9 V) and a SAR
+wearable monitor chip on SKY130. It gives gains of 0 to 35 dB in 1 dB steps (x1 to x32 in 6 dB
+steps, each with a fine step of +0 to +5 dB) and carries a 6-bit offset trim, and it sits between a chopped preamplifier (output common mode 0.9 V) and a SAR
 ADC. The amplifier is a class AB CMOS Norton transresistance amplifier after Elwan, Soliman and
 Ismail ("A CMOS Norton Amplifier-Based Digitally Controlled VGA for Low-Power Wireless
 Applications", IEEE Trans. Circuits Syst. II, 2001). The Norton core (norton) is drawn in Magic,
@@ -14,21 +14,24 @@ logic block beside the SAR ADC, searches the trim word of every gain code at sta
 ```
  INP --200R--+-- R1(G) --+ VGP    norton                                  +--> OUTP
              |           |   cf_ab P --> cf_out P --> out_ab P (Cc) ------+
-             |  Rf 640k  |   cf_inv P --/  ^ cmfb (VC)                    |
+             |  Rf(F)    |   cf_inv P --/  ^ cmfb (VC)                    |
              +-----------)------------------------------------ from OUTN  |
                          |   cdn6: I_T split by T[5:0] into VGP and VGN   |
  INN --200R--+-- R1(G) --+ VGN   cf_ab N --> cf_out N --> out_ab N (Cc) --+--> OUTN
-             +-- Rf 640k from OUTP
+             +-- Rf(F) from OUTP
  G[2:0] --> gain_dec --> one tap of each R1 string (codes 5..7 give x32)
- SAR ADC reading of Vod --> docent_cal --> T[5:0], G[2:0] during calibration, hold_req
+ F[2:0] --> gain_dec --> one tap of each Rf string (codes 5..7 give +5 dB)
+ SAR ADC reading of Vod --> docent_cal --> T[5:0], G[2:0], F[2:0] (0 while it searches), hold_req
 ```
 
 Each input current enters a virtual ground held at VCM by a class AB current follower (cf_ab),
 whose translinear loop sets its standby current from IBIAS. The crossing paths through the
 inverting followers (cf_inv) give each output stage the difference of the two input currents,
 so the common mode cancels before the output stages and the CMFB acts only on the output
-nodes. The gain is Rf/R1, with Rf fixed at 32 units, so the bandwidth hardly moves with the
-code.
+nodes. The gain is Rf(F)/R1(G). The R1 string sets the 6 dB steps, and the Rf string grows from
+32 units to 36, 40, 45, 51 and 57 units for the fine codes, so the unit quantization leaves at
+most 0.06 dB. The bandwidth hardly moves with G and falls with F, because Rf sets the loop's
+time constant with out_ab's Cc.
 
 ## Pins
 
@@ -40,6 +43,7 @@ code.
 | VCM | input | 0.9 V reference, gate load only |
 | IBIAS | input | 1 uA into the amplifier, from a source at VDD |
 | G2..G0 | input | gain code: 0..5 give x1..x32, 6 and 7 give x32 |
+| F2..F0 | input | fine code: 0..5 give +0..+5 dB, 6 and 7 give +5 dB |
 | T5..T0 | input | trim code, 32 at mid-scale; raising T raises Vod |
 
 docent_cal's ports are listed in its reference page (doc/docent_cal.md), and the Verilog-A
