@@ -286,7 +286,7 @@ mismatch seeds at tt.
        code and one sweep at F = 5, the fine code set by alter (a reset reloads the kit). Warm
        nodesets saved nothing here (the warm ops took as long as cold ones and loading the warm
        copy added 7 s), so each op starts cold; the trim bench reads F = 5 as one more op a seed
-     - fine bench, 10.5 to 35 s of CPU a run; the time table of CI_RUN
+     - fine bench, 10.5 to 35 s of CPU a run; the time table of `.ci/run` on a clean clone of commit 0d5d41b with an empty HOME, 2026-12-25
    * - F2
      - the bandwidth at x32, F = 5 can miss 20 kHz (17.5 to 24.5 kHz by a two-pole estimate)
      - high
@@ -328,7 +328,7 @@ mismatch seeds at tt.
        F = 2 tap), is caught by gain_error_fine
      - loops and stab at the corners and crossings (2026-12-25): pm_min_f5_deg 52.9 deg or more
        (ff_cold), pm_dm_f5 67.4 deg or more, pm_cm_f5 47.9 deg at ss_low_rc; gain_dec bench
-       dec_fine_errors 0; both faults caught in CI_RUN
+       dec_fine_errors 0; both faults caught in `.ci/run` on a clean clone of commit 0d5d41b with an empty HOME, 2026-12-25
 
    * - G1
      - command benches ran ngspice on two threads (trim: 240 s of CPU for 131 s of wall time a seed)
@@ -436,4 +436,4 @@ signoff/norton.toml` in `.ci/run` on a clean clone of commit 9698697, 2026-12-24
 PASS; `make crossings` for D5. G1 to G7: the runs named in each row, and `.ci/run` on a clean
 clone of e9bd5c3, 2026-12-24 (docent_gain SIGNOFF OPEN with gain_error_fine not built, every
 other row met; norton SIGNOFF PASS). E2 to E7: the runs named in each row and `.ci/run` on a
-clean clone of ed3ca99, 2026-12-25. F1 to F5: the runs named in each row and CI_RUN.
+clean clone of ed3ca99, 2026-12-25. F1 to F5: the runs named in each row and `.ci/run` on a clean clone of commit 0d5d41b with an empty HOME, 2026-12-25.

@@ -40,9 +40,8 @@ doc/interfaces.md.
 ## Results
 
 Figures from `signoff run signoff/docent_gain.toml` and `signoff run signoff/norton.toml`, run by
-`.ci/run` (as `make test`) on a clean clone of commit ed3ca99 with an empty HOME, 2026-12-25.
-norton ends SIGNOFF PASS. docent_gain ends SIGNOFF OPEN: 19 of its 20 rows are met, and the one
-open row is gain_error_fine, whose fine-step section is not built yet (signoff/pending). docent_gain
+`.ci/run` on a clean clone of commit 0d5d41b with an empty HOME, 2026-12-25 (as `make test`). Both end SIGNOFF PASS: every row of the specification is met, the
+fine-step section's included, and every planted fault is caught. docent_gain
 simulates norton's extraction (Magic, capacitance only, from build/layout/norton.gds) inside the
 schematic netlists of rarray and gain_dec, which keep their junction areas and estimated wire
 loads. Worst over the five corners of the specification (tt; ss 1.7 V at -20 and 85 C, res and
@@ -56,61 +55,70 @@ extraction adds only capacitance, and the figure judged and given here is the ex
 |---|---|---|---|---|---|
 | gain error at 100 Hz, codes 0..5 | <= 0.25 dB | 0.036 dB | ff_hot, x32 | extracted core | met |
 | gain error at 100 Hz, tt | <= 0.25 dB | 0.012 dB | tt, x32 | extracted core | met |
-| gain error of the fine-step section | <= 0.25 dB | | | | not built (pending) |
-| -3 dB bandwidth at x32 | >= 20 kHz | 46.3 kHz | ss_hot | extracted core | met |
-| THD, 1 Vpp diff. out, 1 kHz, x32 | <= -60 dB | -91.0 dB | ff_hot | extracted core | met |
+| gain error of the fine-step section, F = 1..5 at every G | <= 0.25 dB | 0.100 dB | ff_hot, x32, F = 2 | extracted core | met |
+| -3 dB bandwidth at x32 | >= 20 kHz | 63.0 kHz | ss_hot | extracted core | met |
+| THD, 1 Vpp diff. out, 1 kHz, x32 | <= -60 dB | -92.4 dB | ff_hot | extracted core | met |
 | supply current, tt | <= 50 uA | 37.7 uA | tt | extracted core | met |
-| quiescent current / typical | 0.6 .. 1.8 | 0.995 .. 1.027 | | extracted core | met |
+| quiescent current / typical | 0.6 .. 1.8 | 0.995 .. 1.035 | | extracted core | met |
 | input-referred noise, 1 kHz, x32 | <= 120 nV/rtHz | 80.3 nV/rtHz | ff_hot | extracted core | met |
-| offset before trim, x32 (50 seeds) | <= 240 mV | 56.5 mV | tt, seed 40 | extracted core | met |
-| trim span, smaller side (50 seeds) | >= 240 mV | 257.9 mV | tt, seed 44 | extracted core | met |
-| offset after the trim search (50 seeds) | <= 6 mV | 4.40 mV | tt, seed 20 | extracted core | met |
-| phase margin, differential loop, x1 and x32 | >= 45 deg | 62.6 deg | ff_hot, x32 | extracted core | met |
-| phase margin, common-mode loop, x1 and x32 | >= 45 deg | 54.6 deg | ff_hot, x32 | extracted core | met |
-| phase margin, local loops, x1 and x32, input CM 0.85 to 0.95 V | >= 45 deg | 55.6 deg | ff_cold, x1 | extracted core | met |
-| settling after power-on, x1 and x32 | <= 100 us | 67.8 us | ss_hot, x32 | extracted core | met |
-| core loop gain at 100 Hz, norton alone at x32 | >= 40 dB | 48.4 dB | ss_hot | extraction | met |
-| Verilog-A model against transistors, gain at x32 | <= 0.1 dB | 0.012 dB | ss_hot | model against extracted core | met |
+| offset before trim, x32 (50 seeds) | <= 240 mV | 60.5 mV | tt, seed 29 | extracted core | met |
+| trim span, smaller side (50 seeds) | >= 240 mV | 258.8 mV | tt, seed 2 | extracted core | met |
+| offset after the trim search (50 seeds) | <= 6 mV | 4.14 mV | tt, seed 4 | extracted core | met |
+| phase margin, differential loop, x1 and x32 | >= 45 deg | 56.1 deg | ff_hot, x32 | extracted core | met |
+| phase margin, common-mode loop, x1 and x32 | >= 45 deg | 52.6 deg | ff_hot, x32 | extracted core | met |
+| phase margin, local loops, x1 and x32, input CM 0.85 to 0.95 V | >= 45 deg | 55.2 deg | ff_cold, x1 | extracted core | met |
+| settling after power-on, x1 and x32 | <= 100 us | 64.0 us | ss_hot, x1 | extracted core | met |
+| core loop gain at 100 Hz, norton alone at x32 | >= 40 dB | 49.4 dB | ff_hot | extraction | met |
+| Verilog-A model against transistors, gain at x32 | <= 0.1 dB | 0.018 dB | ss_hot | model against extracted core | met |
 | start-up search logic: failed checks in cal_sim | 0 | 0 | | model and RTL | met |
-| start-up search logic: setup slack, routed | >= 0 ns | 77.2 ns | slow corner | routed block | met |
-| start-up search logic: hold slack, routed | >= 0 ns | 0.099 ns | fast corner | routed block | met |
+| start-up search logic: setup slack, routed | >= 0 ns | 76.9 ns | slow corner | routed block | met |
+| start-up search logic: hold slack, routed | >= 0 ns | 0.086 ns | fast corner | routed block | met |
 | start-up search logic: routing DRC | 0 | 0 | | routed block | met |
-| PSRR at 1 kHz, x32 (stretch) | >= 60 dB | 67.8 dB | ss_cold | extracted core | met |
+| PSRR at 1 kHz, x32 (stretch) | >= 60 dB | 68.0 dB | ss_cold | extracted core | met |
 | noise at 1 kHz, x32, tt (stretch) | <= 60 nV/rtHz | 68.8 nV/rtHz | tt | extracted core | missed (pending) |
 
-The output common mode sits within 0.2 mV of VCM at every corner (ac bench). Four planted faults
+The output common mode sits within 0.2 mV of VCM at every corner (ac bench). Five planted faults
 are caught: gain_dec_code4 (a wrong literal in the code-4 decoder) and rarray_rf_unit_skipped
-(Rf's last unit wired from the wrong node, 31 units, which also moves the model's fitted Rf from
-640 k to 620 k) by gain_error_typical, cal_truncate (docent_cal keeps c where it must round) by
+(the 32nd unit of Rf wired from f30, one unit short at every fine code, which also moves the
+model's fitted Rf from 640 k to 620 k) by gain_error_typical, rarray_fine_tap_swapped (the F = 3
+gate on the F = 2 tap) by gain_error_fine_typical, the project's own short row at tt beside the
+locked gain_error_fine, cal_truncate (docent_cal keeps c where it must round) by
 cal_logic_bench, and out_ab_mb_substrate (out_ab's floating NMOS drawn in the substrate instead
 of its deep n-well island) by LVS. norton passes DRC (KLayout deck and Magic's rules)
 and LVS in netgen, in 0.398 mm2 (norton.area_um2 397,990 um2; doc/plots/layout.png, made by
 layout/plot.py). The local-loop row reads every follower core at input common modes of 0.85, 0.90
 and 0.95 V in one run, and the loops bench prints each loop's unity crossings and gain margin.
 The start-up row also holds a second power-up in which the inputs stay at 0 V until 150 us; both
-must end at the live operating point.
+must end at the live operating point. The stab and loops benches print the margins at F = 5
+beside their rows (51.9 deg or more), the trim bench the trimmed offset at x32, F = 5 with the
+word searched at F = 0 (7.58 mV at worst against the 8.5 mV that keeps one word per gain code),
+and the model bench its match at F = 5 (0.008 dB at worst). The datasheet gives the gain table
+of all 36 codes.
 
-Outside CI, on the same circuits (commit 64581c8, 2026-12-25): `make crossings` held every row at
-the six crossings of the range (local loops 54.2 deg or more, at ss transistors with low passives,
-x1; settle_us 73.0 us or less, at ff transistors with high passives), and `make thd-seeds` gave
--90.1 dB at worst over five mismatch seeds at tt (seed 3; -94.0 dB without mismatch). The stretch
-noise row, the fine-step section (not built), the aims of the design review that are still missed
-and the other open items stand in signoff/pending, which every run prints.
+Outside CI (2026-12-25): `make crossings` on 64581c8 (out_ab's Cc still at 10 pF) held every row
+at the six crossings of the range (settle_us 73.0 us or less, at ff transistors with high
+passives), and `make thd-seeds` gave -90.1 dB at worst over five mismatch seeds at tt (seed 3;
+-94.0 dB without mismatch). With Cc at 7.5 pF the fine, stab and loops benches at the crossings
+gave a bandwidth of 23.4 kHz or more at every code with F = 5, pm_differential 55.6 deg or more,
+pm_common_mode 49.2 deg or more and the local loops 54.2 deg or more; startup was not rerun there.
+The stretch noise row, the aims of the design review that are still missed and the other open
+items stand in signoff/pending, which every run prints.
 
 ### Time of the sign-off
 
-In that run `make test` took 1013 s of wall time on 8 cores and 5436 s of CPU (5266 s user, 170 s
+In that run `make test` took 1150 s of wall time on 8 cores and 7668 s of CPU (7447 s user, 221 s
 system, every child process included), against 20 minutes and 150 CPU-minutes; docent_gain's
-`signoff run` took 933 s and norton's 71 s. Other jobs shared the machine during that run. The
-time table that `make test` prints after each configuration
-(docent.timetable, from the CPU time that each run writes to cpu.txt) gave, in CPU seconds: trim
-2199 (50 seeds, 57 s the longest seed), model 467, startup 446 (two power-ups a run, 67 s the
-longest), cal_flow 436, loops 433 (three input common modes a run), iq 289, thd 256, ac 221, stab
-99, cal_sim 39, noise 37, psrr 35, supply 24, and norton's core 62; the planted faults' reruns add
-158 s. Every bench that runs ngspice has CPU over wall time between 0.78 and 0.99; cal_flow has
-1.60, because the OpenROAD flow uses several threads and runs no ngspice. Before the changes of
-the design review's E and G items the same `.ci/run` took 85 and 90 minutes (commits 315e93a and
-52f4421); the changes are in doc/failures.md and in the review table.
+`signoff run` took 1073 s and norton's 68 s. The time table that `make test` prints after each
+configuration (docent.timetable, from the CPU time that each run writes to cpu.txt) gave, in CPU
+seconds: trim 3160 (50 seeds, 75 s the longest seed), fine 764 (30 runs), loops 642 (three input
+common modes a run, and F = 5 at x1), model 454, startup 428 (two power-ups a run), ac 352, iq
+345, thd 326, stab 210 (F = 5 at x32 besides), cal_flow 180, cal_sim 48, noise 38, psrr 36,
+supply 34, and norton's core 89; the planted faults' reruns add 288 s. Every bench that runs
+ngspice has CPU over wall time between 0.95 and 1.00; cal_flow has 1.45, because the OpenROAD
+flow uses several threads and runs no ngspice. The run before it (c29dfab), in which the fine
+fault reran the locked row at all five corners (30 runs, 512 s of CPU), took 1234 s, over the
+20 minutes (failures note G8). Before the changes of the design review's E and G items the same
+`.ci/run` took 85 and 90 minutes (commits 315e93a and 52f4421).
 
 ## Commands
 

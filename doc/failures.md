@@ -59,3 +59,4 @@ Each was seen in a simulation named beside it (ngspice 45, sky130A models, tt un
 | CAL3 | The reset test read cal_fine at 5 while busy, on the first clock of each search, and at 0 where it expected the fine code during a reset. | tests/test_cal_reset.py, Icarus, 2026-12-25 | cal_fine is registered from busy like trim and cal_gain, so it falls one clock after busy rises, and reset clears it. The test assumed the same clock and ignored reset. | The check starts at busy's second clock and expects 0 in reset. The logic is unchanged, because no reading is taken before hold_ack has passed two flip-flops and a settling wait. |
 | CAL4 | cal_sim's first fine_before case (ioff -25 nA, voff 0.5 mV) could not tell a search at fine code 5 from one at 0: a copy of docent_cal whose cal_fine followed fine while busy stored the same words and failed only on the cal_fine check (failures = 2). | `signoff sim signoff/docent_gain.toml cal_sim --corner tt --schematic` on the copy, 2026-12-25 | The model's offset grows with Rf almost whole, so the best code at x32 is the same at both fine codes unless the residual sits near a tie and part of Vod does not grow with Rf. | fine_before with ioff -2.5 nA and voff 2 mV (best code 24 at fine code 0, 25 at fine code 5): the copy gave failures = 3, among them word 25 at x32 missing 24 by 1.245 mV. |
 | F2 | With the fine-step section, the bandwidth at x32, F = 5 fell to 16.6 kHz at the crossing ff_high_rc (23.1 kHz at ss_hot, 31.2 kHz at tt), under the 20 kHz aimed at for every one of the 36 codes (design review F2). | fine bench, extracted core, code 5: `signoff sim bench/crossings.toml fine --corner ff_high_rc --at code=5` and `signoff sim signoff/docent_gain.toml fine --corner ss_hot,tt --at code=5`, 2026-12-25 | Rf grows from 32 to 57 units at F = 5, so the dominant time constant Rf Cc grows 1.78 times, and the closed-loop extension that the lower margin gives at F = 0 is lost with the smaller feedback factor. | out_ab's Cc from 10 to 7.5 pF (MIM 61.2 um square), Rz kept, and no part of Cc switched with F. Fine bench at every corner and crossing, every code (`signoff sim signoff/docent_gain.toml fine` and `signoff sim bench/crossings.toml fine --corner ...` at the six crossings, 2026-12-25): bandwidth at F = 5 from 23.4 kHz (ff_high_rc, x32) and 30.4 kHz at the corners (ss_hot, x1); pm_dm at x32, F = 0 59.3 deg at tt and 55.8 deg at ss_low_rc. |
+| G8 | `make test` took 1234 s of wall time on 8 cores, over the 20 minutes, once the fine section was in. | `.ci/run` on a clean clone of c29dfab, 2026-12-25 (docent_gain's signoff run 1155 s, faults 278 s of it) | The fine bench adds 30 runs (726 s of CPU), and the planted fault rarray_fine_tap_swapped reran the locked row gain_error_fine at every corner, 30 runs more (512 s). | The fault is judged by the project's own row gain_error_fine_typical (the same figure at tt, codes 0..5), as the lock's gain_error_typical serves the coarse faults, while gain_error_fine still holds every corner: 6 runs and 101 s of CPU. `.ci/run` of 0d5d41b: make test 1150 s, faults 113 s. |
