@@ -436,4 +436,5 @@ signoff/norton.toml` in `.ci/run` on a clean clone of commit 9698697, 2026-12-24
 PASS; `make crossings` for D5. G1 to G7: the runs named in each row, and `.ci/run` on a clean
 clone of e9bd5c3, 2026-12-24 (docent_gain SIGNOFF OPEN with gain_error_fine not built, every
 other row met; norton SIGNOFF PASS). E2 to E7: the runs named in each row and `.ci/run` on a
-clean clone of ed3ca99, 2026-12-25. F1 to F5: the runs named in each row and `.ci/run` on a clean clone of commit 0d5d41b with an empty HOME, 2026-12-25.
+clean clone of ed3ca99, 2026-12-25. F1 to F5: the runs named in each row, `signoff run
+--release` on each configuration (SIGNOFF PASS, 2026-12-25) and `.ci/run` on a clean clone of commit 0d5d41b with an empty HOME, 2026-12-25.

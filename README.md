@@ -42,7 +42,9 @@ doc/interfaces.md.
 Figures from `signoff run signoff/docent_gain.toml` and `signoff run signoff/norton.toml`, run by
 `.ci/run` on a clean clone of commit 0d5d41b with an empty HOME, 2026-12-25 (as `make test`).
 Both end SIGNOFF PASS: every binding row of the specification is met, the fine-step section's
-included, and every planted fault is caught; the stretch noise row is missed. docent_gain
+included, and every planted fault is caught; the stretch noise row is missed. `signoff run
+--release` on each configuration in the same clone also ended SIGNOFF PASS, with no pending item
+holding either (2026-12-25). docent_gain
 simulates norton's extraction (Magic, capacitance only, from build/layout/norton.gds) inside the
 schematic netlists of rarray and gain_dec, which keep their junction areas and estimated wire
 loads. Worst over the five corners of the specification (tt; ss 1.7 V at -20 and 85 C, res and
