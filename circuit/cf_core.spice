@@ -29,8 +29,8 @@ xmbl2 GP NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.5
 * W=9 L=12 devices in series on NB, whose lower two sit in triode and degenerate the top one:
 * four times less noise in power. Poly degeneration did as well at tt, but I_ab then rose with
 * temperature (+19 % at ff_hot), moved the push-pull standby and cost up to 2.5 deg of this
-* loop's margin. Every gate on NB is charged by IBIAS alone at power-on: six times the old gate
-* area there made the start-up at ss_hot 108 us, and the twice kept here 87 us.
+* loop's margin. Every gate on NB is charged by IBIAS alone at power-on, so the stacks are kept
+* at about twice the old gate area; six times as much slowed the power-up past 100 us at ss_hot.
 xmab1 GP PB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=16 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmab2 GP PB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=16 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmb GP ABN GN GN sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ body at source (deep n-well): no body effect on I_sb
