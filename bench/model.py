@@ -9,9 +9,16 @@ compiled into the run's folder, and the gain at code 5 of the model and of the w
 (bench/fixture.spice) are compared from 100 Hz to 10 kHz, at fine code 0 (the row) and again at
 fine code 5 in the same decks.
 
+The committed card of the corner (model/cards, on which the long records run) is then simulated
+in the same conditions at its own temperature and supply, and held against the same transistor
+curves at both fine codes: card_match_db, the larger of the two, is the project's row
+model_cards_match. A card written before a change of the circuit fails it.
+
 Prints gain_match_db and gain_match_f5_db, the gains and bandwidths of both at each fine code,
-and every fitted parameter as "name = number"; writes model_card.spice, the fitted .model line;
-exits non-zero when a simulation or a fit fails.
+card_match_db with the committed card's own figures, and every fitted parameter as
+"name = number"; writes model_card.spice, the fitted .model line; exits non-zero when a
+simulation or a fit fails, or when the committed card is missing, is of another corner or
+cannot be simulated (after printing the fitted figures).
 """
 import math
 import re
@@ -23,7 +30,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from docent import model_fit  # noqa: E402
+from docent import model_fit, model_records  # noqa: E402
 from docent.deck import BENCH, bench_body, deck, header_text, need_env, record_cpu  # noqa: E402
 from docent.errors import MeasureError  # noqa: E402
 from docent.loop import tian_return_ratio  # noqa: E402
@@ -205,6 +212,16 @@ def model_gain_deck(header, osdi, card, vdd):
     return f"* model: gain of the Verilog-A model at x32\n{header}\n{body}\n.end\n"
 
 
+def card_gain_deck(temp, vdd, card, osdi):
+    """The gain deck of a committed card: the model alone needs no kit, so the card's own
+    temperature and supply stand in for the corner's header (committed_card checks that they
+    are the corner's)."""
+    control = GAIN_CONTROL.format(load=f"pre_osdi {osdi}\n", name="gain_card", fine=FINE_CODE,
+                                  fine_pins=fine_pins(vdd))
+    return (f"* model: gain of the committed card at x32\n.temp {temp}\n.param vdd={vdd}\n"
+            f"{card}\n{model_fixture()}{control}\n.end\n")
+
+
 def model_thd_deck(header, osdi, card):
     out = []
     for line in bench_body("thd.sp").splitlines():
@@ -352,6 +369,21 @@ def main():
     except (MeasureError, OSError, ValueError, subprocess.TimeoutExpired) as error:
         sys.exit(f"model: {error}")
 
+    # the committed card of this corner against the same transistor curves
+    committed, card_error = {}, None
+    try:
+        temp = need_env("SIGNOFF_TEMP")
+        committed_model = model_records.committed_card(corner, temp, vdd)
+        simulate(folder, "gain_card", card_gain_deck(temp, vdd, committed_model, osdi), model=True)
+        for fine in (0, FINE_CODE):
+            suffix = f"_f{fine}" if fine else ""
+            curve = gain_file(folder, f"gain_card{suffix}")
+            committed[fine] = {"match": model_fit.gain_match_db(*curve, *gains[fine]["curves"][1]),
+                               "gain": gain_at_db(*curve), "bw": bandwidth_hz(*curve), "curve": curve}
+        fine_step_db("committed card", committed[0]["curve"], committed[FINE_CODE]["curve"])
+    except (MeasureError, OSError, ValueError, subprocess.TimeoutExpired) as error:
+        card_error = error
+
     for fine in (0, FINE_CODE):
         suffix = f"_f{fine}" if fine else ""
         print(f"gain_match{suffix}_db = {gains[fine]['match']:.5f}")
@@ -368,6 +400,14 @@ def main():
     for name, value in parameters.items():
         print(f"{name} = {value:.8g}")
     record_cpu(folder)
+    if card_error is not None:
+        sys.exit(f"model: committed card: {card_error}")
+    for fine in (0, FINE_CODE):
+        suffix = f"_f{fine}" if fine else ""
+        print(f"card_match{suffix or '_f0'}_db = {committed[fine]['match']:.5f}")
+        print(f"gain_card{suffix}_db = {committed[fine]['gain']:.5f}")
+        print(f"bw_card{suffix}_khz = {committed[fine]['bw'] / 1e3:.4f}")
+    print(f"card_match_db = {max(c['match'] for c in committed.values()):.5f}")
 
 
 if __name__ == "__main__":

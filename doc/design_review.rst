@@ -430,6 +430,15 @@ Findings of later reviews
        a margin of 0.46 mV
      - one word per gain code kept; the trim bench prints offset_post_f5_mv in every CI run,
        though no row judges it
+   * - The committed model cards (model/cards, on which the long records run) were fitted
+       before out_ab's Cc went from 10 to 7.5 pF, and nothing held them to the circuit: at x32,
+       F = 5 they missed the transistors by up to 0.41 dB (ss_hot) and their bandwidth at x32
+       was a third low at every corner (medium: no row of the specification judges the cards,
+       but every long record on them was of another circuit)
+     - the cards written again by make model-cards; the model bench now simulates the
+       committed card of its corner at F = 0 and F = 5 against the same transistor curves, and
+       the project's row model_cards_match holds it to 0.1 dB at every corner of every CI run
+       (failures note M4; the stale ss_hot card fails that row in a rerun of the bench)
 
 Runs: `signoff run signoff/docent_gain.toml` (extracted core) and `signoff run
 signoff/norton.toml` in `.ci/run` on a clean clone of commit 9698697, 2026-12-24, both SIGNOFF

@@ -103,3 +103,17 @@ and prints the largest difference from 100 Hz to 10 kHz as gain_match_db, at F =
 two decks are then stepped to F = 5 and the bench prints that difference as gain_match_f5_db,
 whose design target is also 0.1 dB. A gain step from F = 0 to F = 5 of less than half of
 20 log10(57/32) fails the bench, since both sweeps would then be of F = 0.
+
+## Committed cards
+
+`make model-cards` copies each corner's fitted card into model/cards, where the long records
+(doc/model_records.md) and anyone who simulates the amplifier as a model find it. A card is a
+snapshot of the circuit it was fitted from, so the model bench also holds the committed card of
+its corner against the transistors in every run: it checks that the card's temperature and
+supply are the corner's, simulates the card in the same common conditions (the model alone, so
+without the kit's models) and prints card_match_db, the larger of its gain differences at F = 0
+and F = 5 from 100 Hz to 10 kHz, with the card's gains and bandwidths. The project's row
+model_cards_match holds card_match_db to 0.1 dB at every corner; a missing card, or a card of
+another corner, fails the bench. A change of the circuit that moves the gain at x32 by more than
+that therefore fails CI until the cards are written again. The card's bandwidth is printed and
+not judged: a freshly fitted card is itself 7 to 18 % low at F = 0 (doc/model_records.md).
