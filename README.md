@@ -40,11 +40,12 @@ doc/interfaces.md.
 ## Results
 
 Figures from `signoff run signoff/docent_gain.toml` and `signoff run signoff/norton.toml`, run by
-`.ci/run` on a clean clone of commit 0d5d41b with an empty HOME, 2026-12-25 (as `make test`).
+`.ci/run` on a clean clone of commit 04bc462 with an empty HOME, 2026-12-25 (as `make test`).
 Both end SIGNOFF PASS: every binding row of the specification is met, the fine-step section's
-included, and every planted fault is caught; the stretch noise row is missed. `signoff run
---release` on each configuration in the same clone also ended SIGNOFF PASS, with no pending item
-holding either (2026-12-25). docent_gain
+included, and every planted fault is caught; the stretch noise row is missed. Every figure of the
+specification's rows below is the same to the printed digit as in `.ci/run` of 0d5d41b, before the
+model cards were written again. `signoff run --release` on each configuration, in the clone of
+0d5d41b, also ended SIGNOFF PASS, with no pending item holding either (2026-12-25). docent_gain
 simulates norton's extraction (Magic, capacitance only, from build/layout/norton.gds) inside the
 schematic netlists of rarray and gain_dec, which keep their junction areas and estimated wire
 loads. Worst over the five corners of the specification (tt; ss 1.7 V at -20 and 85 C, res and
@@ -73,6 +74,7 @@ extraction adds only capacitance, and the figure judged and given here is the ex
 | settling after power-on, x1 and x32 | <= 100 us | 64.0 us | ss_hot, x1 | extracted core | met |
 | core loop gain at 100 Hz, norton alone at x32 | >= 40 dB | 49.4 dB | ff_hot | extraction | met |
 | Verilog-A model against transistors, gain at x32 | <= 0.1 dB | 0.018 dB | ss_hot | model against extracted core | met |
+| committed model cards against transistors, x32 at F = 0 and 5 (the project's row) | <= 0.1 dB | 0.018 dB | ss_hot | cards against extracted core | met |
 | start-up search logic: failed checks in cal_sim | 0 | 0 | | model and RTL | met |
 | start-up search logic: setup slack, routed | >= 0 ns | 76.9 ns | slow corner | routed block | met |
 | start-up search logic: hold slack, routed | >= 0 ns | 0.086 ns | fast corner | routed block | met |
@@ -95,7 +97,10 @@ The start-up row also holds a second power-up in which the inputs stay at 0 V un
 must end at the live operating point. The stab and loops benches print the margins at F = 5
 beside their rows (51.9 deg or more), the trim bench the trimmed offset at x32, F = 5 with the
 word searched at F = 0 (7.58 mV at worst against the 8.5 mV that keeps one word per gain code),
-and the model bench its match at F = 5 (0.008 dB at worst). The datasheet gives the gain table
+and the model bench its match at F = 5 (0.008 dB at worst). The model bench also simulates the
+committed card of each corner (model/cards, on which the long records run) and holds it against
+the same transistor curves at F = 0 and F = 5 (row model_cards_match): the cards written before
+Cc went to 7.5 pF gave up to 0.41 dB there (failures note M4). The datasheet gives the gain table
 of all 36 codes.
 
 Outside CI (2026-12-25): `make crossings` on 64581c8 (out_ab's Cc still at 10 pF) held every row
@@ -109,19 +114,23 @@ items stand in signoff/pending, which every run prints.
 
 ### Time of the sign-off
 
-In that run `make test` took 1150 s of wall time on 8 cores and 7668 s of CPU (7447 s user, 221 s
-system, every child process included), against 20 minutes and 150 CPU-minutes; docent_gain's
-`signoff run` took 1073 s and norton's 68 s. The time table that `make test` prints after each
-configuration (docent.timetable, from the CPU time that each run writes to cpu.txt) gave, in CPU
-seconds: trim 3160 (50 seeds, 75 s the longest seed), fine 764 (30 runs), loops 642 (three input
-common modes a run, and F = 5 at x1), model 454, startup 428 (two power-ups a run), ac 352, iq
-345, thd 326, stab 210 (F = 5 at x32 besides), cal_flow 180, cal_sim 48, noise 38, psrr 36,
-supply 34, and norton's core 89; the planted faults' reruns add 288 s. Every bench that runs
-ngspice has CPU over wall time between 0.95 and 1.00; cal_flow has 1.45, because the OpenROAD
-flow uses several threads and runs no ngspice. The run before it (c29dfab), in which the fine
-fault reran the locked row at all five corners (30 runs, 512 s of CPU), took 1234 s, over the
-20 minutes (failures note G8). Before the changes of the design review's E and G items the same
-`.ci/run` took 85 and 90 minutes (commits 315e93a and 52f4421).
+In that run `make test` took 1336 s of wall time on 8 cores and 9280 s of CPU (9032 s user, 248 s
+system, every child process included), over the 20 minutes and the 150 CPU-minutes; it stands in
+signoff/pending (g9_time_budget, failures note G9). docent_gain's `signoff run` took 1251 s and
+norton's 73 s. The time table that `make test` prints after each configuration
+(docent.timetable, from the CPU time that each run writes to cpu.txt) gave, in CPU seconds: trim
+3273 (50 seeds, 91 s the longest seed), loops 1200 (three input common modes a run, and F = 5 at
+x1), fine 922 (30 runs), startup 548 (two power-ups a run), model 544, iq 484, thd 460, ac 401,
+stab 253 (F = 5 at x32 besides), cal_flow 213, cal_sim 69, psrr 55, noise 55, supply 48, and
+norton's core 82; the planted faults' reruns add 377 s. Every bench that runs ngspice has CPU
+over wall time between 0.93 and 1.00; cal_flow has 1.43, because the OpenROAD flow uses several
+threads and runs no ngspice. The same benches took 1139 s of wall time and 7529 s of CPU in
+`.ci/run` of 81e5db2 on an earlier machine (1150 s and 7668 s for 0d5d41b), and on this machine
+the loops bench of 0d5d41b alone takes twice the CPU of its own CI run; the change of 04bc462 adds
+under 0.1 s of CPU a corner. The run of c29dfab, in which the fine fault reran the locked row at
+all five corners (30 runs, 512 s of CPU), took 1234 s (failures note G8). Before the changes of
+the design review's E and G items the same `.ci/run` took 85 and 90 minutes (commits 315e93a and
+52f4421).
 
 ## Commands
 
