@@ -205,21 +205,14 @@ def circuit_gain_deck(header, netlist, vdd):
     return deck("model: gain of the transistors at x32", header, body, netlist)
 
 
-def model_gain_deck(header, osdi, card, vdd):
-    load = f"pre_osdi {osdi}\n"
-    control = GAIN_CONTROL.format(load=load, name="gain_model", fine=FINE_CODE, fine_pins=fine_pins(vdd))
-    body = card + model_fixture() + control
-    return f"* model: gain of the Verilog-A model at x32\n{header}\n{body}\n.end\n"
-
-
-def card_gain_deck(temp, vdd, card, osdi):
-    """The gain deck of a committed card: the model alone needs no kit, so the card's own
-    temperature and supply stand in for the corner's header (committed_card checks that they
+def model_gain_deck(header, osdi, card, vdd, name="gain_model", title="the Verilog-A model"):
+    """The model's gain at x32 at both fine codes. The committed card's deck passes its own .temp
+    and .param vdd as the header: the model alone needs no kit (committed_card checks that they
     are the corner's)."""
-    control = GAIN_CONTROL.format(load=f"pre_osdi {osdi}\n", name="gain_card", fine=FINE_CODE,
-                                  fine_pins=fine_pins(vdd))
-    return (f"* model: gain of the committed card at x32\n.temp {temp}\n.param vdd={vdd}\n"
-            f"{card}\n{model_fixture()}{control}\n.end\n")
+    load = f"pre_osdi {osdi}\n"
+    control = GAIN_CONTROL.format(load=load, name=name, fine=FINE_CODE, fine_pins=fine_pins(vdd))
+    body = card.rstrip("\n") + "\n" + model_fixture() + control
+    return f"* model: gain of {title} at x32\n{header}\n{body}\n.end\n"
 
 
 def model_thd_deck(header, osdi, card):
@@ -287,6 +280,16 @@ def bandwidth_hz(f, a):
     y0, y1 = magnitude[k - 1], magnitude[k]
     target = reference / 2 ** 0.5
     return 10 ** (x0 + (target - y0) / (y1 - y0) * (x1 - x0))
+
+
+def print_fine(figures, lines):
+    """'name = number' for each fine code: the pattern takes the code's suffix (_f5 at F = 5;
+    at F = 0 none, or the line's fifth item), each value is divided by its scale and printed to
+    its digits."""
+    for fine in (0, FINE_CODE):
+        for pattern, key, scale, digits, *first in lines:
+            suffix = f"_f{fine}" if fine else "".join(first)
+            print(f"{pattern.format(suffix)} = {figures[fine][key] / scale:.{digits}f}")
 
 
 def main():
@@ -374,7 +377,8 @@ def main():
     try:
         temp = need_env("SIGNOFF_TEMP")
         committed_model = model_records.committed_card(corner, temp, vdd)
-        simulate(folder, "gain_card", card_gain_deck(temp, vdd, committed_model, osdi), model=True)
+        simulate(folder, "gain_card", model_gain_deck(f".temp {temp}\n.param vdd={vdd}", osdi, committed_model,
+                                                      vdd, "gain_card", "the committed card"), model=True)
         for fine in (0, FINE_CODE):
             suffix = f"_f{fine}" if fine else ""
             curve = gain_file(folder, f"gain_card{suffix}")
@@ -384,13 +388,9 @@ def main():
     except (MeasureError, OSError, ValueError, subprocess.TimeoutExpired) as error:
         card_error = error
 
-    for fine in (0, FINE_CODE):
-        suffix = f"_f{fine}" if fine else ""
-        print(f"gain_match{suffix}_db = {gains[fine]['match']:.5f}")
-        print(f"gain_model{suffix}_db = {gains[fine]['model']:.5f}")
-        print(f"gain_circuit{suffix}_db = {gains[fine]['circuit']:.5f}")
-        print(f"bw_model{suffix}_khz = {gains[fine]['bw_model'] / 1e3:.4f}")
-        print(f"bw_circuit{suffix}_khz = {gains[fine]['bw_circuit'] / 1e3:.4f}")
+    print_fine(gains, [("gain_match{}_db", "match", 1, 5), ("gain_model{}_db", "model", 1, 5),
+                       ("gain_circuit{}_db", "circuit", 1, 5), ("bw_model{}_khz", "bw_model", 1e3, 4),
+                       ("bw_circuit{}_khz", "bw_circuit", 1e3, 4)])
     print(f"fine_step_model_db = {step_model:.5f}")
     print(f"fine_step_circuit_db = {step_circuit:.5f}")
     print(f"thd_model_db = {thd_model:.3f}")
@@ -402,11 +402,9 @@ def main():
     record_cpu(folder)
     if card_error is not None:
         sys.exit(f"model: committed card: {card_error}")
-    for fine in (0, FINE_CODE):
-        suffix = f"_f{fine}" if fine else ""
-        print(f"card_match{suffix or '_f0'}_db = {committed[fine]['match']:.5f}")
-        print(f"gain_card{suffix}_db = {committed[fine]['gain']:.5f}")
-        print(f"bw_card{suffix}_khz = {committed[fine]['bw'] / 1e3:.4f}")
+    # card_match_f0_db at F = 0, since card_match_db is the larger of the two
+    print_fine(committed, [("card_match{}_db", "match", 1, 5, "_f0"), ("gain_card{}_db", "gain", 1, 5),
+                           ("bw_card{}_khz", "bw", 1e3, 4)])
     print(f"card_match_db = {max(c['match'] for c in committed.values()):.5f}")
 
 
