@@ -117,8 +117,9 @@ items stand in signoff/pending, which every run prints.
 In that run `make test` took 1336 s of wall time on 8 cores and 9280 s of CPU (9032 s user, 248 s
 system, every child process included), over the 20 minutes and the 150 CPU-minutes; it stands in
 signoff/pending (g9_time_budget, failures note G9). `.ci/run` of 207868b, which changed only documents
-and that list, took 1280 s of wall time and 8944 s of CPU, and was green with both configurations
-SIGNOFF PASS. docent_gain's `signoff run` took 1251 s and
+and that list, took 1280 s of wall time and 8944 s of CPU, and `.ci/run` of bce2e3b (a clone beside
+the shared folder, so the lock was compared too) 1496 s and 10505 s, trim alone 4153 s of CPU on
+an unchanged trim bench; both were green with both configurations SIGNOFF PASS. docent_gain's `signoff run` took 1251 s and
 norton's 73 s. The time table that `make test` prints after each configuration
 (docent.timetable, from the CPU time that each run writes to cpu.txt) gave, in CPU seconds: trim
 3273 (50 seeds, 91 s the longest seed), loops 1200 (three input common modes a run, and F = 5 at

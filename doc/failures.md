@@ -61,4 +61,4 @@ Each was seen in a simulation named beside it (ngspice 45, sky130A models, tt un
 | F2 | With the fine-step section, the bandwidth at x32, F = 5 fell to 16.6 kHz at the crossing ff_high_rc (23.1 kHz at ss_hot, 31.2 kHz at tt), under the 20 kHz aimed at for every one of the 36 codes (design review F2). | fine bench, extracted core, code 5: `signoff sim bench/crossings.toml fine --corner ff_high_rc --at code=5` and `signoff sim signoff/docent_gain.toml fine --corner ss_hot,tt --at code=5`, 2026-12-25 | Rf grows from 32 to 57 units at F = 5, so the dominant time constant Rf Cc grows 1.78 times, and the closed-loop extension that the lower margin gives at F = 0 is lost with the smaller feedback factor. | out_ab's Cc from 10 to 7.5 pF (MIM 61.2 um square), Rz kept, and no part of Cc switched with F. Fine bench at every corner and crossing, every code (`signoff sim signoff/docent_gain.toml fine` and `signoff sim bench/crossings.toml fine --corner ...` at the six crossings, 2026-12-25): bandwidth at F = 5 from 23.4 kHz (ff_high_rc, x32) and 30.4 kHz at the corners (ss_hot, x1); pm_dm at x32, F = 0 59.3 deg at tt and 55.8 deg at ss_low_rc. |
 | G8 | `make test` took 1234 s of wall time on 8 cores, over the 20 minutes, once the fine section was in. | `.ci/run` on a clean clone of c29dfab, 2026-12-25 (docent_gain's signoff run 1155 s, faults 278 s of it) | The fine bench adds 30 runs (726 s of CPU), and the planted fault rarray_fine_tap_swapped reran the locked row gain_error_fine at every corner, 30 runs more (512 s). | The fault is judged by the project's own row gain_error_fine_typical (the same figure at tt, codes 0..5), as the lock's gain_error_typical serves the coarse faults, while gain_error_fine still holds every corner: 6 runs and 101 s of CPU. `.ci/run` of 0d5d41b: make test 1150 s, faults 113 s. |
 | M4 | The committed model cards belonged to the circuit before out_ab's Cc went from 10 to 7.5 pF: at x32, F = 5 they missed the transistors by 0.23 dB (tt) to 0.41 dB (ss_hot), and their bandwidth at x32 was 0.64 to 0.68 of the transistors' at every corner and both fine codes. | the cards of ca837cd simulated against the transistor curves of `signoff sim signoff/docent_gain.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` at 30813a3, 2026-12-25 | `make model-cards` ran 27 minutes before Cc was changed (8ae0d7d), and nothing ran the committed cards against the circuit: CI fits a card of its own in every run and judges that one alone (model_gain_match). | The cards written again from that run (0.012 dB or less at F = 0, 0.008 dB or less at F = 5, bandwidth 0.82 to 0.96 of the transistors'), and the trim curve and ECG record run again on them (doc/model_records.md). The model bench now simulates the committed card of its corner too, and the project's row model_cards_match holds it to 0.1 dB at every corner: with the stale cards put back, the bench at ss_hot prints card_match_db 0.40981 and the row is missed (`signoff sim signoff/docent_gain.toml model --corner ss_hot` on a copy of the tree, 2026-12-25). |
-| G9 | `make test` took 1336 s of wall time on 8 cores and 9280 s of CPU (154.7 CPU-minutes), over the 20 minutes and the 150 CPU-minutes. | `.ci/run` on a clean clone of 04bc462 with an empty HOME, 2026-12-25 (green; both configurations SIGNOFF PASS); again on 207868b (documents and this list only changed): 1280 s of wall time and 8944 s of CPU, green | Not the change of that commit: the model bench's new deck took under 0.1 s of CPU a corner. The same benches took 7529 s of CPU in `.ci/run` of 81e5db2 on an earlier machine. On this one, every bench took more CPU than in that commit's table (loops 1200 s against 642, thd 460 against 326, iq 486 against 345, trim 3273 against 3160), and the loops bench of 0d5d41b, run alone at tt, code 0, took 128 s of CPU here (`signoff sim signoff/docent_gain.toml loops --corner tt --at code=0` on a clone of 0d5d41b, and 127 s on 04bc462). A deck of the loops run cut to one op and three ac sweeps took 12.5 to 12.8 s of CPU in three runs with signoff's .spiceinit, while two runs of it with one same line of that file in place differed by up to 5 s (15.3 and 20.1 s with none). In two profiles of the whole loops run (without and with signoff's .spiceinit), its 50 ac sweeps took 54 and 114 s, its four operating points 12 and 18 s, and its four loads of the warm copy 45 and 10 s. | Not mended; it stands in signoff/pending (g9_time_budget). Trim (14 operating points a seed, each from nothing, 3 to 5.5 s under KLU) and loops hold half of the CPU, and neither can drop a seed, a code or a point of a sweep. |
+| G9 | `make test` took 1336 s of wall time on 8 cores and 9280 s of CPU (154.7 CPU-minutes), over the 20 minutes and the 150 CPU-minutes. | `.ci/run` on a clean clone of 04bc462 with an empty HOME, 2026-12-25 (green; both configurations SIGNOFF PASS); again on 207868b (documents and this list only changed): 1280 s of wall time and 8944 s of CPU, green; on bce2e3b (the model bench's two gain decks made one, every figure unchanged at tt), cloned beside the shared folder so that the lock was compared: 1496 s and 10505 s, green, with trim alone at 4153 s of CPU against 3273 s two runs before on the same trim bench | Not the change of that commit: the model bench's new deck took under 0.1 s of CPU a corner. The same benches took 7529 s of CPU in `.ci/run` of 81e5db2 on an earlier machine. On this one, every bench took more CPU than in that commit's table (loops 1200 s against 642, thd 460 against 326, iq 486 against 345, trim 3273 against 3160), and the loops bench of 0d5d41b, run alone at tt, code 0, took 128 s of CPU here (`signoff sim signoff/docent_gain.toml loops --corner tt --at code=0` on a clone of 0d5d41b, and 127 s on 04bc462). A deck of the loops run cut to one op and three ac sweeps took 12.5 to 12.8 s of CPU in three runs with signoff's .spiceinit, while two runs of it with one same line of that file in place differed by up to 5 s (15.3 and 20.1 s with none). In two profiles of the whole loops run (without and with signoff's .spiceinit), its 50 ac sweeps took 54 and 114 s, its four operating points 12 and 18 s, and its four loads of the warm copy 45 and 10 s. | Not mended; it stands in signoff/pending (g9_time_budget). Trim (14 operating points a seed, each from nothing, 3 to 5.5 s under KLU) and loops hold half of the CPU, and neither can drop a seed, a code or a point of a sweep. |
