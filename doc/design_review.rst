@@ -439,6 +439,9 @@ Findings of later reviews
        committed card of its corner at F = 0 and F = 5 against the same transistor curves, and
        the project's row model_cards_match holds it to 0.1 dB at every corner of every CI run
        (failures note M4; the stale ss_hot card fails that row in a rerun of the bench)
+   * - The datasheet gives an input common mode of 0.85 to 0.95 V, but 50 mV from 0.9 V
+       mismatch moves the trimmed x32 offset past 6 mV
+     - no circuit change (the preamplifier's common mode is 0.9 V); the datasheet says so
 
 Runs: `signoff run signoff/docent_gain.toml` (extracted core) and `signoff run
 signoff/norton.toml` in `.ci/run` on a clean clone of commit 9698697, 2026-12-24, both SIGNOFF

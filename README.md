@@ -67,7 +67,7 @@ extraction adds only capacitance, and the figure judged and given here is the ex
 | input-referred noise, 1 kHz, x32 | <= 120 nV/rtHz | 80.3 nV/rtHz | ff_hot | extracted core | met |
 | offset before trim, x32 (50 seeds) | <= 240 mV | 60.5 mV | tt, seed 29 | extracted core | met |
 | trim span, smaller side (50 seeds) | >= 240 mV | 258.8 mV | tt, seed 2 | extracted core | met |
-| offset after the trim search (50 seeds) | <= 6 mV | 4.14 mV | tt, seed 4 | extracted core | met |
+| offset after the trim search (50 seeds) | <= 6 mV | 4.14 mV | tt, seed 4, input common mode 0.9 V | extracted core | met |
 | phase margin, differential loop, x1 and x32 | >= 45 deg | 56.1 deg | ff_hot, x32 | extracted core | met |
 | phase margin, common-mode loop, x1 and x32 | >= 45 deg | 52.6 deg | ff_hot, x32 | extracted core | met |
 | phase margin, local loops, x1 and x32, input CM 0.85 to 0.95 V | >= 45 deg | 55.2 deg | ff_cold, x1 | extracted core | met |

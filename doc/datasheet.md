@@ -88,7 +88,10 @@ about 2.5 uA per 50 mV into each virtual ground. Every follower leg carries this
 off. With the input common mode at 0.85 V and 0.95 V the gain error at x32 stays at or below
 0.032 dB, and the output offset moves by at most 0.0008 mV (tt, ss_cold and ff_hot, extracted
 core, no mismatch; `signoff sim signoff/docent_gain.toml incm --corner tt,ss_cold,ff_hot` on
-ed3ca99, 2026-12-25). The offset shift under mismatch was not simulated.
+ed3ca99, 2026-12-25). Under mismatch an input common mode 50 mV from 0.9 V moves the x32
+offset by more than 6 mV, because mismatch turns part of the common-mode input current into a
+differential one, so the trimmed offset holds with the input common mode at 0.9 V, where the
+search runs.
 
 ## Gain codes
 
@@ -147,7 +150,7 @@ capacitance, and the figure judged and given here is the extraction's. Run:
 | Input-referred noise, 1 kHz, x32 | <= 120 nV/rtHz | 80.3 nV/rtHz | ff_hot | extracted core |
 | Output offset at x32 before trim | <= 240 mV | 60.5 mV | tt, seed 29 | extracted core |
 | Trim span, smaller side | >= 240 mV | 258.8 mV | tt, seed 2 | extracted core |
-| Output offset at x32 after the trim search | <= 6 mV | 4.14 mV | tt, seed 4 | extracted core |
+| Output offset at x32 after the trim search | <= 6 mV | 4.14 mV | tt, seed 4, input common mode 0.9 V | extracted core |
 | Output offset at x32, +5 dB, with the word searched at +0 dB (target) | <= 8.5 mV | 7.58 mV | tt, seed 20 | extracted core |
 | Phase margin, differential loop | >= 45 deg | 56.1 deg | ff_hot, x32 | extracted core |
 | Phase margin, common-mode loop | >= 45 deg | 52.6 deg | ff_hot, x32 | extracted core |
